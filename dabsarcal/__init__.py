@@ -1,0 +1,1 @@
+"""dabsarcal design constants, converter model and bench post-processing."""
