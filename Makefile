@@ -26,8 +26,11 @@ sim: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, not the included limits
 signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: rtl pytest signoff
 

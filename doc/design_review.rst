@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. "Now" means that the covering test exists in this repository and runs in CI; "later" means that the part it needs is not built yet, and the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Any difference between the two conversions of a pair that correlates with the element's direction (hold droop, return-to-VCM residue) biases every weight of a group. Droop of 0.1 LSB/us at ff and 85 C gave an MSB-group error of about 1 LSB.
+     - serious
+     - The order of the two conversions alternates every two passes. The return to VCM takes three cycles, with a residue target of 1e-5 of the step at ss_cold.
+     - Later: the model test with 0.034 LSB added to the later conversion, and the logic bench checking the alternating order. Now: the switch droop bench at ff_hot and the driver return bench at ss_cold (block benches, not rows).
+   * - R2
+     - Gain drift over corners. With a 1.14 um unit, cap_cmim's +-10 % and the MOS capacitance's -+4 % move alpha by up to 0.4 %, or 1.8 LSB at code 960.
+     - serious
+     - The unit is 1.7 x 1.7 um (C_T about 1.18 pF) and the comparator has a PMOS input pair, so the MOS part of C_P stays under 1.5 % of C_T.
+     - Now: the dac bench prints alpha and alpha/alpha_tt. Later: ramp_corners at ff_hot and ss_cold with levels at codes 64 and 960.
+   * - R3
+     - The settling target was per element, but 16 elements switch at once, leaving up to 4 LSB at decision 2.
+     - serious
+     - The 256 LSB step, 16 pairs at once through the shared wiring and the 50 ohm reference source, must settle to 0.25 LSB in 14 ns at ss_cold.
+     - Now: the driver bench at ss_cold switching 16 elements at once, and converter levels at codes 509 and 514.
+   * - R4
+     - Rounding D to a code gives a tie on every code, so a model and RTL with different tie rules disagree on half the codes.
+     - serious
+     - Code = floor(D) + 512, clipped to 0 and 1023, in the model, the post script and the RTL.
+     - Now: the controller testbench on codes 0, 1, 511, 512, 1022 and 1023, the model test that a code-centre input returns its own code, and ramp_typical.
+   * - R5
+     - A DC or quiet input during start-up ruins the weights, because every decision is constant.
+     - serious
+     - During calibration pairs the eight 128 LSB elements take a fixed-seed pseudo-random pattern while tracking. Pairs that end within 16 LSB of either end make no update.
+     - Now: the converter pair with the dither applied. Later: the model calibrating on DC inputs of 0.3, 100.3 and 400.3 LSB.
+   * - R6
+     - Truncating each update to 12 fractional bits biases every unary weight 0.25 LSB low.
+     - minor
+     - Updates go into an accumulator with 22 fractional bits, and the weight is rounded when it freezes.
+     - Later: a model test on ideal capacitors, and the logic bench bit-exact against the model.
+   * - C1
+     - With a DC input of +310 LSB, the dither only moves the sample by multiples of 32 LSB, so the 8 LSB decision never changes and the MSB weights see no loop gain and drift by about 8 LSB over the group.
+     - serious
+     - The 4C pair is dithered from its own LFSR bit as well, so the 8 LSB decision reverses in half of the pairs.
+     - Now: the controller dithers b31 on both sides. Later: the model row with DC levels of +310 and -310 LSB.
+   * - C2
+     - At the planned ramp codes the remainder after the 256 LSB step is never below 63.5 LSB, so a slow step passes both ramp rows.
+     - serious
+     - Levels 320 and 704 are replaced by 258 and 765, which leave 2.5 LSB after that step.
+     - Now: the converter bench converts codes 64, 192, 258, 509, 514, 765, 832 and 960.
+   * - C3
+     - Nothing bounds the controller's output delay, which uses up DAC settling time. 6 ns of delay at the slow corner would leave the 256 LSB step 2 LSB short.
+     - serious
+     - hi and lo must reach the drivers within 1.6 ns of the falling clock edge at the slow corner. The converter bench delays them by exactly that.
+     - Now: the converter bench. Later: a constraint in the controller's flow.
+   * - C4
+     - A matched array gives a pair difference of 0 whether or not the swap takes place, so the pair rows pass for a controller that never swaps.
+     - serious
+     - The pair run adds four units to element 0 on side p, with an input whose 8 LSB decision opposes element 0, so a real swap gives about 8 LSB.
+     - Now: the converter bench and the controller testbench, whose comparator input is computed from hi and lo. Later: the model's pair figure.

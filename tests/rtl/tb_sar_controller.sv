@@ -1,0 +1,284 @@
+// SAR controller testbench
+`timescale 1ns/1ps
+
+module tb_sar_controller;
+
+  localparam real PERIOD = 31.25;
+  localparam int ELEMENTS = 70;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       calibrate = 1'b0;
+  logic       q = 1'b0;
+  wire        sample;
+  wire        comp_clk;
+  wire [69:0] hi;
+  wire [69:0] lo;
+  wire [9:0]  code;
+  wire        valid;
+  wire        swapped;
+  wire        calibrating;
+
+  sar_controller dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .calibrate(calibrate),
+    .q(q),
+    .sample(sample),
+    .comp_clk(comp_clk),
+    .hi(hi),
+    .lo(lo),
+    .code(code),
+    .valid(valid),
+    .swapped(swapped),
+    .calibrating(calibrating)
+  );
+
+  always #(PERIOD / 2.0) clk = ~clk;
+
+  int errors = 0;
+
+  task automatic fail(input string message);
+    $display("MISMATCH at %0.3f ns: %s", $realtime, message);
+    errors++;
+  endtask
+
+  // Analog side. The input and every voltage are differential and in LSB (VREF/512). A
+  // bottom plate moved by one level (VCM to VREF or VCM to ground) shifts its top plate by
+  // 256 * C / C_T LSB, with C_T the whole array of that side.
+  real vin = 0.0;
+  real units [ELEMENTS];
+  int  held [ELEMENTS];
+
+  function automatic int level(input int element);
+    if (hi[element])
+      return 1;
+    if (lo[element])
+      return -1;
+    return 0;
+  endfunction
+
+  function automatic real top_plate_difference();
+    real total_p, total_n, shift_p, shift_n;
+    total_p = 0.0;
+    total_n = 0.0;
+    shift_p = 0.0;
+    shift_n = 0.0;
+    for (int e = 0; e < 35; e++) begin
+      total_p += units[e];
+      total_n += units[35 + e];
+      shift_p += units[e] * (level(e) - held[e]);
+      shift_n += units[35 + e] * (level(35 + e) - held[35 + e]);
+    end
+    return vin + 256.0 * shift_p / total_p - 256.0 * shift_n / total_n;
+  endfunction
+
+  task automatic set_nominal_array();
+    for (int side = 0; side < 2; side++) begin
+      for (int e = 0; e < 31; e++)
+        units[35 * side + e] = 8.0;
+      units[35 * side + 31] = 4.0;
+      units[35 * side + 32] = 2.0;
+      units[35 * side + 33] = 1.0;
+      units[35 * side + 34] = 1.0;
+    end
+  endtask
+
+  // hold the bottom-plate levels at the end of tracking
+  always @(negedge sample)
+    for (int e = 0; e < ELEMENTS; e++)
+      held[e] = level(e);
+
+  // decide on the rising comparator clock, hold through reset
+  always @(posedge comp_clk)
+    q <= #2 top_plate_difference() > 0.0;
+
+  // Reduce each output on its own, since $isunknown over the whole concatenation
+  // reports unknowns that none of its parts hold in this Icarus version.
+  function automatic logic outputs_known();
+    return (^sample !== 1'bx) && (^comp_clk !== 1'bx) && (^hi !== 1'bx) && (^lo !== 1'bx)
+        && (^code !== 1'bx) && (^valid !== 1'bx) && (^swapped !== 1'bx) && (^calibrating !== 1'bx);
+  endfunction
+
+  // check the outputs on every clock edge
+  logic checking = 1'b0;
+
+  always @(clk) begin
+    #1;
+    if (checking) begin
+      if (!outputs_known())
+        fail("output is x or z");
+      if (|(hi & lo))
+        fail($sformatf("hi and lo both set on elements %h", hi & lo));
+      if (sample && comp_clk)
+        fail("comparator clocked while tracking");
+      if (!calibrating && (hi[69] || lo[69]))
+        fail("side n termination switched in a normal frame");
+    end
+  end
+
+  // plates move only at clock edges
+  realtime last_edge = 0.0;
+
+  always @(clk)
+    last_edge = $realtime;
+
+  always @(hi or lo)
+    if (checking && rst_n && $realtime != last_edge)
+      fail("plates moved between clock edges");
+
+  task automatic check_reset_state(input string when);
+    if (!outputs_known())
+      fail($sformatf("output is x or z %s", when));
+    if (sample !== 1'b1 || comp_clk !== 1'b0 || hi !== '0 || lo !== '0 || valid !== 1'b0
+        || calibrating !== 1'b0)
+      fail($sformatf("reset state wrong %s", when));
+  endtask
+
+  task automatic next_code(output logic [9:0] value, output logic was_swapped,
+                           output logic was_calibrating);
+    @(posedge valid);
+    #1;
+    value = code;
+    was_swapped = swapped;
+    was_calibrating = calibrating;
+  endtask
+
+  function automatic real code_centre(input int value);
+    return value - 511.5;
+  endfunction
+
+  logic [9:0] value;
+  logic       was_swapped;
+  logic       was_calibrating;
+  logic [9:0] normal_code;
+  logic [9:0] swapped_code;
+  int         difference;
+  int         dither [2][ELEMENTS];
+  logic       same_dither;
+
+  int centre_codes [14] = '{0, 1, 64, 192, 258, 509, 511, 512, 514, 765, 832, 960, 1022, 1023};
+
+  // capture the dither held by each calibration pair
+  int pair_count = 0;
+
+  always @(negedge sample)
+    if (calibrating) begin
+      if (pair_count < 2)
+        for (int e = 0; e < ELEMENTS; e++)
+          dither[pair_count][e] = level(e);
+      pair_count++;
+    end
+
+  initial begin
+    rst_n = 1'b0;
+    set_nominal_array();
+    for (int e = 0; e < ELEMENTS; e++)
+      held[e] = 0;
+
+    // reset, then one normal frame and one calibration pair
+    $display("reset test");
+    vin = code_centre(512);
+    #1;
+    checking = 1'b1;
+    check_reset_state("during reset");
+    #(3.3 * PERIOD);
+    check_reset_state("before release");
+    rst_n = 1'b1;
+    #1;
+    check_reset_state("just after release");
+
+    next_code(value, was_swapped, was_calibrating);
+    if (value !== 10'd512 || was_swapped || was_calibrating)
+      fail($sformatf("first frame after reset gave code %0d", value));
+    else
+      $display("  normal frame after reset: code %0d", value);
+
+    calibrate = 1'b1;
+    vin = 100.25;
+    next_code(normal_code, was_swapped, was_calibrating);
+    if (was_swapped || !was_calibrating)
+      fail("first code of the pair is not the normal one");
+    calibrate = 1'b0;
+    next_code(swapped_code, was_swapped, was_calibrating);
+    if (!was_swapped || !was_calibrating)
+      fail("second code of the pair is not the swapped one");
+    if (normal_code !== swapped_code)
+      fail($sformatf("nominal pair gave %0d and %0d", normal_code, swapped_code));
+    else
+      $display("  nominal pair, element 0, side p: normal %0d, swapped %0d", normal_code, swapped_code);
+
+    // nominal array at code centres
+    $display("code-centre test");
+    foreach (centre_codes[i]) begin
+      vin = code_centre(centre_codes[i]);
+      next_code(value, was_swapped, was_calibrating);
+      if (value !== 10'(centre_codes[i]) || was_swapped || was_calibrating)
+        fail($sformatf("code centre %0d gave %0d", centre_codes[i], value));
+      else
+        $display("  code %4d -> %4d", centre_codes[i], value);
+    end
+
+    // Element 0 of side p carries 4 extra units (12 in all), so a side p unit is worth
+    // 256/260 LSB. In the normal conversion the element 0 pair moves 19.82 LSB in decision 1
+    // where the code counts 16, and the 4C pair moves 7.94 LSB where it counts 8. In the
+    // swapped conversion the lower capacitors and side n's half of element 0 move 15.88 LSB
+    // where the code counts 16, and element 0 alone moves 11.82 LSB in decision 6 where it
+    // counts 8. With d1 = +1 and d6 = -1 the normal code reads 3.88 LSB low and the swapped
+    // code 3.94 LSB high, so the swapped code should lie about 7.8 LSB above the normal one.
+    // The model gives 547 and 555 (difference +8) for an input of 31.5 LSB, which the first
+    // dither pattern raises by 8 LSB. The check accepts a difference of 7 to 9.
+    $display("mismatch pair test");
+    @(negedge clk);
+    rst_n = 1'b0;
+    #1;
+    check_reset_state("after a second reset");
+    units[0] = 12.0;
+    pair_count = 0;
+    calibrate = 1'b1;
+    vin = 31.5;
+    #(2.2 * PERIOD);
+    rst_n = 1'b1;
+
+    next_code(normal_code, was_swapped, was_calibrating);
+    if (was_swapped || !was_calibrating)
+      fail("first code of the mismatch pair is not the normal one");
+    next_code(swapped_code, was_swapped, was_calibrating);
+    if (!was_swapped || !was_calibrating)
+      fail("second code of the mismatch pair is not the swapped one");
+    difference = int'(swapped_code) - int'(normal_code);
+    if (difference < 7 || difference > 9)
+      fail($sformatf("mismatch pair gave %0d and %0d, difference %0d, expected +8",
+                     normal_code, swapped_code, difference));
+    else
+      $display("  mismatch pair, element 0, side p: normal %0d, swapped %0d, difference %0d",
+               normal_code, swapped_code, difference);
+
+    // the next pair must bring a fresh dither
+    next_code(normal_code, was_swapped, was_calibrating);
+    next_code(swapped_code, was_swapped, was_calibrating);
+    calibrate = 1'b0;
+    same_dither = 1'b1;
+    for (int e = 0; e < ELEMENTS; e++)
+      if (dither[0][e] != dither[1][e])
+        same_dither = 1'b0;
+    if (same_dither)
+      fail("two pairs held the same dither");
+    else
+      $display("  second pair: dither differs from the first");
+
+    if (errors == 0)
+      $display("RESULT: PASS");
+    else
+      $display("RESULT: FAIL, %0d mismatches", errors);
+    $finish;
+  end
+
+  initial begin
+    #(400 * PERIOD);
+    fail("timeout");
+    $display("RESULT: FAIL, %0d mismatches", errors);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,83 @@
+"""SAR controller testbench and d_cosim smoke test."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "rtl"
+TESTBENCH = ROOT / "tests" / "rtl" / "tb_sar_controller.sv"
+SMOKE_DECK = ROOT / "tests" / "rtl" / "cosim_smoke.sp"
+COSIM_IMAGE = BUILD / "sar_cosim.vvp"
+COSIM_SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "sar_controller_cosim.sv"]
+
+PERIOD = 31.25e-9
+FIRST_FRAME = 2 * PERIOD
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def run(command, timeout):
+    print("running", " ".join(str(part) for part in command), flush=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+
+
+def test_controller_testbench():
+    iverilog = tool("iverilog")
+    vvp = tool("vvp")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    image = BUILD / "tb_sar_controller.vvp"
+
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [TESTBENCH]
+    built = run([iverilog, "-g2012", "-o", image, "-s", "tb_sar_controller", *sources], 120)
+    assert built.returncode == 0, built.stderr
+
+    result = run([vvp, "-n", image], 300)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "MISMATCH" not in result.stdout
+    assert "RESULT: PASS" in result.stdout
+
+
+def measurements(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def test_cosim_smoke():
+    ngspice = tool("ngspice")
+    if not COSIM_IMAGE.exists():
+        pytest.fail(f"{COSIM_IMAGE.relative_to(ROOT)} is missing, run make rtl")
+    newest = max(source.stat().st_mtime for source in COSIM_SOURCES)
+    if COSIM_IMAGE.stat().st_mtime < newest:
+        pytest.fail(f"{COSIM_IMAGE.relative_to(ROOT)} is older than its sources, run make rtl")
+
+    result = run([ngspice, "-b", SMOKE_DECK], 300)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    values = measurements(result.stdout)
+    print("measured", values)
+
+    # one conversion with decisions 1010101010
+    assert values.get("code") == pytest.approx(682, abs=0.01)
+
+    # routed delays plus 10 ps input bridges and half of a 100 ps output edge
+    assert 0.2e-9 < values["sample_delay"] < 0.35e-9
+    assert 0.2e-9 < values["comp_clk_delay"] < 0.35e-9
+    assert 1.6e-9 < values["hi_delay"] < 1.75e-9
+    assert 1.6e-9 < values["lo_delay"] < 1.75e-9
+
+    # decision 10 in cycle 13 of the first frame
+    assert values["comp_clk_rise_10"] == pytest.approx(FIRST_FRAME + 13 * PERIOD, abs=0.5e-9)
