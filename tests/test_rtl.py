@@ -25,9 +25,9 @@ def tool(name):
     return path
 
 
-def run(command, timeout):
+def run(command, timeout, cwd=ROOT):
     print("running", " ".join(str(part) for part in command), flush=True)
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
 
 
 def test_controller_testbench():
@@ -56,7 +56,7 @@ def measurements(text):
     return found
 
 
-def test_cosim_smoke():
+def test_cosim_smoke(tmp_path):
     ngspice = tool("ngspice")
     if not COSIM_IMAGE.exists():
         pytest.fail(f"{COSIM_IMAGE.relative_to(ROOT)} is missing, run make rtl")
@@ -64,7 +64,10 @@ def test_cosim_smoke():
     if COSIM_IMAGE.stat().st_mtime < newest:
         pytest.fail(f"{COSIM_IMAGE.relative_to(ROOT)} is older than its sources, run make rtl")
 
-    result = run([ngspice, "-b", SMOKE_DECK], 300)
+    # run in a scratch folder, where the wrapper writes its code record
+    deck = tmp_path / SMOKE_DECK.name
+    deck.write_text(SMOKE_DECK.read_text().replace('"build/rtl/', f'"{BUILD}/'))
+    result = run([ngspice, "-b", deck], 300, cwd=tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     values = measurements(result.stdout)
