@@ -27,3 +27,43 @@ Weight registers rejected by the front ends
 -------------------------------------------
 
 Yosys's read_slang rejected a weight block that only reset wrote ("simple if-else pattern expected"), and Icarus rejected assigning the whole array at once. The weights are held by an explicit loop, one element at a time, until the update logic is added.
+
+Comparator second stage deciding before the first stage
+-------------------------------------------------------
+
+With 2/0.2 um second-stage switches against a 2/0.13 um latch tail, the latch nodes fell to 0.87 V as soon as the clock rose, while the first-stage outputs were still low. The latch then decided on its own mismatch and got a +5 mV input wrong. The switches were widened to 6/0.2 um and the latch tail made 1/0.13 um, so the latch nodes stay near VDD until the first stage has integrated.
+
+Comparator hysteresis from the SR latch load
+--------------------------------------------
+
+A NAND SR latch driven straight from the latch nodes loaded them by an amount that depended on the stored state. At ff_hot, where the first-stage gain is lowest, a +1 mV input was decided wrongly after a q = 0 history. Each latch node now drives an inverter, and the inverters drive a NOR SR latch.
+
+SR latch operating point stuck halfway
+--------------------------------------
+
+With the clock low the output SR latch is bistable, and the operating point settled with q = qb = 0.58 V. A .nodeset did not prevent it. Every comparator bench sets .ic on q and qb.
+
+Comparator offset above its target
+----------------------------------
+
+The first cut gave 4.04 mV offset sigma at tt over 10 samples, and larger latch devices brought it to 3.56 mV, inside the 5 mV limit but over the 3 mV target. With the input pair's mismatch switched off the sigma is 1.19 mV, so the pair gives about 3.3 mV, more than its 12/0.2 um area predicts. A 7/0.35 um pair was no better and slowed the decision at ss_cold to 2.4 ns, so the 12/0.2 um pair was kept.
+
+Input switch gate oxide above VDD at turn-on
+--------------------------------------------
+
+In the first cut of the bootstrapped switch the boosted gate reached the input plus VDD before the top plate and the isolated well had followed, so the gate-to-top-plate voltage reached 1.66 V at tt. A weaker input device lowered it but let the bootstrap capacitor's bottom plate fall to -0.44 V at the first turn-on. The sizes now trade the two, and the gate-to-top-plate voltage still peaks at 1.51 V (tt) to 1.60 V (ff_hot). This stays open.
+
+Input switch hold droop at ff_hot
+---------------------------------
+
+A single lv NMOS with its gate at ground leaks about 40 nA/um at ff_hot when the top plate is pushed to -0.12 V by the calibration dither, and 1.6 nA/um with 1.1 V across it at zero gate drive. The droop target needs under 0.2 nA/um at the width that the on-resistance needs, so the first cut droops by 27.7 LSB in the worst case. This stays open.
+
+Driver bench with no DC path on the top plate
+---------------------------------------------
+
+At ss_cold the held top plate of the driver bench has no DC path through the off switch, and the operating point failed. The bench sets .ic on the top plate to VCM.
+
+Bench time steps forced by the print step
+-----------------------------------------
+
+ngspice limits its internal step to the print step of .tran. With ``tran 20p`` the driver bench took 146 s for 80 ns, and the analog top with 2,800 transistors took 680 s for 180 ns. The benches now give a print step of 0.2 to 0.5 ns and let the step control follow the edges.
