@@ -5,8 +5,8 @@ import sys
 VREF = 1.0
 VCM = 0.5
 
-# alpha = C_T / (C_T + C_P) from the dac bench at tt; see doc/results.rst
-ALPHA_TT = 0.9688
+# alpha = C_T / (C_T + C_P), printed by the dac bench at tt (signoff sim, schematic)
+ALPHA_TT = 0.96376
 FS = ALPHA_TT * VREF
 LSB = FS / 512
 
@@ -24,7 +24,7 @@ RAMP_CODES = (64, 192, 258, 509, 514, 765, 832, 960)
 PAIR_ELEMENT = 0
 PAIR_SIDE = "p"
 PAIR_EXTRA_UNITS = 4
-PAIR_CODE = 600
+PAIR_CODE = 604
 
 
 def code_centre(code):

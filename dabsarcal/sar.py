@@ -62,9 +62,9 @@ def convert(x, units_p=None, units_n=None, weights=None, swap=None, dither=None,
     # dither returns to VCM after sampling
     residue = x
     for element, bit in (dither or {}).items():
+        # a set bit holds side p at VREF and side n at ground while tracking
         level = 1 if bit else -1
-        residue -= level * units_p[element] * scale["p"]
-        residue += level * units_n[element] * scale["n"]
+        residue -= level * (units_p[element] * scale["p"] + units_n[element] * scale["n"])
 
     # successive approximation
     decisions = []

@@ -60,3 +60,17 @@ def test_short_ramp_fails(tmp_path):
     write(tmp_path, k.RAMP_CODES[:-1])
     with pytest.raises(post.BenchError):
         post.figures(post.read_codes(tmp_path / post.CODES_FILE))
+
+
+def test_model_pair_with_four_extra_units_gives_eight():
+    # first dither pattern of the controller's LFSR, seed 0x5A5A5A
+    seed = 0x5A5A5A
+    dither = {16 + bit: (seed >> bit) & 1 for bit in range(8)} | {31: (seed >> 8) & 1}
+    units_n = sar.nominal_units()
+    units_p = list(units_n)
+    units_p[k.PAIR_ELEMENT] += k.PAIR_EXTRA_UNITS
+    x = k.PAIR_CODE - 511.5
+    normal = sar.convert(x, units_p, units_n, dither=dither)[0]
+    swapped = sar.convert(x, units_p, units_n, swap=(k.PAIR_ELEMENT, k.PAIR_SIDE), dither=dither)[0]
+    assert normal - swapped == -8
+    assert sar.convert(x, dither=dither)[0] == sar.convert(x, swap=(0, "p"), dither=dither)[0]
