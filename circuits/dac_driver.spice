@@ -2,49 +2,41 @@
 
 .subckt dac_driver out hi lo vref vcm vdd vss params: k=8
 
-* Input inverters
-xhiinvp hib hi vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xhiinvn hib hi vss vss sg13_lv_nmos w=0.3u l=0.13u
-xloinvp lob lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xloinvn lob lo vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Reference gate, pg
+* The pull-down waits for ngb and ends on tn rather than vss, so pg never
+* falls below tn. The reference device needs pg under about 0.55 V (0.7 V at
+* ff_hot) and the common mode NMOS needs tn over 0.9 V. The tp inverter is
+* sized 4:1 to switch high, so any tn low enough to open the reference device
+* already holds the common mode PMOS off.
+xpgp pg hi vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xpgn1 pg hi pgs vss sg13_lv_nmos w=0.6u l=0.13u
+xpgn2 pgs ngb tn vss sg13_lv_nmos w=0.6u l=0.13u
 
-* Reference gate, pg = nand(hi, ngb, tnb)
-* The reference device waits until the ground device and the NMOS half of the
-* transmission gate, the later of its two halves, are off.
-xpgp1 pg hi vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpgp2 pg ngb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpgp3 pg tnb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpgn1 pg hi pgs1 vss sg13_lv_nmos w=0.9u l=0.13u
-xpgn2 pgs1 ngb pgs2 vss sg13_lv_nmos w=0.9u l=0.13u
-xpgn3 pgs2 tnb vss vss sg13_lv_nmos w=0.9u l=0.13u
+* Ground request, lob = nand(lo, pg)
+* No pull-up from pg: lo = 1 with pg low only happens on the way out of the
+* reference state, and lob then only has to hold high until pg rises.
+xlobp lob lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlobn1 lob lo lobs vss sg13_lv_nmos w=0.6u l=0.13u
+xlobn2 lobs pg vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* Ground gate, ng = nor(lob, pgb, tn)
-xngp1 ngs1 lob vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-xngp2 ngs2 pgb ngs1 vdd sg13_lv_pmos w=1.8u l=0.13u
-xngp3 ng tn ngs2 vdd sg13_lv_pmos w=1.8u l=0.13u
-xngn1 ng lob vss vss sg13_lv_nmos w=0.3u l=0.13u
-xngn2 ng pgb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xngn3 ng tn vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* Common mode gate, tp = nand(hib, lob, pg, ngb), tn = not tp
-xtpp1 tp hib vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xtpp2 tp lob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xtpp3 tp pg vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xtpp4 tp ngb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xtpn1 tp hib tps1 vss sg13_lv_nmos w=1.2u l=0.13u
-xtpn2 tps1 lob tps2 vss sg13_lv_nmos w=1.2u l=0.13u
-xtpn3 tps2 pg tps3 vss sg13_lv_nmos w=1.2u l=0.13u
-xtpn4 tps3 ngb vss vss sg13_lv_nmos w=1.2u l=0.13u
-xtninvp tn tp vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xtninvn tn tp vss vss sg13_lv_nmos w=0.6u l=0.13u
-
-* Feedback inverters
-xpgbp pgb pg vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpgbn pgb pg vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Ground gate, ng
+* The pull-up is fed from tp, so ng can rise no higher than the common mode
+* PMOS gate, which keeps that PMOS off until ng is past the ground threshold.
+xngp ng lob tp vdd sg13_lv_pmos w=0.6u l=0.13u
+xngn ng lob vss vss sg13_lv_nmos w=0.6u l=0.13u
 xngbp ngb ng vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xngbn ngb ng vss vss sg13_lv_nmos w=0.3u l=0.13u
-xtnbp tnb tn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xtnbn tnb tn vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Common mode gates, tn and tp
+* tn is fed from pg, so it rises only behind the reference gate. Keep hi in
+* that stack: without it pg would discharge into tn before tp is high.
+xtnn1 tn hi vss vss sg13_lv_nmos w=0.6u l=0.13u
+xtnn2 tn lo vss vss sg13_lv_nmos w=0.6u l=0.13u
+xtnp1 tn ng tns1 vdd sg13_lv_pmos w=1.0u l=0.13u
+xtnp2 tns1 lo tns2 vdd sg13_lv_pmos w=1.0u l=0.13u
+xtnp3 tns2 hi pg vdd sg13_lv_pmos w=1.0u l=0.13u
+xtpp tp tn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xtpn tp tn vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Output switches, widths scale with k
 * Reference: 3.0 kohm um at 1.0 V drive, ss_cold, so about 1.9 kohm at k = 8

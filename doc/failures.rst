@@ -67,3 +67,18 @@ Bench time steps forced by the print step
 -----------------------------------------
 
 ngspice limits its internal step to the print step of .tran. With ``tran 20p`` the driver bench took 146 s for 80 ns, and the analog top with 2,800 transistors took 680 s for 180 ns. The benches now give a print step of 0.2 to 0.5 ns and let the step control follow the edges.
+
+Converter operating point with the controller in d_cosim
+--------------------------------------------------------
+
+The converter bench's operating point failed through gmin and source stepping, and the transient fallback then stopped with "timestep too small". The same analog top converged when its controls came from voltage sources. d_cosim gives 0 on every output until Icarus has run, so the operating point saw the sampling switches open and their boosted nodes and the top plates without a DC path. The bench now starts the transient from zero (uic) with the references and the comparator's output latch given initial conditions, and the controller's reset closes the switches from the first instant.
+
+XSPICE truncation tolerance
+---------------------------
+
+With XSPICE elements in a deck, ngspice cuts trtol from 7 to 1, which took the converter's time points up by half. The converter bench sets xtrtol=7.
+
+Driver transistor count and simulation time
+-------------------------------------------
+
+The whole converter costs about 80 ms of CPU for each time point, and 97 % of its 2,850 transistors were in the 70 drivers of 36 transistors each. The driver was redrawn with 21 transistors by taking gates' supplies from the nodes that they must wait for, which keeps break-before-make with the same figures and cut the driver bench's CPU time by 44 %.
