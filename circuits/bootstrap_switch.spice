@@ -14,7 +14,10 @@ xmain out gate in well sg13_lv_nmos w=3u l=0.13u ng=2
 * switch has no body effect while it tracks.
 xiso well vdd vss isolbox w=8u l=8u
 xwellin well gate in well sg13_lv_nmos w=2u l=0.13u
-xwelloff well sample_b vss well sg13_lv_nmos w=0.5u l=0.13u
+* The well pull-down sits in the substrate, not in the well that it pulls
+* down: its source at vss inside a well that follows the input would be a
+* forward-biased junction while tracking.
+xwelloff well sample_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Bootstrap capacitor
 * 150 fF against about 15 fF on the boosted node keeps 90% of VDD as drive

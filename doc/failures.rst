@@ -82,3 +82,8 @@ Driver transistor count and simulation time
 -------------------------------------------
 
 The whole converter costs about 80 ms of CPU for each time point, and 97 % of its 2,850 transistors were in the 70 drivers of 36 transistors each. The driver was redrawn with 21 transistors by taking gates' supplies from the nodes that they must wait for, which keeps break-before-make with the same figures and cut the driver bench's CPU time by 44 %.
+
+Forward-biased well in the input switch
+---------------------------------------
+
+The first whole-converter runs read the outer ramp codes too close to mid-scale: code 64 came out as 66 at tt, 68 at ss_hot and 72 at ff_hot, but exact at ss_cold. The waveforms showed 44 uA flowing into the n input at 0.92 V while it tracked, and none at 0.08 V. The device that holds the switch's isolated well at vss during hold had its body in that well, so its source at vss was a forward-biased junction whenever the well followed a high input. The current dropped 4 mV across the source resistance and grew with temperature. The device now has its body on vss, outside the well.
