@@ -16,7 +16,32 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circu
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic, with estimated wire loads: no block is drawn yet. They come from `.ci/run` on a clean clone of commit 0a056c4 on 2026-12-20, whose `signoff run signoff/dabsarcal.toml` ended `SIGNOFF OPEN`. The table is signoff's own `spec/table.md` from that run. Rows that are "not measured" belong to parts that are not built yet, and each stands in `signoff/pending` with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transistors, typical: largest ramp code error against the ideal code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Transistors, every corner: largest ramp code error against the ideal code | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Transistors, typical, 1.2 V, 2 MS/s: analog supply current, logic excluded | at most 25 | 13.274 | uA | tt | 13.274 | 13.274 | met on the schematic |
+| Extracted comparator, 1.05 V, slow, -40 C: decision time for a 1 mV input, slowest of 40 mismatch samples | at most 3 | 1.9368 | ns | ss_cold sample 22 | 1.8368 | 1.9368 | met on the schematic |
+| Extracted comparator: input offset, sigma of 40 mismatch samples, reported as the converter's offset | at most 5 | 3.7469 | mV | ff_hot, sigma of 40 samples | 2.3511 | 3.7469 | met on the schematic |
+| Comparator input-referred noise, an estimate from .noise | at most 0.6 | 0.36757 | mV rms | ff_hot | 0.21893 | 0.36757 | met on the schematic |
+| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 |  | dB |  |  |  | not measured |
+| Model against transistors: largest difference on any ramp code | at most 1 |  | LSB |  |  |  | not measured |
+| Model against transistors: difference in the swapped-pair code difference | at most 1 |  | LSB |  |  |  | not measured |
+| Model, 3% random unit mismatch: SFDR after calibration | at least 70 |  | dB |  |  |  | not measured (stretch) |
+| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 |  |  |  |  |  | not measured (stretch) |
+| Controller: failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Controller: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Controller: violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Controller: worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller: worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller: worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller: worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+Every one of the eight ramp levels (codes 64, 192, 258, 509, 514, 765, 832 and 960) converted to its own code at all four corners in that run. The swapped pair, with four units added to element 0 on side p, gave a code difference of -8 LSB (normal minus swapped) at every corner, as `dabsarcal/sar.py` predicts. The analog supply current was 13.3 uA at tt, 13.0 at ss_cold, 12.2 at ss_hot and 15.4 at ff_hot. The block benches' figures are in `doc/block_results.rst`, and one conversion at tt is plotted in `doc/conversion_tt.png`.
+
+![One conversion at tt, code 765](doc/conversion_tt.png)
 
 ## Using the IP
 
@@ -60,7 +85,19 @@ You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3.11 with pytest
 
 `signoff sim signoff/dabsarcal.toml BENCH --corner CORNER` runs one bench at one corner while you work.
 
-BENCH_TIMES
+### Run times
+
+The same clean-clone run took 46 minutes on 8 cores. Each ngspice run is one thread, and signoff runs them in parallel. The times below are the wall seconds of single runs on the loaded machine.
+
+| Bench | Corner | Runs | Seconds each |
+|---|---|---|---|
+| converter | tt, ss_cold, ss_hot, ff_hot | 1 each | 2,410 to 2,520 |
+| comparator_delay | ss_cold | 40 | 30 to 47 |
+| comparator_offset | tt, ss_cold, ss_hot, ff_hot | 40 each | 16 to 27 |
+| comparator_noise | tt, ss_cold, ss_hot, ff_hot | 1 each | 6 to 10 |
+| planted fault (comparator_delay) | ss_cold | 40 | 220 s for the check |
+
+The converter transient (5 us of the whole circuit with about 1,550 transistors) sets the CI time. It already runs with the XSPICE truncation tolerance restored and with only the plotted nodes saved. KLU made it slower in a short trial (60 s against 22 s for 60 ns), so it is not used.
 
 ## Repository
 
