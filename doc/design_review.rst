@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. "Now" means that the covering test exists in this repository and runs in CI; "later" means that the part it needs is not built yet, and the row stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI; "later" means that the part it needs is not built yet, and the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
