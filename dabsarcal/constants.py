@@ -16,7 +16,6 @@ UNARY_ELEMENTS = 31
 UNARY_UNITS = 8
 LOWER_UNITS = (4, 2, 1, 1)
 UNARY_GROUPS = (range(0, 16), range(16, 24), range(24, 28), range(28, 30), range(30, 31))
-DITHER_ELEMENTS = range(16, 24)
 
 # code-centre levels of the converter bench
 RAMP_CODES = (64, 192, 258, 509, 514, 765, 832, 960)

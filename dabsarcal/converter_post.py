@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import constants as k
+from .sar import code_of
 
 CODES_FILE = "codes.txt"
 
@@ -36,7 +37,7 @@ def read_codes(path):
 
 
 def ideal_code(volts):
-    return min(max(math.floor(volts / k.LSB) + k.CODES // 2, 0), k.CODES - 1)
+    return code_of(volts / k.LSB)
 
 
 def figures(rows):

@@ -22,7 +22,7 @@ def code_of(value):
 
 
 def _steps(swap):
-    """Drives of each step as (side, element) pairs, and the element j and side s of a swap."""
+    """Drives of each step as (side, element) pairs; swap is (element j, side s) or None."""
     pair = lambda elements: [(side, e) for e in elements for side in "pn"]
     steps = [pair(group) for group in k.UNARY_GROUPS]
     if swap is None:
