@@ -42,6 +42,8 @@ vsampleraw sampleraw 0 pwl(
 + 4119.2n 0 4610n 0 4610.1n {vdd} 4719.1n {vdd}
 + 4719.2n 0
 + )
+
+* Clock cells and wire loads of the analog top
 xsamplebuf sample sampleraw vdd vss sg13g2_buf_4
 xsampleinv sample_b sample vdd vss sg13g2_inv_4
 xwiresample sample vss cparasitic c=20f
@@ -51,8 +53,9 @@ xwiresample_b sample_b vss cparasitic c=20f
 xdut in out sample sample_b vdd vss bootstrap_switch
 
 * Straightness, sources of 100 ohm and 1 kohm
-* Each copy has its own clock cells and an unloaded array with its far plate
-* at ground. The 0 V sources only read the input current.
+* The two copies share one clock pair, as the two switches of the analog top
+* do, and their arrays have the far plate at ground. The 0 V sources only read
+* the input current.
 vprobe100 source feed100 0
 xrsource100 feed100 in100 vss rsil w=0.5u l=7u
 xsamplebuf100 sample100 sampleraw vdd vss sg13g2_buf_4

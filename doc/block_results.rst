@@ -1,7 +1,7 @@
 Block bench results
 ===================
 
-These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. The dac and switch figures are from commit 0a056c4. The driver figures are from the same 21-transistor driver, run before the input switch's well fix, which the driver bench uses only to park its top plate at VCM. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
+These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. The dac figures are from commit 0a056c4 and the switch figures from commit 5f5e0e5. The driver figures are from the same 21-transistor driver, run before the input switch's well fix, which the driver bench uses only to park its top plate at VCM. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
 
 DAC gain and full scale
 -----------------------
@@ -45,38 +45,114 @@ The dac bench switches the first unary group on both sides at once and takes alp
 Input switch
 ------------
 
-The switch bench steps the input from 0 to 1 V for the on-resistance, then holds four far-end cases for 400 ns: input 1 V with the top plate pushed to -0.12 V, input 0 V with the top plate at 1.1 V, input 1 V with the top plate at 1.1 V, and input 0 V with the top plate at -0.12 V. The gate-oxide figure is the largest voltage across any gate in the run.
+The bootstrap capacitor's bottom plate and the isolated p-well of the main switch are one node. During hold it sits at vss and the capacitor charges to VDD. When sample rises, the boosted gate first rises to VDD, and a weak input device then lifts the bottom plate to the input with a time constant of a few ns, so the gate reaches the input plus VDD only after the top plate has followed. At turn-off the gate is discharged first, and the bottom plate is pulled to vss only once the gate has fallen to about 0.2 V, when the main switch and the input device are off. The input therefore sees no path to vss or VDD through the switch at either edge.
+
+The switch bench steps the input from 0 to 1 V in 0.1 V steps for the on-resistance, with a 10 uA probe on the top plate late in each track. Two more copies of the switch, driven from 100 ohm (rsil) and 1 kohm (rppd) by the same steps and clocked by a buf_4 and inv_4 pair with 20 fF of wire as in the analog top, give the held value 6 ns after each turn-off. A least-squares line is fitted to those 11 held values, and the line error is the largest deviation from it. The turn-off current is the largest input current in the 17 ns that follow each turn-off. Five held cases then run for 400 ns: input 1 V with the top plate at -0.12 V, input 0 V with the top plate at 1.1 V, input 1 V with it at 1.1 V, input 0 V with it at -0.12 V, and input 1 V with it at 0 V. The in-range droop is the larger of the two cases with 1 V across the off switch. Top plates below ground occur only for inputs beyond full scale, whose calibration pairs are skipped, so the -0.12 V case is printed but the switch is not designed for it. The gate-oxide figure is the largest voltage between the gate and the drain, source or body of any device in any of the three copies.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - R_on max (ohm)
-     - droop, top at -0.12 V, input 1 V (LSB)
-     - droop, top at 1.1 V, input 0 V (LSB)
+     - smallest boost (V)
+     - droop in range (LSB)
+     - droop, top at -0.12 V (LSB)
+     - line error, 100 ohm (LSB)
+     - line error, 1 kohm (LSB)
+     - turn-off current, 100 ohm (uA)
+     - turn-off current, 1 kohm (uA)
      - largest gate voltage (V)
-   * - tt
-     - 272
-     - 0.68
-     - 0.015
-     - 1.51
-   * - ss_cold
-     - 387
+     - excess over VDD (V)
+   * - tt, 1.2 V, 27 C
+     - 271
+     - 1.07
+     - 0.014
+     - 0.65
+     - 0.010
+     - 0.019
+     - 38
+     - 36
+     - 1.26
+     - 0.06
+   * - ss_cold, 1.05 V, -40 C
+     - 383
+     - 0.95
+     - 0.000
      - 0.0007
-     - 0
-     - 1.42
-   * - ss_hot
-     - 421
-     - 0.58
+     - 0.008
+     - 0.029
+     - 20
+     - 18
+     - 1.10
+     - 0.05
+   * - ss_hot, 1.05 V, 85 C
+     - 419
+     - 0.94
      - 0.016
-     - 1.42
-   * - ff_hot
-     - 260
-     - 17.3
-     - 1.05
-     - 1.60
+     - 0.57
+     - 0.008
+     - 0.016
+     - 19
+     - 18
+     - 1.10
+     - 0.05
+   * - ff_hot, 1.32 V, 85 C
+     - 259
+     - 1.15
+     - 1.06
+     - 16.9
+     - 0.013
+     - 0.009
+     - 57
+     - 55
+     - 1.38
+     - 0.06
+   * - ff, 1.05 V, 85 C
+     - 362
+     - 0.91
+     - 1.06
+     - 16.6
+     - 0.009
+     - 0.016
+     - 29
+     - 29
+     - 1.10
+     - 0.05
 
-The on-resistance meets its 500 ohm target at ss_cold. The droop target of 0.1 LSB is missed at ff_hot and at tt, most of all when the dither pushes the top plate below ground, and the gate voltage is above VDD at every corner. Both stand in ``signoff/pending``.
+The on-resistance stays under 500 ohm at the slow corners and every gate voltage stays within VDD plus 0.1 V, including the crossing at ff, 85 C and 1.05 V (``signoff sim signoff/dabsarcal.toml switch --corner ff_hot --at vdd=1.05``). The held value is straight within 0.03 LSB through either source. The in-range droop still misses its 0.25 LSB target at ff_hot and stands in ``signoff/pending``.
+
+Source impedance
+~~~~~~~~~~~~~~~~
+
+Extra runs outside the bench drove copies of the switch through rppd resistors with the same 0.1 V steps, then with full-scale steps, and compared the value held after a step with the value held after a second track at the same level. The table gives the worst line error and settling error at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - source (kohm)
+     - line error (LSB)
+     - settling error after a 1 V step (LSB)
+   * - tt
+     - 7.0
+     - 0.030
+     - 0.040
+   * - ss_cold
+     - 7.6
+     - 0.059
+     - 0.050
+   * - ss_hot
+     - 7.8
+     - 0.034
+     - 0.049
+   * - ff_hot
+     - 6.4
+     - 0.052
+     - 0.094
+
+The next resistor (8.0 kohm at tt, 7.3 kohm at ff_hot) left 0.11 LSB of settling error at ff_hot. You should keep the source impedance at each input, including any filter resistor, under 6 kohm. About 0.02 to 0.04 LSB of the settling error is present even at 1 kohm, where the time constant is only 1.5 ns, and its cause has not been found.
+
+After this change the dac bench at tt gives alpha 0.96373, a sampling gain of 0.99837 and a full scale of 0.96531 V, which is 0.17 % under the FS of 0.96691 V in ``dabsarcal/constants.py``. The other corners of the dac bench were not rerun.
 
 DAC driver
 ----------

@@ -51,12 +51,16 @@ The first cut gave 4.04 mV offset sigma at tt over 10 samples, and larger latch 
 Input switch gate oxide above VDD at turn-on
 --------------------------------------------
 
-In the first cut of the bootstrapped switch the boosted gate reached the input plus VDD before the top plate and the isolated well had followed, so the gate-to-top-plate voltage reached 1.66 V at tt. A weaker input device lowered it but let the bootstrap capacitor's bottom plate fall to -0.44 V at the first turn-on. The sizes now trade the two, and the gate-to-top-plate voltage still peaks at 1.51 V (tt) to 1.60 V (ff_hot). This stays open.
+In the first cut of the bootstrapped switch the boosted gate reached the input plus VDD before the top plate and the isolated well had followed, so the gate-to-top-plate voltage reached 1.66 V at tt. A weaker input device lowered it but let the bootstrap capacitor's bottom plate fall to -0.44 V at the first turn-on, and the sizes that traded the two still gave 1.51 V (tt) to 1.60 V (ff_hot).
+
+The isolated well is now the bottom plate itself, and the input device is 0.3/1 um, so the bottom plate and with it the gate climb from VDD to the input plus VDD with a time constant of a few ns, behind the top plate. The well can then never lead the bottom plate, so no source junction in it is forward-biased. The largest voltage across any gate in the switch bench is now VDD plus 0.05 to 0.06 V at the four corners and at ff, 85 C, 1.05 V.
 
 Input switch hold droop at ff_hot
 ---------------------------------
 
-A single lv NMOS with its gate at ground leaks about 40 nA/um at ff_hot when the top plate is pushed to -0.12 V by the calibration dither, and 1.6 nA/um with 1.1 V across it at zero gate drive. The droop target needs under 0.2 nA/um at the width that the on-resistance needs, so the first cut droops by 27.7 LSB in the worst case. This stays open.
+A single lv NMOS with its gate at ground leaks about 40 nA/um at ff_hot when the top plate is pushed to -0.12 V by the calibration dither, and 1.6 nA/um with 1.1 V across it at zero gate drive. The first cut drooped by 27.7 LSB in the worst case. Top plates below ground occur only for inputs beyond full scale, whose calibration pairs are skipped, so the target applies to the in-range cases with 1 V across the off switch. Those droop by 1.06 LSB in 400 ns at ff_hot, against 0.25 LSB.
+
+The remedies measured so far fall short. A longer channel leaks more at ff_hot, not less (1.55, 3.6, 6.8 and 9.7 nA/um at L of 0.13, 0.18, 0.25 and 0.35 um, Vds 1 V, Vgs 0), because the model's threshold is highest at the shortest length. A series pair with a floating midpoint leaks 4.1 times less at the same width, but needs twice the width in each device for the same on-resistance, which leaves a factor of about two. The leakage falls by a factor of three for every 50 mV of negative gate drive, and by 5.9 for a well 0.6 V below the source. Either a gate held about 0.1 V below the lower terminal or a well 0.6 V below vss during hold would meet the target, but the switch has no node below vss, and the oxide limit leaves only 0.1 V below it for the gate. This stays open.
 
 Driver bench with no DC path on the top plate
 ---------------------------------------------
@@ -86,4 +90,26 @@ The whole converter costs about 80 ms of CPU for each time point, and 97 % of it
 Forward-biased well in the input switch
 ---------------------------------------
 
-The first whole-converter runs read the outer ramp codes too close to mid-scale: code 64 came out as 66 at tt, 68 at ss_hot and 72 at ff_hot, but exact at ss_cold. The waveforms showed 44 uA flowing into the n input at 0.92 V while it tracked, and none at 0.08 V. The device that holds the switch's isolated well at vss during hold had its body in that well, so its source at vss was a forward-biased junction whenever the well followed a high input. The current dropped 4 mV across the source resistance and grew with temperature. The device now has its body on vss, outside the well.
+The first whole-converter runs read the outer ramp codes too close to mid-scale: code 64 came out as 66 at tt, 68 at ss_hot and 72 at ff_hot, but exact at ss_cold. The waveforms showed 44 uA flowing into the n input at 0.92 V while it tracked, and none at 0.08 V. The device that holds the switch's isolated well at vss during hold had its body in that well, so its source at vss was a forward-biased junction whenever the well followed a high input. The current dropped 4 mV across the source resistance and grew with temperature. The device now has its body on vss, outside the well. The well has since been joined to the bootstrap capacitor's bottom plate, whose pull-down sits in the substrate.
+
+Input switch joins the input to ground at turn-off
+--------------------------------------------------
+
+At turn-off, sample_b turned on the pull-downs of the bootstrap capacitor's bottom plate and of the isolated well about 50 ps before the boosted gate had fallen, while the devices that joined both to the input were still on. The input source then drove two paths to vss through the closed switch, with 365 uA at the input and a held value 0.30 LSB (100 ohm) and 0.70 LSB (1 kohm) off a straight line at tt. The benches fixed the source at 100 ohm and printed no figure that moved. The bottom plate, and the well with it, is now pulled down by a release signal that a small inverter takes from a copy of the boosted gate, so it waits until the gate has fallen to about 0.2 V. The turn-off current is now 18 to 57 uA, which is the main switch's own channel charge, and the line error is at most 0.03 LSB. The switch bench prints both figures for a 100 ohm and a 1 kohm source.
+
+A transmission gate in place of the boosted input device, opened by the clock edge, was also tried. It left the turn-off current nearly unchanged (79 against 99 uA at tt) and lowered the smallest boost at tt from 1.06 to 0.92 V, so it was dropped.
+
+Bottom plate below ground at turn-on
+------------------------------------
+
+With the release taken from the gate and from sample, the bottom plate was let go as soon as sample rose. The gate's charge sharing with the top plate and the control node's charge then pulled the floating bottom plate to -0.17 V, and the clock overshoot put 1.51 V across xcontrolstart at ff_hot. The release now follows the gate alone, so the bottom plate is held at vss until the gate has risen, and xbottom was widened to 2 um to hold it against the charge sharing.
+
+Release node pumped above VDD
+-----------------------------
+
+A release gate with a series PMOS on sample left its output floating while the gate rose, and the rising copy of the gate coupled it to 1.48 V at ff_hot. A plain inverter of minimum devices drives it now. Its PMOS sees only the copy of the gate, which sits a threshold below VDD, and draws at most about 35 nA a switch while tracking at tt.
+
+Clock kick on the boost control node
+------------------------------------
+
+The rising sample edge coupled through xcontroloff and xcontrolstart into the small control node, which rose 0.09 V above VDD while the gate was pulled 0.05 V below ground, so 1.21 V stood across xboost and xcontrolon at ss_cold. A 0.3 um xcontroloff and a 6 fF MIM capacitor on the control node brought it to 1.10 V. The bench clock cells were also changed to the buf_4 and inv_4 of the analog top with its 20 fF wire loads, because the lighter buf_2 and inv_2 overshot by more than the cells that drive the real switch.
