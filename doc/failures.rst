@@ -60,7 +60,9 @@ Input switch hold droop at ff_hot
 
 A single lv NMOS with its gate at ground leaks about 40 nA/um at ff_hot when the top plate is pushed to -0.12 V by the calibration dither, and 1.6 nA/um with 1.1 V across it at zero gate drive. The first cut drooped by 27.7 LSB in the worst case. Top plates below ground occur only for inputs beyond full scale, whose calibration pairs are skipped, so the target applies to the in-range cases with 1 V across the off switch. Those droop by 1.06 LSB in 400 ns at ff_hot, against 0.25 LSB.
 
-The remedies measured so far fall short. A longer channel leaks more at ff_hot, not less (1.55, 3.6, 6.8 and 9.7 nA/um at L of 0.13, 0.18, 0.25 and 0.35 um, Vds 1 V, Vgs 0), because the model's threshold is highest at the shortest length. A series pair with a floating midpoint leaks 4.1 times less at the same width, but needs twice the width in each device for the same on-resistance, which leaves a factor of about two. The leakage falls by a factor of three for every 50 mV of negative gate drive, and by 5.9 for a well 0.6 V below the source. Either a gate held about 0.1 V below the lower terminal or a well 0.6 V below vss during hold would meet the target, but the switch has no node below vss, and the oxide limit leaves only 0.1 V below it for the gate. This stays open.
+The remedies measured so far fall short. A longer channel leaks more at ff_hot, not less (1.55, 3.6, 6.8 and 9.7 nA/um at L of 0.13, 0.18, 0.25 and 0.35 um, Vds 1 V, Vgs 0), because the model's threshold is highest at the shortest length. A series pair with a floating midpoint leaks 4.1 times less at the same width, but needs twice the width in each device for the same on-resistance, which leaves a factor of about two. The leakage falls by a factor of three for every 50 mV of negative gate drive, and by 5.9 for a well 0.6 V below the source. Either a gate held about 0.1 V below the lower terminal or a well 0.6 V below vss during hold would meet the target, but the switch has no node below vss, and the oxide limit leaves only 0.1 V below it for the gate.
+
+A thick-oxide main switch (sg13_hv_nmos) leaks about 150 times less (10 pA/um at ff_hot, L of 0.45 um) but needs about ten times the width for the same on-resistance. A 30/0.45 um device with a 0.87 pF bootstrap capacitor drooped by 0.096 LSB at ff_hot with 359 ohm at ss_hot. It also lowered the sampling gain by 0.8 to 1.0 % and, without retuning the rest of the switch, gave a line error of 0.31 LSB and 1.50 V across xcontrolstart at ff_hot, so it was not kept. This stays open.
 
 Driver bench with no DC path on the top plate
 ---------------------------------------------
