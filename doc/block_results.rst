@@ -152,7 +152,36 @@ Extra runs outside the bench drove copies of the switch through rppd resistors w
 
 The next resistor (8.0 kohm at tt, 7.3 kohm at ff_hot) left 0.11 LSB of settling error at ff_hot. You should keep the source impedance at each input, including any filter resistor, under 6 kohm. About 0.02 to 0.04 LSB of the settling error is present even at 1 kohm, where the time constant is only 1.5 ns, and its cause has not been found.
 
-After this change the dac bench at tt gives alpha 0.96373, a sampling gain of 0.99837 and a full scale of 0.96531 V, which is 0.17 % under the FS of 0.96691 V in ``dabsarcal/constants.py``. The other corners of the dac bench were not rerun.
+The dac bench was rerun with this switch (commit 5f5e0e5). The sampling gain rose by about 0.15 %, so the full scale at tt is now 0.17 % under the FS of 0.96691 V in ``dabsarcal/constants.py``, which has not been changed yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - alpha
+     - sampling gain
+     - full scale (V)
+     - full scale / FS
+   * - tt
+     - 0.96373
+     - 0.99837
+     - 0.96531
+     - 0.99834
+   * - ss_cold
+     - 0.96460
+     - 0.99849
+     - 0.96605
+     - 0.99911
+   * - ss_hot
+     - 0.96476
+     - 0.99850
+     - 0.96621
+     - 0.99928
+   * - ff_hot
+     - 0.96265
+     - 0.99820
+     - 0.96439
+     - 0.99739
 
 DAC driver
 ----------
