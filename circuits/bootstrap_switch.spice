@@ -27,13 +27,16 @@ xbottom bottom release vss vss sg13_lv_nmos w=2u l=0.13u
 
 * Boost during track
 * The input device is weak on purpose. The gate first rises to VDD, and the
-* bottom plate then follows the input with a time constant of a few ns, well
-* behind the top plate, so that the gate never leads the top plate, the input
-* or the well by more than VDD.
-* 0.3/1 um sets that time constant
+* bottom plate then follows the input about 1 ns later, behind the top plate,
+* so that the gate never leads the top plate, the input or the well by more
+* than VDD.
+* 0.3/1 um sets that delay, 90% of the input 1.4 ns after sample at tt
 xinput bottom gate in bottom sg13_lv_nmos w=0.3u l=1u
+* 0.5 um lifts the gate to 90% of VDD 0.3 ns after sample at tt
 xboost gate control top top sg13_lv_pmos w=0.5u l=0.13u
+* 0.3 um only holds control at the bottom plate while tracking
 xcontrolon control gate bottom bottom sg13_lv_nmos w=0.3u l=0.13u
+* 0.5 um turns xboost on within the sample edge
 xcontrolstart control sample bottom vss sg13_lv_nmos w=0.5u l=0.13u
 * 0.3 um keeps the kick of the rising sample edge on control small
 xcontroloff control sample vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -52,6 +55,7 @@ xguard guard sample_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * about 0.2 V, when the main switch and the input device are off, so that the
 * input never sees a path to vss. xsense copies the gate up to VDD less a
 * threshold, and the inverter turns that into the release.
+* 0.3 um, loaded only by the release inverter
 xsense gate vdd sense vss sg13_lv_nmos w=0.3u l=0.13u
 * Smallest devices, with the pull-down stronger so that the weak high on sense
 * still gives a clean low

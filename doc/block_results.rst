@@ -45,7 +45,7 @@ The dac bench switches the first unary group on both sides at once and takes alp
 Input switch
 ------------
 
-The bootstrap capacitor's bottom plate and the isolated p-well of the main switch are one node. During hold it sits at vss and the capacitor charges to VDD. When sample rises, the boosted gate first rises to VDD, and a weak input device then lifts the bottom plate to the input with a time constant of a few ns, so the gate reaches the input plus VDD only after the top plate has followed. At turn-off the gate is discharged first, and the bottom plate is pulled to vss only once the gate has fallen to about 0.2 V, when the main switch and the input device are off. The input therefore sees no path to vss or VDD through the switch at either edge.
+The bootstrap capacitor's bottom plate and the isolated p-well of the main switch are one node. During hold it sits at vss and the capacitor charges to VDD. When sample rises, the boosted gate first rises to VDD, and a weak input device then lifts the bottom plate to the input over about 1 ns, so the gate reaches the input plus VDD only after the top plate has followed. At turn-off the gate is discharged first, and the bottom plate is pulled to vss only once the gate has fallen to about 0.2 V, when the main switch and the input device are off. The input therefore sees no path to vss or VDD through the switch at either edge.
 
 The switch bench steps the input from 0 to 1 V in 0.1 V steps for the on-resistance, with a 10 uA probe on the top plate late in each track. Two more copies of the switch, driven from 100 ohm (rsil) and 1 kohm (rppd) by the same steps and clocked by a buf_4 and inv_4 pair with 20 fF of wire as in the analog top, give the held value 6 ns after each turn-off. A least-squares line is fitted to those 11 held values, and the line error is the largest deviation from it. The turn-off current is the largest input current from 1 ns before to 16 ns after each turn-off. Five held cases then run for 400 ns: input 1 V with the top plate at -0.12 V, input 0 V with the top plate at 1.1 V, input 1 V with it at 1.1 V, input 0 V with it at -0.12 V, and input 1 V with it at 0 V. The in-range droop is the larger of the two cases with 1 V across the off switch. Top plates below ground occur only for inputs beyond full scale, whose calibration pairs are skipped, so the -0.12 V case is printed but the switch is not designed for it. The gate-oxide figure is the largest voltage between the gate and the drain, source or body of any device in any of the three copies.
 

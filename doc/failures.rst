@@ -53,7 +53,7 @@ Input switch gate oxide above VDD at turn-on
 
 In the first cut of the bootstrapped switch the boosted gate reached the input plus VDD before the top plate and the isolated well had followed, so the gate-to-top-plate voltage reached 1.66 V at tt. A weaker input device lowered it but let the bootstrap capacitor's bottom plate fall to -0.44 V at the first turn-on, and the sizes that traded the two still gave 1.51 V (tt) to 1.60 V (ff_hot).
 
-The isolated well is now the bottom plate itself, and the input device is 0.3/1 um, so the bottom plate and with it the gate climb from VDD to the input plus VDD with a time constant of a few ns, behind the top plate. The well can then never lead the bottom plate, so no source junction in it is forward-biased. The largest voltage across any gate in the switch bench is now VDD plus 0.05 to 0.06 V at the four corners and at ff, 85 C, 1.05 V.
+The isolated well is now the bottom plate itself, and the input device is 0.3/1 um, so the bottom plate and with it the gate climb from VDD to the input plus VDD over about 1 ns, behind the top plate. The well can then never lead the bottom plate, so no source junction in it is forward-biased. The largest voltage across any gate in the switch bench is now VDD plus 0.05 to 0.06 V at the four corners and at ff, 85 C, 1.05 V.
 
 Input switch hold droop at ff_hot
 ---------------------------------
