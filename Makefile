@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 RTL := $(wildcard rtl/*.sv)
 COSIM_TOP := benches/sar_controller_cosim.sv
 
-.PHONY: all rtl sim test pytest signoff clean
+.PHONY: all rtl sim test pytest signoff crossings clean
 
 all: rtl
 
@@ -33,6 +33,24 @@ signoff: rtl
 	done; exit $$status
 
 test: rtl pytest signoff
+
+# block benches once at the crossings outside the sign-off corners, and the
+# whole converter at fast, hot and low supply; not part of CI
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ff_low_supply ss_cold_fast_passives ff_hot_slow_passives
+CROSSING_BENCHES := switch driver dac comparator_offset comparator_delay comparator_noise comparator_history
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log)) \
+	build/crossings/converter.ff_low_supply.log
+
+crossings: $(CROSSING_RUNS)
+	grep -H " = \|: " $(CROSSING_RUNS) > build/crossings/summary.txt || true
+	@echo "crossing figures in build/crossings/summary.txt"
+
+build/crossings/%.log: rtl
+	mkdir -p build/crossings
+	bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
+	$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out build/crossings/$*.run > $@ 2>&1 || \
+	{ echo "FAILED: $$bench at $$corner"; cat $@; }
 
 clean:
 	rm -rf build

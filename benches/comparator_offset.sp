@@ -1,58 +1,48 @@
 Comparator input offset
 
-* Trip point search
-* Each trial clocks the comparator twice at one differential input and reads
-* q at the end of the second evaluation. Twelve halvings of +-20 mV leave
-* 10 uV.
-.param vdiff=0
+.param xin=0 qstart=0
+.include comparator_fixture.spice
 
-* Supplies
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-vvcm cm 0 {vcm}
-
-* Clock through a buffer cell, 100 ps edges
-vclk clkraw 0 pulse(0 {vdd} 2n 100p 100p 7.9n 16n)
-xclkbuf clk clkraw vdd vss sg13g2_buf_2
-
-* Inputs through the source resistance and the top plate load
-vdrivep drivep cm {vdiff/2}
-vdriven driven cm {-vdiff/2}
-xrsp drivep inp vss rppd w=0.5u l=1u
-xrsn driven inn vss rppd w=0.5u l=1u
-xctp inp drivep cap_cmim w=28.28u l=28.28u
-xctn inn driven cap_cmim w=28.28u l=28.28u
-
-* Comparator and its loads
-xdut inp inn clk q qb vdd vss comparator
-xloadq qload q vdd vss sg13g2_inv_1
-xloadqb qbload qb vdd vss sg13g2_inv_1
-
-* Start state
-* The SR latch is bistable while the comparator resets, so the operating
-* point could settle halfway. Holding q low for it avoids that.
-.ic v(q)=0 v(qb)=1
+* Array at VCM
+* Every bottom plate stays at VCM, as for the sign decision of a conversion.
+* One driver with k = 256 stands for the 35 element drivers of a side.
+xcap_p topp bottomp cap_cmim w=27.2u l=27.2u
+xcap_n topn bottomn cap_cmim w=27.2u l=27.2u
+xdrive_p bottomp vss vss vref vcm vdd vss dac_driver k=256
+xdrive_n bottomn vss vss vref vcm vdd vss dac_driver k=256
 
 .control
-save v(q) v(qb)
+save v(q) v(topp) v(topn) v(vdd)
+
+* Search the trip point
+* Each trial samples one input, reads the first decision at the end of its
+* evaluation and the top-plate difference just before its clock. Eight
+* halvings of +-20 mV leave 0.16 mV.
 let low = -20e-3
 let high = 20e-3
+let below = low
+let above = high
 let step = 0
-while step < 12
+while step < 8
   let middle = (low + high) / 2
-  alterparam vdiff = $&middle
+  alterparam xin = $&middle
   reset
-  tran 20p 31n
-  let last = length(time) - 1
-  if v(q)[last] > v(qb)[last]
+  tran 0.1n 20n
+  let difference = v(topp) - v(topn)
+  meas tran residue find difference at=13.9n
+  meas tran decision find v(q) at=19.5n
+  let half = v(vdd)[0] / 2
+  if decision > half
     let high = middle
+    let above = residue
   else
     let low = middle
+    let below = residue
   end
   destroy all
   let step = step + 1
 end
-let offset = (low + high) / 2 * 1e3
+let offset = (above + below) / 2 * 1e3
 echo offset_mv = $&offset
 .endc
 
