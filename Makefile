@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 RTL := $(wildcard rtl/*.sv)
 COSIM_TOP := benches/sar_controller_cosim.sv
 
-.PHONY: all rtl sim test pytest signoff crossings clean
+.PHONY: all rtl sim test pytest signoff crossings edges clean
 
 all: rtl
 
@@ -45,6 +45,20 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	grep -H " = \|: " $(CROSSING_RUNS) > build/crossings/summary.txt || true
 	@echo "crossing figures in build/crossings/summary.txt"
+
+# the converter at levels 0.1 LSB inside the code edges, at tt and ss_cold;
+# not part of CI
+EDGE_SHIFT_LSB := 0.4 -0.4
+EDGE_RUNS := $(foreach corner,tt ss_cold,$(foreach shift,$(EDGE_SHIFT_LSB),build/edges/converter.$(corner).$(shift).log))
+
+edges: $(EDGE_RUNS)
+	grep -H "ramp_error_lsb\|codes" $(EDGE_RUNS) || true
+
+build/edges/converter.%.log: rtl
+	mkdir -p build/edges
+	corner=$$(echo $* | cut -d. -f1); shift=$$(echo $* | cut -d. -f2-); \
+	$(SIGNOFF) sim $(CONFIG) converter --corner $$corner --at level_shift_lsb=$$shift --out build/edges/$*.run > $@ 2>&1 || \
+	{ echo "FAILED: converter at $$corner, shift $$shift"; cat $@; }
 
 build/crossings/%.log: rtl
 	mkdir -p build/crossings

@@ -16,14 +16,14 @@ save v(q) v(topp) v(topn) v(vdd)
 
 * Search the trip point
 * Each trial samples one input, reads the first decision at the end of its
-* evaluation and the top-plate difference just before its clock. Eight
-* halvings of +-20 mV leave 0.16 mV.
+* evaluation and the top-plate difference just before its clock. Seven
+* halvings of +-20 mV leave 0.31 mV, a tenth of the offset's sigma.
 let low = -20e-3
 let high = 20e-3
 let below = low
 let above = high
 let step = 0
-while step < 8
+while step < 7
   let middle = (low + high) / 2
   alterparam xin = $&middle
   reset

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI; "later" means that the part it needs is not built yet, and the row stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. The first cut on transistors was reviewed again, and that reading gave the cases S1 to S3. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI; "later" means that the part it needs is not built yet, and the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,18 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - serious
      - The pair run adds four units to element 0 on side p, with an input whose 8 LSB decision opposes element 0, so a real swap gives about 8 LSB.
      - Now: the converter bench and the controller testbench, whose comparator input is computed from hi and lo. Later: the model's pair figure.
+   * - S1
+     - At turn-off the pull-downs of the bootstrap capacitor's bottom plate and of the switch's well turned on about 50 ps before the boosted gate had fallen, so the input source drove 0.38 mA into ground through the still-closed switch. The held value bent with the input (fitted HD3 of -68 dBc from 1 kohm).
+     - serious
+     - The bottom-plate pull-down waits for a copy of the boosted gate to fall, and the well is the bootstrap capacitor's bottom plate. The peak input current at turn-off fell to 20 to 57 uA, and the held value is straight within 0.03 LSB from 100 ohm and from 1 kohm at every corner.
+     - Now: the switch bench prints the line error from 100 ohm and from 1 kohm and the turn-off current at every corner (block bench, not a row), and ``make crossings`` runs it at the crossings.
+   * - S2
+     - The converter transient took 2,400 to 2,500 s of CPU a corner, so a clean CI run took 257 CPU-minutes, and a model bench that ran the same transient again would have doubled it.
+     - serious
+     - A leaner driver, simulator options chosen by the top plate and the comparator's trip point against a reltol=1e-5 run, and the model's agreement rows computed in the converter bench, so that the transient runs once a corner.
+     - Now: the CPU seconds of every bench in the README, and ``doc/simulator_options.rst``.
+   * - S3
+     - At ss_cold, levels 0.1 LSB inside code edges converted one code off, because single decisions on residues of 0.1 to 0.4 mV went against their sign.
+     - serious
+     - Two causes. The solver at reltol=1e-4 decided such residues wrongly in the converter, so the converter's options are chosen by the comparator's trip point. The comparator's common-mode kickback becomes differential through the unequal impedance of the bottom plates, so the trip point follows the decided state (0.13 to 1.64 mV between the two states of the first unary group). That shift stays above its 0.1 mV target and is open in ``signoff/pending``.
+     - Now: the comparator offset, delay and history benches load the comparator with floating top plates behind real drivers, and the history_spread row prints the spread at every corner. ``make edges`` converts levels 0.1 LSB inside code edges at tt and ss_cold.

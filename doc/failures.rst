@@ -115,3 +115,14 @@ Clock kick on the boost control node
 ------------------------------------
 
 The rising sample edge coupled through xcontroloff and xcontrolstart into the small control node, which rose 0.09 V above VDD while the gate was pulled 0.05 V below ground, so 1.21 V stood across xboost and xcontrolon at ss_cold. A 0.3 um xcontroloff and a 6 fF MIM capacitor on the control node brought it to 1.10 V. The bench clock cells were also changed to the buf_4 and inv_4 of the analog top with its 20 fF wire loads, because the lighter buf_2 and inv_2 overshot by more than the cells that drive the real switch.
+
+Comparator decisions that follow the bottom-plate state
+-------------------------------------------------------
+
+At ss_cold the whole converter converted levels placed 0.1 LSB inside code edges one code off, because single decisions on residues of 0.1 to 0.4 mV went against their sign. Two causes were found.
+
+The first is the solver. Single-conversion runs of the converter at ss_cold (levels -447.9, -2.1, 253.1 and 448.9 LSB from mid-scale, 21-transistor driver) decided a residue of -0.39 mV high and one of +0.33 mV low with reltol=1e-4, and both the right way with reltol=1e-5, while the residues read before the clock agreed within 4 uV. The converter's options are therefore chosen by the comparator's trip point against a reltol=1e-5 run, as ``doc/simulator_options.rst`` records.
+
+The second is in the circuit. The comparator history bench places the comparator on floating top plates with half of each array behind real drivers. After a high first decision the p half sits on ground and the n half on VREF, and the trip point of the next decision moves by +0.46 mV at tt. After a low one it moves by -0.46 mV. The shift is the same when the halves are switched before the first evaluation, with no decision before, so it follows the state of the bottom plates and not the comparator's own history. When the first-stage tail turns on, and again as dip and din rise, the input pair draws a common-mode charge from both top plates (3.6 mV of common mode at tt). A top plate whose switched elements sit behind the reference PMOS moves further than one whose elements sit behind the ground NMOS, so part of that kick is differential while the comparator decides (-0.8 mV for about 0.25 ns at tt). On the schematic, with the 21-transistor driver, the spread between the two histories was 0.93 mV at tt, 0.13 mV at ss_cold, 0.27 mV at ss_hot and 1.64 mV at ff_hot (comparator_history, nominal, commit 27297b6).
+
+Three changes were tried on copies of the history bench at tt, each with its netlist edited in a scratch folder. Matching the two paths' on-resistance, by widening the reference PMOS 2.9 times or by narrowing the ground NMOS as much, gave 0.56 and 0.52 mV. Making both paths ten times stronger gave 0.26 mV. Slowing the tail's turn-on with a three times weaker clock inverter pull-down gave 0.91 mV, and 0.86 mV with that device also three times longer. A half of 64 units instead of 128 gave 0.24 mV. None reaches the 0.1 mV target, so the history_spread row stays open, and the shift is to be carried into the converter model as a threshold that follows the decided bottom-plate state.
