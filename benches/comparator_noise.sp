@@ -57,12 +57,11 @@ tran 5p 10n
 let half = v(vdd)[0] / 2
 let knee = v(vdd)[0] * 0.8
 meas tran clock_edge_s when v(clk)=$&half rise=1
-meas tran latch_p_s when v(xdut.lp)=$&knee fall=1
-meas tran latch_n_s when v(xdut.ln)=$&knee fall=1
-let tint = latch_p_s - clock_edge_s
-if latch_n_s < latch_p_s
-  let tint = latch_n_s - clock_edge_s
-end
+* The lower of the two latch outputs, so that the losing side need not reach
+* the knee, which it does not once the layout breaks the exact symmetry
+let latch_low = (v(xdut.lp) + v(xdut.ln) - abs(v(xdut.lp) - v(xdut.ln))) / 2
+meas tran latch_s when latch_low=$&knee fall=1
+let tint = latch_s - clock_edge_s
 let middle = clock_edge_s + tint / 2
 let outputs = (v(xdut.dip) + v(xdut.din)) / 2
 meas tran vmiddle find outputs at=$&middle

@@ -68,14 +68,4 @@ xrn2 qb q vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 xrp1 rp lnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xrp2 qb q rp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 
-* Wire loads
-xwtail tail vss cparasitic c=2f
-xwdip dip vss cparasitic c=1f
-xwdin din vss cparasitic c=1f
-xwlp lp vss cparasitic c=1f
-xwln ln vss cparasitic c=1f
-xwq q vss cparasitic c=1f
-xwqb qb vss cparasitic c=1f
-xwclkb clkb vss cparasitic c=1f
-
 .ends comparator
