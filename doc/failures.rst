@@ -87,3 +87,18 @@ Forward-biased well in the input switch
 ---------------------------------------
 
 The first whole-converter runs read the outer ramp codes too close to mid-scale: code 64 came out as 66 at tt, 68 at ss_hot and 72 at ff_hot, but exact at ss_cold. The waveforms showed 44 uA flowing into the n input at 0.92 V while it tracked, and none at 0.08 V. The device that holds the switch's isolated well at vss during hold had its body in that well, so its source at vss was a forward-biased junction whenever the well followed a high input. The current dropped 4 mV across the source resistance and grew with temperature. The device now has its body on vss, outside the well.
+
+Kit via_stack PCell with string parameters
+------------------------------------------
+
+The kit's via_stack PCell, called with its row and column counts as strings like every other SG13_dev PCell, stopped with a TypeError in its spacing rule and left an empty cell. The comparator layout script draws its contacts and vias as plain rectangles instead.
+
+Unbalanced coupling in the first comparator routing
+---------------------------------------------------
+
+The first extraction of the drawn comparator (``signoff extract signoff/comparator.toml comparator``) gave 2.42 fF from dip to tail against 1.52 fF from din to tail, 0.38 fF from clkb to din against 0.06 fF to dip, and 1.42 fF from clkb to lp against 0.36 fF to ln. The clock track lay next to one side's tracks only, and dip had a tail track beside it where din had the vdd rail. The clock tracks were moved to the far side of each gate channel, every track of a paired net is now drawn as the mirror image of its partner's, and a second tail track was added above din. The next extraction gave 2.47 and 2.51 fF to tail, 0.06 and 0.12 fF to clkb, and 0.07 and 0.14 fF from clkb to lp and ln.
+
+Noise bench lost its measure on the extracted comparator
+--------------------------------------------------------
+
+On the extracted comparator at ss_cold the noise bench stopped with "measure latch_n_s found nothing", so the noise row was not measured. The bench waited for both latch outputs to fall to 80% of vdd. On the schematic the two sides are exactly equal and fall together, but the layout's small asymmetry let lp win while ln stayed above the knee. The bench now times the integration on the lower of the two latch outputs, which is what its method describes, and its schematic figures did not change (0.23058, 0.31764 and 0.36757 mV rms at ss_cold, tt and ff_hot).
