@@ -93,7 +93,7 @@ Every port and the four inner nets that the benches probe are labelled on Metal2
 Verification
 ------------
 
-``signoff run signoff/comparator.toml`` checks the layout with the kit's KLayout DRC deck, matches it to the schematic with Magic and netgen, and runs the noise bench on the extracted netlist at tt, ss_cold and ff_hot. It passed on commit COMMIT.
+``signoff run signoff/comparator.toml`` checks the layout with the kit's KLayout DRC deck, matches it to the schematic with Magic and netgen, and runs the noise bench on the extracted netlist at tt, ss_cold and ff_hot. It passed with the layout script, schematic and noise bench of commit 92e36b8, with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ Verification
 
 The kit's ``run_drc.py`` run by hand on one thread (``--mp=1 --no_density``) also reported no violation.
 
-In ``signoff/dabsarcal.toml`` the comparator has its layout key, so every bench there simulates the extracted netlist. The figures below are from ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``, with and without ``--schematic``. The schematic has no estimated wire loads now, so its figures are a little faster than those in the README.
+In ``signoff/dabsarcal.toml`` the comparator has its layout key, so every bench there simulates the extracted netlist. The figures below are from ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``, with and without ``--schematic``. The schematic has no estimated wire loads now, so its decision is a little faster than in the README.
 
 .. list-table::
    :header-rows: 1
@@ -131,10 +131,10 @@ In ``signoff/dabsarcal.toml`` the comparator has its layout key, so every bench 
    * - comparator_offset
      - tt
      - offset sigma of 40 samples (mV)
-     - OFFSET_SCH
+     - 3.026
      - 2.628
 
-The extracted wiring adds about 10 fF to each first-stage output and 11 fF to each latch node, against the 1 fF that the schematic used to estimate, and this is why the decision is slower.
+The extracted netlist holds every pair finger as its own device with its own mismatch draw, so its 40 offset samples are other draws than the schematic's, and the two sigmas differ by about what 40 samples allow. The extracted wiring adds about 10 fF to each first-stage output and 11 fF to each latch node, against the 1 fF that the schematic used to estimate, and this is why the decision is slower.
 
 Planted fault
 -------------
