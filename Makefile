@@ -4,13 +4,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dabsarcal.toml
 IVERILOG ?= iverilog
+PYTHON_EXE ?= $(PYTHON)
+KLAYOUT ?= klayout
 
 RTL := $(wildcard rtl/*.sv)
 COSIM_TOP := benches/sar_controller_cosim.sv
 
-.PHONY: all rtl sim test pytest signoff crossings edges clean
+.PHONY: all rtl layout layout-png sim test pytest signoff crossings edges clean
 
-all: rtl
+all: rtl layout
 
 # controller for ngspice's d_cosim
 rtl: build/rtl/sar_cosim.vvp
@@ -19,20 +21,33 @@ build/rtl/sar_cosim.vvp: $(RTL) $(COSIM_TOP)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s sar_controller_cosim $(RTL) $(COSIM_TOP)
 
+# comparator layout, drawn with the kit's PCells
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: tools/draw_comparator.py circuits/comparator.spice
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) tools/draw_comparator.py $@
+
+# layout plot for the documents
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/layout/comparator.gds tools/plot_comparator.py
+	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r tools/plot_comparator.py
+
 # typical ramp on transistors
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) converter --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, not the included limits
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 # block benches once at the crossings outside the sign-off corners, and the
 # whole converter at fast, hot and low supply; not part of CI
@@ -54,13 +69,13 @@ EDGE_RUNS := $(foreach corner,tt ss_cold,$(foreach shift,$(EDGE_SHIFT_LSB),build
 edges: $(EDGE_RUNS)
 	grep -H "ramp_error_lsb\|codes" $(EDGE_RUNS) || true
 
-build/edges/converter.%.log: rtl
+build/edges/converter.%.log: rtl layout
 	mkdir -p build/edges
 	corner=$$(echo $* | cut -d. -f1); shift=$$(echo $* | cut -d. -f2-); \
 	$(SIGNOFF) sim $(CONFIG) converter --corner $$corner --at level_shift_lsb=$$shift --out build/edges/$*.run > $@ 2>&1 || \
 	{ echo "FAILED: converter at $$corner, shift $$shift"; cat $@; }
 
-build/crossings/%.log: rtl
+build/crossings/%.log: rtl layout
 	mkdir -p build/crossings
 	bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
 	$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out build/crossings/$*.run > $@ 2>&1 || \

@@ -126,3 +126,20 @@ The first is the solver. Single-conversion runs of the converter at ss_cold (lev
 The second is in the circuit. The comparator history bench places the comparator on floating top plates with half of each array behind real drivers. After a high first decision the p half sits on ground and the n half on VREF, and the trip point of the next decision moves by +0.46 mV at tt. After a low one it moves by -0.46 mV. The shift is the same when the halves are switched before the first evaluation, with no decision before, so it follows the state of the bottom plates and not the comparator's own history. When the first-stage tail turns on, and again as dip and din rise, the input pair draws a common-mode charge from both top plates (3.6 mV of common mode at tt). A top plate whose switched elements sit behind the reference PMOS moves further than one whose elements sit behind the ground NMOS, so part of that kick is differential while the comparator decides (-0.8 mV for about 0.25 ns at tt). On the schematic, with the 21-transistor driver, the spread between the two histories was 0.93 mV at tt, 0.13 mV at ss_cold, 0.27 mV at ss_hot and 1.64 mV at ff_hot (comparator_history, nominal, commit 27297b6).
 
 Three changes were tried on copies of the history bench at tt, each with its netlist edited in a scratch folder. Matching the two paths' on-resistance, by widening the reference PMOS 2.9 times or by narrowing the ground NMOS as much, gave 0.56 and 0.52 mV. Making both paths ten times stronger gave 0.26 mV. Slowing the tail's turn-on with a three times weaker clock inverter pull-down gave 0.91 mV, and 0.86 mV with that device also three times longer. A half of 64 units instead of 128 gave 0.24 mV. None reaches the 0.1 mV target, so the history_spread row stays open, and the shift is to be carried into the converter model as a threshold that follows the decided bottom-plate state.
+
+The first whole-converter runs read the outer ramp codes too close to mid-scale: code 64 came out as 66 at tt, 68 at ss_hot and 72 at ff_hot, but exact at ss_cold. The waveforms showed 44 uA flowing into the n input at 0.92 V while it tracked, and none at 0.08 V. The device that holds the switch's isolated well at vss during hold had its body in that well, so its source at vss was a forward-biased junction whenever the well followed a high input. The current dropped 4 mV across the source resistance and grew with temperature. The device now has its body on vss, outside the well.
+
+Kit via_stack PCell with string parameters
+------------------------------------------
+
+The kit's via_stack PCell, called with its row and column counts as strings like every other SG13_dev PCell, stopped with a TypeError in its spacing rule and left an empty cell. The comparator layout script draws its contacts and vias as plain rectangles instead.
+
+Unbalanced coupling in the first comparator routing
+---------------------------------------------------
+
+The first extraction of the drawn comparator (``signoff extract signoff/comparator.toml comparator``) gave 2.42 fF from dip to tail against 1.52 fF from din to tail, 0.38 fF from clkb to din against 0.06 fF to dip, and 1.42 fF from clkb to lp against 0.36 fF to ln. The clock track lay next to one side's tracks only, and dip had a tail track beside it where din had the vdd rail. The clock tracks were moved to the far side of each gate channel, every track of a paired net is now drawn as the mirror image of its partner's, and a second tail track was added above din. The next extraction gave 2.47 and 2.51 fF to tail, 0.06 and 0.12 fF to clkb, and 0.07 and 0.14 fF from clkb to lp and ln.
+
+Noise bench lost its measure on the extracted comparator
+--------------------------------------------------------
+
+On the extracted comparator at ss_cold the noise bench stopped with "measure latch_n_s found nothing", so the noise row was not measured. The bench waited for both latch outputs to fall to 80% of vdd. On the schematic the two sides are exactly equal and fall together, but the layout's small asymmetry let lp win while ln stayed above the knee. The bench now times the integration on the lower of the two latch outputs, which is what its method describes, and its schematic figures did not change (0.23058, 0.31764 and 0.36757 mV rms at ss_cold, tt and ff_hot).
