@@ -22,15 +22,16 @@ ccm vcm 0 2n
 
 * input levels
 * Each level is set in the middle of the previous frame, while the switches
-* are open, and holds through the next tracking phase.
-.param edge=2n
+* are open, and holds through the next tracking phase. level_shift_lsb moves
+* every level off its code centre, for runs near the code edges.
+.param edge=2n level_shift_lsb=0
 .param tl1={t0+0.5*tframe} tl2={t0+1.5*tframe} tl3={t0+2.5*tframe} tl4={t0+3.5*tframe}
 .param tl5={t0+4.5*tframe} tl6={t0+5.5*tframe} tl7={t0+6.5*tframe} tl8={t0+7.5*tframe}
 vdiff diff 0 pwl(0 {ramp0} {tl1} {ramp0} {tl1+edge} {ramp1} {tl2} {ramp1} {tl2+edge} {ramp2}
 + {tl3} {ramp2} {tl3+edge} {ramp3} {tl4} {ramp3} {tl4+edge} {ramp4} {tl5} {ramp4} {tl5+edge} {ramp5}
 + {tl6} {ramp5} {tl6+edge} {ramp6} {tl7} {ramp6} {tl7+edge} {ramp7} {tl8} {ramp7} {tl8+edge} {pair_level})
-binp inp_s 0 v = {vcm} + v(diff)/2
-binn inn_s 0 v = {vcm} - v(diff)/2
+binp inp_s 0 v = {vcm} + (v(diff) + {level_shift_lsb*lsb})/2
+binn inn_s 0 v = {vcm} - (v(diff) + {level_shift_lsb*lsb})/2
 rinp inp_s inp 100
 rinn inn_s inn 100
 
