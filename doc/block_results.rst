@@ -1,7 +1,7 @@
 Block bench results
 ===================
 
-These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. The dac and switch figures are from commit 0a056c4. The driver figures are from the same 21-transistor driver, run before the input switch's well fix, which the driver bench uses only to park its top plate at VCM. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
+These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. The dac and switch figures are from commit 0a056c4. The driver figures are from the 14-transistor driver of commit 1fcc5cb. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
 
 DAC gain and full scale
 -----------------------
@@ -81,7 +81,7 @@ The on-resistance meets its 500 ohm target at ss_cold. The droop target of 0.1 L
 DAC driver
 ----------
 
-The driver bench switches 16 unary elements of a real array at once, with VREF and VCM through 50 ohm and 2 nF, and returns them to VCM. The overlap figure is the time during which two paths both have more than 0.3 V of gate drive.
+The driver bench switches 16 unary elements of a real array at once, with VREF and VCM through 50 ohm and 2 nF, and returns them to VCM. The overlap figure is the time during which two paths both have more than 0.3 V of gate drive. The last column is the closest that any two paths came to that limit in the same runs, taken from the gate waveforms of one driver.
 
 .. list-table::
    :header-rows: 1
@@ -91,28 +91,33 @@ The driver bench switches 16 unary elements of a real array at once, with VREF a
      - tau to VREF / ground / VCM (ns)
      - return residue after 94 ns, driver part
      - overlap (ns)
+     - largest drive on two paths at once (V)
    * - tt
      - 0.020
-     - 0.062 / 0.021 / 0.069
+     - 0.059 / 0.013 / 0.062
      - 2.0e-5
      - 0
+     - 0.28
    * - ss_cold
      - 0.015
-     - 0.020 / 0.018 / 0.685
+     - 0.016 / 0.010 / 0.673
      - 2.3e-5
      - 0
+     - 0.26
    * - ss_hot
      - 0.014
-     - 0.030 / 0.023 / 0.209
-     - 2.0e-5
+     - 0.024 / 0.013 / 0.192
+     - 2.1e-5
      - 0
+     - 0.24
    * - ff_hot
      - 0.025
-     - 0.050 / 0.022 / 0.040
+     - 0.047 / 0.017 / 0.034
      - 2.4e-5
      - 0
+     - 0.20
 
-The return residue misses its 1e-5 target by a factor of two at every corner, whatever the time constant, and stands in ``signoff/pending``.
+The 21-transistor driver gave the same return residue (2.0e-5 to 2.4e-5), so the residue does not come from the driver's own switching. It misses its 1e-5 target by a factor of two at every corner and stands in ``signoff/pending``.
 
 Comparator
 ----------

@@ -83,6 +83,16 @@ Driver transistor count and simulation time
 
 The whole converter costs about 80 ms of CPU for each time point, and 97 % of its 2,850 transistors were in the 70 drivers of 36 transistors each. The driver was redrawn with 21 transistors by taking gates' supplies from the nodes that they must wait for, which keeps break-before-make with the same figures and cut the driver bench's CPU time by 44 %.
 
+Reference gate ahead of the common mode PMOS gate
+-------------------------------------------------
+
+In the first cut of the 14-transistor driver the reference gate's pull-down ended on tn, as in the 21-transistor driver, but without the stack that waited for the ground gate. At ss_cold the driver bench gave 12 ps of overlap when hi rose: pg followed tn down and reached 0.56 V while tp was still at 0.09 V, because at 1.05 V the tp inverter only starts to rise once tn is below about 0.5 V. The pull-down of pg now ends on vss through a second NMOS gated by tp, so the reference device opens only after the common mode PMOS is held off.
+
+Ground gate held at the PMOS threshold
+--------------------------------------
+
+The same first cut fed the ground gate from lo through a PMOS gated by tn and gated tn's pull-up with ng. When lo fell, ng followed lo down through that PMOS only as far as its threshold and stayed at 0.47 V, 1 ns later at ss_cold, which left tn's pull-up nearly off. The common mode path opened slowly and the ground device stayed weakly on. tn's pull-up is now gated by lo, and ng is pulled down by an NMOS on tn, which is sized so that ng falls below 0.3 V before tn passes 0.8 V.
+
 Forward-biased well in the input switch
 ---------------------------------------
 
