@@ -5,26 +5,31 @@
 * Reference gate, pg
 * The pull-down waits for tp, so the reference device opens only once the
 * common mode PMOS is held off and tn is low.
+* Lifts pg within about 0.1 ns of hi falling, and tn behind it
 xpgp pg hi vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+* Series pair, slow on purpose, the reference turn-on has ns of margin
 xpgn1 pg hi pgs vss sg13_lv_nmos w=0.6u l=0.13u
 xpgn2 pgs tp vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * Common mode NMOS gate, tn
-* The pull-up is fed from pg, so tn rises only behind the reference gate. It
-* is weak because it briefly fights the hi pull-down until pg has fallen.
+* The pull-up is fed from pg, so tn rises only behind the reference gate.
+* Weak, because it fights the hi pull-down until pg has fallen
 xtnp tn lo pg vdd sg13_lv_pmos w=0.4u l=0.13u
+* Holds tn under 0.15 V against xtnp, so tp can rise
 xtnhi tn hi vss vss sg13_lv_nmos w=1.0u l=0.13u
+* No fight on the lo side, it only discharges tn
 xtnlo tn lo vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * Common mode PMOS gate, tp
-* Sized 4:1 to switch high early
+* 4:1, so tp rises while tn is still falling
 xtpp tp tn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtpn tp tn vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Ground gate, ng
 * Fed from lo through a PMOS on tn, so ng rises only after tn has fallen.
-* The pull-down on tn must beat tn's own rise when lo falls.
+* Brings ng to 90 % within about 0.2 ns of lo rising, the wait for tn included
 xngp ng tn lo vdd sg13_lv_pmos w=0.6u l=0.13u
+* Must take ng under 0.3 V before tn passes 0.8 V when lo falls
 xngn ng tn vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * Output switches, widths scale with k

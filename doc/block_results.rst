@@ -117,7 +117,7 @@ The driver bench switches 16 unary elements of a real array at once, with VREF a
      - 0
      - 0.20
 
-The 21-transistor driver gave the same return residue (2.0e-5 to 2.4e-5), so the residue does not come from the driver's own switching. It misses its 1e-5 target by a factor of two at every corner and stands in ``signoff/pending``.
+The 21-transistor driver gave the same return residue (2.0e-5 to 2.4e-5), and a run with reltol=1e-5 gave the same figure to five digits at ss_cold and tt. With hi and lo held low at ss_cold, the held top plate drifted by 5.6 uV between 59 ns and 454 ns once the VCM rail's own change was taken out, which is the whole residue of the switched run (5.7 uV). The figure therefore measures the drift of the held top plate, not the driver's return, and the driver's own part is below what the bench resolves. It misses its 1e-5 target by a factor of two at every corner and stands in ``signoff/pending``.
 
 Comparator
 ----------

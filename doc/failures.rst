@@ -76,7 +76,7 @@ The converter bench's operating point failed through gmin and source stepping, a
 XSPICE truncation tolerance
 ---------------------------
 
-With XSPICE elements in a deck, ngspice cuts trtol from 7 to 1, which took the converter's time points up by half. The converter bench sets xtrtol=7.
+With XSPICE elements in a deck, ngspice cuts trtol from 7 to 1, which took the converter's time points up by half. The converter bench sets xtrtol, now 10 (doc/simulator_options.rst).
 
 Driver transistor count and simulation time
 -------------------------------------------
@@ -97,3 +97,23 @@ Forward-biased well in the input switch
 ---------------------------------------
 
 The first whole-converter runs read the outer ramp codes too close to mid-scale: code 64 came out as 66 at tt, 68 at ss_hot and 72 at ff_hot, but exact at ss_cold. The waveforms showed 44 uA flowing into the n input at 0.92 V while it tracked, and none at 0.08 V. The device that holds the switch's isolated well at vss during hold had its body in that well, so its source at vss was a forward-biased junction whenever the well followed a high input. The current dropped 4 mV across the source resistance and grew with temperature. The device now has its body on vss, outside the well.
+
+Driver return residue set by the held top plate
+-----------------------------------------------
+
+The 14-transistor driver left the same return residue as the 21-transistor driver, 2.0e-5 to 2.4e-5 of the step, and the figure did not change with reltol=1e-5. With hi and lo held low at ss_cold, the held top plate of the driver bench drifted by 5.6 uV between 59 ns and 454 ns after the VCM rail's change was taken out, against 5.7 uV in the switched run. The residue is the top plate's own drift after the bench's initial condition, not the driver's return. The bench does not yet take that drift out, so the figure stays as measured.
+
+Converter stopped in the input switch's well diode
+--------------------------------------------------
+
+With the 14-transistor driver and the previous options (gear, reltol=1e-4, xtrtol=7), the converter bench at tt stopped at 2.95 us with "timestep too small" in the isolated-well diode of the p-side input switch (xana.xsw_p.xiso). The stop came 0.3 ns after the comparator clock rose for the last decision of code 765, with both top plates near 0.5 V and every saved node smooth, and the five codes before it were exact. The cause was not found. With the options of doc/simulator_options.rst (trapezoidal, xtrtol=10, 5 ns largest step) the same circuit ran through and converted every code exactly.
+
+Converter decisions at ss_cold that move with the simulator options
+-------------------------------------------------------------------
+
+In the one-conversion window at ss_cold (code 64), the reference run (gear, reltol=1e-5) and the previous options took every decision correctly. Trapezoidal integration with xtrtol=10 and a 5 ns step decided the last step's -1.45 mV as positive and gave code 65, although the top plate before that clock was within 0.002 LSB of the reference and the comparator on its own bench, with the same options, tripped within 0.02 mV of its reference. Gear with xtrtol=10, and trapezoidal integration damped with xmu=0.4, decided decision 4's +0.36 mV as negative and gave code 63. The comparator's decision in the converter at ss_cold therefore depends on the integration by more than 1 mV, which its own benches do not show. The cause was not found, and no fast option set was found that keeps every decision. The converter bench keeps the trapezoidal set, and doc/simulator_options.rst records the failing test.
+
+Converter CPU time above its target
+-----------------------------------
+
+The converter bench took 1,105 s of CPU at tt (1,233 to 1,327 s at the other corners) with the 14-transistor driver and trapezoidal integration, against a target of 600 s. The driver has 14 transistors rather than about 10, because each of the four gates needs its own pull-up and pull-down and break-before-make needs the reference gate's pull-down to wait for tp. The cost per accepted time point is about 60 ms, so the remaining gain must come from fewer transistors or fewer time points. This stays open.
