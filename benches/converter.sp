@@ -113,7 +113,8 @@ xana inp inn vref vcm vdd 0 sample comp_clk q
 + lo56 lo57 lo58 lo59 lo60 lo61 lo62 lo63 lo64 lo65 lo66 lo67 lo68 lo69
 + sar_analog
 
-* Simulator options, chosen against a reltol=1e-5 run (doc/simulator_options.rst)
+* Fastest measured set that runs through, though it flips decisions at ss_cold
+* against a reltol=1e-5 run (doc/simulator_options.rst).
 * XSPICE elements would otherwise cut the truncation tolerance to 1.
 .options method=trap reltol=1e-4 xtrtol=10
 
