@@ -1,7 +1,7 @@
 Block bench results
 ===================
 
-These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. The dac figures are from commit 0a056c4 and the switch figures from commit 5f5e0e5. The driver figures are from the same 21-transistor driver, run before the input switch's well fix, which the driver bench uses only to park its top plate at VCM. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
+These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. The switch figures are from commit 5f5e0e5, and the driver figures from the 14-transistor driver of commit 1fcc5cb. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
 
 DAC gain and full scale
 -----------------------
@@ -186,7 +186,7 @@ The dac bench was rerun with this switch (commit 5f5e0e5). The sampling gain ros
 DAC driver
 ----------
 
-The driver bench switches 16 unary elements of a real array at once, with VREF and VCM through 50 ohm and 2 nF, and returns them to VCM. The overlap figure is the time during which two paths both have more than 0.3 V of gate drive.
+The driver bench switches 16 unary elements of a real array at once, with VREF and VCM through 50 ohm and 2 nF, and returns them to VCM. The overlap figure is the time during which two paths both have more than 0.3 V of gate drive. The last column is the closest that any two paths came to that limit in the same runs, taken from the gate waveforms of one driver.
 
 .. list-table::
    :header-rows: 1
@@ -196,28 +196,33 @@ The driver bench switches 16 unary elements of a real array at once, with VREF a
      - tau to VREF / ground / VCM (ns)
      - return residue after 94 ns, driver part
      - overlap (ns)
+     - largest drive on two paths at once (V)
    * - tt
      - 0.020
-     - 0.062 / 0.021 / 0.069
+     - 0.059 / 0.013 / 0.062
      - 2.0e-5
      - 0
+     - 0.28
    * - ss_cold
      - 0.015
-     - 0.020 / 0.018 / 0.685
+     - 0.016 / 0.010 / 0.673
      - 2.3e-5
      - 0
+     - 0.26
    * - ss_hot
      - 0.014
-     - 0.030 / 0.023 / 0.209
-     - 2.0e-5
+     - 0.024 / 0.013 / 0.192
+     - 2.1e-5
      - 0
+     - 0.24
    * - ff_hot
      - 0.025
-     - 0.050 / 0.022 / 0.040
+     - 0.047 / 0.017 / 0.034
      - 2.4e-5
      - 0
+     - 0.20
 
-The return residue misses its 1e-5 target by a factor of two at every corner, whatever the time constant, and stands in ``signoff/pending``.
+The 21-transistor driver gave the same return residue (2.0e-5 to 2.4e-5), and a run with reltol=1e-5 gave the same figure to five digits at ss_cold and tt. With hi and lo held low at ss_cold, the held top plate drifted by 5.6 uV between 59 ns and 454 ns once the VCM rail's own change was taken out, which is the whole residue of the switched run (5.7 uV). The figure therefore measures the drift of the held top plate, not the driver's return, and the driver's own part is below what the bench resolves. It misses its 1e-5 target by a factor of two at every corner and stands in ``signoff/pending``.
 
 Comparator
 ----------

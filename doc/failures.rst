@@ -82,12 +82,22 @@ The converter bench's operating point failed through gmin and source stepping, a
 XSPICE truncation tolerance
 ---------------------------
 
-With XSPICE elements in a deck, ngspice cuts trtol from 7 to 1, which took the converter's time points up by half. The converter bench sets xtrtol=7.
+With XSPICE elements in a deck, ngspice cuts trtol from 7 to 1, which took the converter's time points up by half. The converter bench sets xtrtol, now 10 (doc/simulator_options.rst).
 
 Driver transistor count and simulation time
 -------------------------------------------
 
 The whole converter costs about 80 ms of CPU for each time point, and 97 % of its 2,850 transistors were in the 70 drivers of 36 transistors each. The driver was redrawn with 21 transistors by taking gates' supplies from the nodes that they must wait for, which keeps break-before-make with the same figures and cut the driver bench's CPU time by 44 %.
+
+Reference gate ahead of the common mode PMOS gate
+-------------------------------------------------
+
+In the first cut of the 14-transistor driver the reference gate's pull-down ended on tn, as in the 21-transistor driver, but without the stack that waited for the ground gate. At ss_cold the driver bench gave 12 ps of overlap when hi rose: pg followed tn down and reached 0.56 V while tp was still at 0.09 V, because at 1.05 V the tp inverter only starts to rise once tn is below about 0.5 V. The pull-down of pg now ends on vss through a second NMOS gated by tp, so the reference device opens only after the common mode PMOS is held off.
+
+Ground gate held at the PMOS threshold
+--------------------------------------
+
+The same first cut fed the ground gate from lo through a PMOS gated by tn and gated tn's pull-up with ng. When lo fell, ng followed lo down through that PMOS only as far as its threshold and stayed at 0.47 V, 1 ns later at ss_cold, which left tn's pull-up nearly off. The common mode path opened slowly and the ground device stayed weakly on. tn's pull-up is now gated by lo, and ng is pulled down by an NMOS on tn, which is sized so that ng falls below 0.3 V before tn passes 0.8 V.
 
 Forward-biased well in the input switch
 ---------------------------------------
@@ -143,3 +153,23 @@ Noise bench lost its measure on the extracted comparator
 --------------------------------------------------------
 
 On the extracted comparator at ss_cold the noise bench stopped with "measure latch_n_s found nothing", so the noise row was not measured. The bench waited for both latch outputs to fall to 80% of vdd. On the schematic the two sides are exactly equal and fall together, but the layout's small asymmetry let lp win while ln stayed above the knee. The bench now times the integration on the lower of the two latch outputs, which is what its method describes, and its schematic figures did not change (0.23058, 0.31764 and 0.36757 mV rms at ss_cold, tt and ff_hot).
+
+Driver return residue set by the held top plate
+-----------------------------------------------
+
+The 14-transistor driver left the same return residue as the 21-transistor driver, 2.0e-5 to 2.4e-5 of the step, and the figure did not change with reltol=1e-5. With hi and lo held low at ss_cold, the held top plate of the driver bench drifted by 5.6 uV between 59 ns and 454 ns after the VCM rail's change was taken out, against 5.7 uV in the switched run. The residue is the top plate's own drift after the bench's initial condition, not the driver's return. The bench does not yet take that drift out, so the figure stays as measured.
+
+Converter stopped in the input switch's well diode
+--------------------------------------------------
+
+With the 14-transistor driver and the previous options (gear, reltol=1e-4, xtrtol=7), the converter bench at tt stopped at 2.95 us with "timestep too small" in the isolated-well diode of the p-side input switch (xana.xsw_p.xiso). The stop came 0.3 ns after the comparator clock rose for the last decision of code 765, with both top plates near 0.5 V and every saved node smooth, and the five codes before it were exact. The cause was not found. With the options of doc/simulator_options.rst (trapezoidal, xtrtol=10, 5 ns largest step) the same circuit ran through and converted every code exactly.
+
+Converter decisions at ss_cold that move with the simulator options
+-------------------------------------------------------------------
+
+In the one-conversion window at ss_cold (code 64), the reference run (gear, reltol=1e-5) and the previous options took every decision correctly. Trapezoidal integration with xtrtol=10 and a 5 ns step decided the last step's -1.45 mV as positive and gave code 65, although the top plate before that clock was within 0.002 LSB of the reference and the comparator on its own bench, with the same options, tripped within 0.02 mV of its reference. Gear with xtrtol=10, and trapezoidal integration damped with xmu=0.4, decided decision 4's +0.36 mV as negative and gave code 63. The comparator's decision in the converter at ss_cold therefore depends on the integration by more than 1 mV, which its own benches do not show. The cause was not found, and no fast option set was found that keeps every decision. The converter bench keeps the trapezoidal set, and doc/simulator_options.rst records the failing test.
+
+Converter CPU time above its target
+-----------------------------------
+
+The converter bench took 1,105 s of CPU at tt (1,233 to 1,327 s at the other corners) with the 14-transistor driver and trapezoidal integration, against a target of 600 s. The driver has 14 transistors rather than about 10, because each of the four gates needs its own pull-up and pull-down and break-before-make needs the reference gate's pull-down to wait for tp. The cost per accepted time point is about 60 ms, so the remaining gain must come from fewer transistors or fewer time points. This stays open.
