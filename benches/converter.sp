@@ -114,9 +114,9 @@ xana inp inn vref vcm vdd 0 sample comp_clk q
 + lo56 lo57 lo58 lo59 lo60 lo61 lo62 lo63 lo64 lo65 lo66 lo67 lo68 lo69
 + sar_analog
 
-* Fastest measured set that runs through, though it flips decisions at ss_cold
-* against a reltol=1e-5 run (doc/simulator_options.rst).
-* XSPICE elements would otherwise cut the truncation tolerance to 1.
+* Simulator options, chosen against a reltol=1e-5 run (doc/simulator_options.rst)
+* XSPICE elements would otherwise cut the truncation tolerance to 1. Steps
+* longer than 0.3 ns moved the comparator's trip point by over 1 mV at ss_cold.
 .options method=trap reltol=1e-4 xtrtol=10
 
 .control
@@ -125,7 +125,7 @@ save v(xana.top_p) v(xana.top_n) v(xana.clock_i) v(q) v(sample) v(xana.bp0) v(xa
 * add four units to element 0 on side p while the pair tracks
 * The control block reads no parameters, so the times are tpair + 40 ns and tend.
 stop when time > 4065.625n
-tran 0.5n 5045.625n 0 5n uic
+tran 0.5n 5045.625n 0 0.3n uic
 let unit = @c.xana.xarr_p.xe0u0.c1[capacitance]
 alter @c.xana.xarr_p.xe0u0.c1[capacitance] = 2*unit
 alter @c.xana.xarr_p.xe0u1.c1[capacitance] = 2*unit

@@ -62,7 +62,78 @@ A single lv NMOS with its gate at ground leaks about 40 nA/um at ff_hot when the
 
 The remedies measured so far fall short. A longer channel leaks more at ff_hot, not less (1.55, 3.6, 6.8 and 9.7 nA/um at L of 0.13, 0.18, 0.25 and 0.35 um, Vds 1 V, Vgs 0), because the model's threshold is highest at the shortest length. A series pair with a floating midpoint leaks 4.1 times less at the same width, but needs twice the width in each device for the same on-resistance, which leaves a factor of about two. The leakage falls by a factor of three for every 50 mV of negative gate drive, and by 5.9 for a well 0.6 V below the source. Either a gate held about 0.1 V below the lower terminal or a well 0.6 V below vss during hold would meet the target, but the switch has no node below vss, and the oxide limit leaves only 0.1 V below it for the gate.
 
-A thick-oxide main switch (sg13_hv_nmos) leaks about 150 times less (10 pA/um at ff_hot, L of 0.45 um) but needs about ten times the width for the same on-resistance. A 30/0.45 um device with a 0.87 pF bootstrap capacitor drooped by 0.096 LSB at ff_hot with 359 ohm at ss_hot. It also lowered the sampling gain by 0.8 to 1.0 % and, without retuning the rest of the switch, gave a line error of 0.31 LSB and 1.50 V across xcontrolstart at ff_hot, so it was not kept. This stays open.
+A thick-oxide main switch (sg13_hv_nmos) leaks about 150 times less (10 pA/um at ff_hot, L of 0.45 um) but needs about ten times the width for the same on-resistance. A 30/0.45 um device with a 0.87 pF bootstrap capacitor drooped by 0.096 LSB at ff_hot with 359 ohm at ss_hot. It also lowered the sampling gain by 0.8 to 1.0 % and, without retuning the rest of the switch, gave a line error of 0.31 LSB and 1.50 V across xcontrolstart at ff_hot, so it was not kept.
+
+The thick-oxide switch was then retuned together with the devices around it, and each trial was run on the switch bench at the corners named.
+
+- A 24/0.45 um main switch in eight fingers, a 0.73 pF bootstrap capacitor and 2 um boost, discharge and bottom-plate devices drooped by 0.085 LSB at ff_hot, with 280 ohm at ss_cold and a line error of at most 0.067 LSB. The larger gate drew its charge from the bootstrap capacitor so quickly at turn-on that the bottom plate fell to -0.115 V, and 1.44 V stood across xcontrolstart at ff_hot. It was dropped.
+- A 16/0.45 um main switch with a 0.49 pF capacitor, a 4 um bottom-plate pull-down and a 1 um boost device met every figure at ff_hot and ss_cold (droop 0.046 LSB, 428 ohm), but the thick-oxide device loses far more drive when hot than the lv one, and the on-resistance was 692 ohm at ss_hot and 472 ohm at ff, 85 C, 1.05 V. It was dropped to keep the on-resistance under 500 ohm at every corner.
+- At 24 um with a 5 um pull-down and a 1.5 um boost device the bottom plate stayed within 0.08 V of vss and every gate within VDD plus 0.075 V. The gate discharge then set the line error. With 1.5 um discharge devices the held value at 0 V through 1 kohm was 0.084 LSB off the line at ff_hot, because the larger channel charge pulls the input 0.08 V below ground at turn-off. With 1 um devices that fell to 0.031 LSB but the bow through 100 ohm grew to 0.080 LSB. 1.25 um gave at most 0.065 LSB at any corner (commit 33a20c7), but the held value then depended on the previous sample (see Input switch memory of the previous sample).
+- A 0.6/1 um input device in place of the 0.3/1 um one let the bottom plate reach 90 % of a 1 V input 16 ns instead of 18 ns after sample at ss_cold, but raised the line error through 1 kohm at ff_hot to 0.078 LSB, so it was dropped.
+- A 1.44 pF bootstrap capacitor at 24 um halved that memory, but with the 1.25 um discharge devices the bow through 100 ohm reached 0.120 LSB at ff_hot. It was 0.157, 0.099, 0.072 and 0.054 LSB with 1, 1.5, 2 and 2.5 um devices, so 2.5 um was taken.
+- The higher drive of the larger capacitor lowered the on-resistance at ss_hot from 447 to 404 ohm, so the main switch was shrunk to 21 um, which lowers the memory, the droop and the loss of gain. This is the kept switch (commit eb2d41b).
+
+The kept switch droops by 0.073 LSB at ff_hot and 0.059 LSB at ff, 85 C, 1.05 V, with at most 459 ohm (ss_hot) and a line error of at most 0.050 LSB. The sampling gain falls by about 0.6 % and alpha by about 0.6 % at tt, because the thick-oxide device adds overlap and junction capacitance on the top plate. The two move together over the corners, so the spread of the full scale is unchanged at 0.19 %. The turn-off current rose to 86 to 283 uA. It is the larger channel charge (11 to 29 fC a turn-off, delivered before the gate reaches 0.3 V), and the bottom plate is still released only 0.09 to 0.24 ns after that.
+
+The thick-oxide switch was not taken into the design, because every analog block of the converter is to be built on sg13_lv devices, and because of its memory of the previous sample below, which reaches 0.116 LSB at ff_hot from 1 kohm. The lv switch of commit 8ddf595 stays, and its in-range droop of 1.06 LSB at ff_hot stays open in ``signoff/pending``.
+
+Input switch memory of the previous sample
+------------------------------------------
+
+The thick-oxide switch holds a 1 V input lower when the top plate starts the track from 0 V than when it starts from 1 V. The switch bench does not print this. It was measured in a copy of the switch bench deck, on the held values 6 ns after turn-off, comparing the track at 1 V after a 0 V sample with the track at 1 V after a 1 V sample. The step down, from 1 V to 0 V, gives no error (under 0.001 LSB). The likely reason is that at a low input the top plate sits below VDD, where xcharge can top the bootstrap capacitor up again.
+
+After a 1 V step the bootstrap capacitor ends the track 11.5 mV higher (1.204 V against 1.193 V at ff_hot, 100 ohm, 24 um and 0.73 pF), and the difference builds up 2 to 8 ns after sample. The likely path is the main switch's gate-to-drain overlap. The bootstrap node floats from the moment the gate starts to rise, and as the top plate moves from the previous sample to the input, the overlap couples that move into the node. The boosted gate, and with it the channel charge at turn-off, then depends on the previous sample. The error should then grow with the overlap and the channel charge and fall with the bootstrap capacitance, roughly as the square of the width over the capacitance. The two thick-oxide switches in the table follow that within about 20 %. A thick-oxide xcharge (8/0.4 um) or a 4/0.3 um lv one changed it by less than 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch (commit)
+     - Corner
+     - 100 ohm (LSB)
+     - 1 kohm (LSB)
+     - 5.0 to 5.5 kohm (LSB)
+   * - lv 3 um, 0.15 pF (8ddf595)
+     - ff_hot
+     - -0.022
+     - -0.045
+     - -0.083
+   * - thick oxide 24 um, 0.73 pF (33a20c7)
+     - tt
+     - -0.110
+     - -0.182
+     - -0.221
+   * - thick oxide 24 um, 0.73 pF (33a20c7)
+     - ff_hot
+     - -0.168
+     - -0.293
+     - -0.398
+   * - thick oxide 21 um, 1.44 pF (eb2d41b)
+     - tt
+     - -0.052
+     - -0.080
+     - -0.085
+   * - thick oxide 21 um, 1.44 pF (eb2d41b)
+     - ss_cold
+     - -0.038
+     - -0.056
+     - not run
+   * - thick oxide 21 um, 1.44 pF (eb2d41b)
+     - ss_hot
+     - -0.035
+     - -0.050
+     - not run
+   * - thick oxide 21 um, 1.44 pF (eb2d41b)
+     - ff_hot
+     - -0.076
+     - -0.116
+     - -0.145
+   * - thick oxide 21 um, 1.44 pF (eb2d41b)
+     - ff, 85 C, 1.05 V
+     - -0.062
+     - -0.093
+     - not run
+
+The kept switch still has two to three times the memory of the lv switch, and at ff_hot it passes 0.1 LSB between 100 ohm and 1 kohm of source impedance. This stays open. Another halving would need a bootstrap capacitor of about 2.9 pF.
 
 Driver bench with no DC path on the top plate
 ---------------------------------------------

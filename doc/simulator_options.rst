@@ -1,7 +1,7 @@
 Converter simulator options
 ===========================
 
-The converter bench runs with trapezoidal integration, reltol=1e-4, a truncation tolerance of 10 (xtrtol, which ngspice otherwise cuts to 1 when a deck holds XSPICE elements) and a largest time step of 5 ns. These options are set in ``benches/converter.sp`` only. Every other bench keeps the options of ``signoff/dabsarcal.toml`` (gear, reltol=1e-4). They do not yet pass every test at ss_cold, as the results below show.
+The converter bench runs with trapezoidal integration, reltol=1e-4, a truncation tolerance of 10 (xtrtol, which ngspice otherwise cuts to 1 when a deck holds XSPICE elements) and a largest time step of 0.3 ns. These options are set in ``benches/converter.sp`` only. Every other bench keeps the options of ``signoff/dabsarcal.toml`` (gear, reltol=1e-4), with a largest step of 0.1 ns or less.
 
 How the options were judged
 ---------------------------
@@ -146,9 +146,56 @@ No set that was measured passes every test at ss_cold:
 * Gear with xtrtol=10 and a 5 ns step, trapezoidal integration damped with xmu=0.4, and trapezoidal integration with reltol=5e-5 take decision 4 wrongly and give code 63.
 * Trapezoidal integration with reltol=1e-5 keeps every decision, so the error at reltol=1e-4 is one of accuracy, not of the method. It costs as much CPU as the reference.
 
-The deck carries the trapezoidal set for now, because it is the only fast set that ran the whole converter through at tt, and its ramp codes at ss_cold must be read with the error above in mind. At tt, trapezoidal integration kept the top plate four times closer to the reference than gear at the same reltol. A looser truncation tolerance (20), a looser reltol (2e-4) or a longer step (10 ns) gave no further gain in CPU time, and the first two moved the top plate or the trip point further from the reference.
+At tt, trapezoidal integration kept the top plate four times closer to the reference than gear at the same reltol. A looser truncation tolerance (20), a looser reltol (2e-4) or a longer step (10 ns) gave no further gain in CPU time, and the first two moved the top plate or the trip point further from the reference.
 
-On the whole converter bench (commit 01cac1b, schematic) the trapezoidal set gave:
+Largest step
+------------
+
+The comparator's own bench, with its inputs held through 600 ohm, hides the error, because it bleeds the comparator's kickback away. The comparator offset bench now samples its inputs onto floating top plates behind real drivers, as the converter does, and there the error shows. With the extracted comparator at ss_cold and no mismatch, a copy of that bench with a finer search (twelve halvings of +-2 mV) gave these trip points. The reference is gear with reltol=1e-5 and a 0.1 ns step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - trip point (mV)
+     - CPU (s)
+   * - reference: gear, reltol=1e-5, step 0.1 ns
+     - 0.315
+     - 46
+   * - gear, reltol=1e-4, step 0.1 ns (the comparator benches)
+     - 0.316
+     - 31
+   * - trap, reltol=1e-5, trtol=10, step 5 ns
+     - 0.315
+     - 34
+   * - trap, reltol=1e-4, trtol=10, step 5 ns
+     - 1.609
+     - 21
+   * - trap, reltol=1e-4, trtol=10, step 1 ns
+     - 1.605
+     - 22
+   * - trap, reltol=1e-4, trtol=10, step 0.5 ns
+     - 1.595
+     - 23
+   * - trap, reltol=1e-4, trtol=10, step 0.3 ns
+     - 0.311
+     - 22
+   * - trap, reltol=1e-4, trtol=10, step 0.2 ns
+     - 0.316
+     - 23
+   * - trap, reltol=1e-4, trtol=10, step 0.1 ns
+     - 0.317
+     - 27
+   * - trap, reltol=1e-4, trtol=7, step 5 ns
+     - -0.058
+     - 23
+   * - gear, reltol=1e-4, trtol=10, step 5 ns
+     - -0.306
+     - 25
+
+trtol stands for xtrtol here, because that bench holds no XSPICE element. A largest step of 0.5 ns or more moves the trip point by about 1.3 mV, and 0.3 ns or less keeps it within 5 uV of the reference, whatever the method. The previous options took the 0.5 ns print step as their largest step, which explains the one-off codes at ss_cold in the first review. On the converter window at tt (commit 2fe957b, trap, reltol=1e-4, xtrtol=10) a largest step of 0.3 ns took 189 s against 142 s for 5 ns on the same loaded machine, and converted the window's level to code 64. The converter bench therefore runs with trap, reltol=1e-4, xtrtol=10 and a largest step of 0.3 ns.
+
+With a largest step of 5 ns, the whole converter bench (commit 01cac1b, schematic) gave:
 
 .. list-table::
    :header-rows: 1
