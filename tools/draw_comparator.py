@@ -169,10 +169,13 @@ TRACKS = {
     "p1_sd": {"tail": 0, "vdd": 0, "dip": 1, "din": 2},
 }
 
-# Second tracks that copy a net, so that dip and din each lie between two tail tracks
-SHIELDS = {("p1_sd", "tail"): 3}
+# Second tracks that copy a net over its whole extent: dip and din each lie
+# between two tail tracks, and inp and inn between two vdd tracks.
+SHIELDS = {("p1_sd", "tail"): 3, ("p1_gate", "vdd"): 3}
 
 # Metal3 columns: net, device and strip index (or "right" edge), offset, channels joined
+# The tail column is moved from its strip onto the axis, midway between the dip
+# and din columns.
 COLUMNS_LEFT = [
     ("vss", "xsn1", 0, 0.0, ["vss_rail", "n_sd"]),
     ("q", "xsn1", 1, 0.45, ["n_gate", "n_sd", "p2_gate", "p2_sd"]),
@@ -183,7 +186,7 @@ COLUMNS_LEFT = [
 ]
 COLUMNS_SINGLE = [
     ("vss", "xtail2", 1, 0.0, ["vss_rail", "n_sd"]),
-    ("tail", "xtail1", 1, 0.0, ["p2_sd", "p1_sd"]),
+    ("tail", "xtail1", 1, -0.26, ["p2_sd", "p1_sd"]),
     ("clkb", "xclkbn", 1, 0.0, ["n_gate", "n_sd", "p2_gate", "p2_sd"]),
     ("clk", "xclkbn", "right", 0.5, ["n_gate", "p2_gate"]),
 ]
@@ -284,10 +287,13 @@ def symmetric_row(left, axis):
 
 
 # Vertical plan
+def track_count(channel):
+    return max(list(TRACKS[channel].values())
+               + [track for (name, _), track in SHIELDS.items() if name == channel]) + 1
+
+
 def channel_ys(channel, nearest, direction):
-    count = max(list(TRACKS[channel].values())
-                + [track for (name, _), track in SHIELDS.items() if name == channel]) + 1
-    return [nearest + direction * PITCH * index for index in range(count)]
+    return [nearest + direction * PITCH * index for index in range(track_count(channel))]
 
 
 print("Placing devices")
@@ -298,19 +304,19 @@ pair_row += [(name, strips, gate, True) for name, strips, gate in reversed(PAIR_
 
 track_y = {}
 rail_y = {"vss_rail": 0.0}
-n_gates = max(TRACKS["n_gate"].values()) + 1
+n_gates = track_count("n_gate")
 n_y = RAIL_MARGIN + PITCH * n_gates
 track_y["n_gate"] = channel_ys("n_gate", n_y - PITCH, -1)
 n_top = n_y + max(size_of(name)[1] / size_of(name)[3] for name, _, _, _ in nmos_row)
 track_y["n_sd"] = channel_ys("n_sd", n_top + PITCH, 1)
 
-p2_gates = max(TRACKS["p2_gate"].values()) + 1
+p2_gates = track_count("p2_gate")
 p2_y = track_y["n_sd"][-1] + 2 * PITCH + PITCH * p2_gates
 track_y["p2_gate"] = channel_ys("p2_gate", p2_y - PITCH, -1)
 p2_top = p2_y + max(size_of(name)[1] / size_of(name)[3] for name, _, _, _ in pmos_row)
 track_y["p2_sd"] = channel_ys("p2_sd", p2_top + PITCH, 1)
 
-p1_gates = max(TRACKS["p1_gate"].values()) + 1
+p1_gates = track_count("p1_gate")
 p1_y = track_y["p2_sd"][-1] + PITCH + PITCH * p1_gates
 track_y["p1_gate"] = channel_ys("p1_gate", p1_y - PITCH, -1)
 p1_top = p1_y + max(size_of(name)[1] / size_of(name)[3] for name, _, _, _ in pair_row)
@@ -326,8 +332,8 @@ for entries, end, y, sd, gate, gap in (
     if end:
         place_row([(*end, False)], x_end, y, gap, sd, gate)
 
-x_left = min(record["x0"] for record in devices.values()) - 1.0
 x_right = max(record["x1"] for record in devices.values()) + 1.0
+x_left = -x_right
 
 
 def column_x(device, key, offset, mirrored):
@@ -366,15 +372,27 @@ def net_y(channel, net):
 
 
 # Source, drain and gate connections
+# A paired net whose track lies nearer the devices than its partner's is given
+# strips or gates as long as the partner's, which run on past its own track.
+# Both sides then carry the same poly or Metal1 over the well and under the
+# other tracks.
+def reach(channel, net):
+    y = net_y(channel, net)
+    partner = SIDE.get(net)
+    if partner in TRACKS.get(channel, {}) and TRACKS[channel][partner] > TRACKS[channel][net]:
+        return y, net_y(channel, partner)
+    return y, y
+
+
 print("Drawing device connections")
 segments = {}
 for channel, net, x, kind, record in terminals:
-    y = net_y(channel, net)
+    y, end = reach(channel, net)
     if kind == "sd":
-        box("m1", x - 0.08, record["top"] - 0.1, x + 0.08, y)
+        box("m1", x - 0.08, record["top"] - 0.1, x + 0.08, end)
     else:
         half = record["length"] / 2
-        box("poly", x - half, y, x + half, record["y"])
+        box("poly", x - half, end, x + half, record["y"])
         box("poly", x - max(half, 0.15), y - 0.15, x + max(half, 0.15), y + 0.15)
         square("cont", x, y, 0.16)
     square("m1", x, y, 0.32)
@@ -382,24 +400,30 @@ for channel, net, x, kind, record in terminals:
     segments.setdefault((channel, net), []).append(x)
 
 # Metal3 columns
+# A column of a paired net spans its partner's tracks as well, so that both
+# columns run equally far beside their neighbours.
+def column_extent(net, channels):
+    ys = [y for name in {net, SIDE.get(net, net)} for channel in channels for y in net_ys(channel, name)]
+    return min(ys) - 0.2, max(ys) + 0.2
+
+
 print("Drawing columns")
 for net, x, channels in columns:
-    ys = [(channel, y) for channel in channels for y in net_ys(channel, net)]
-    box("m3", x - TRACK / 2, min(y for _, y in ys) - 0.2, x + TRACK / 2, max(y for _, y in ys) + 0.2)
-    for channel, y in ys:
+    low, high = column_extent(net, channels)
+    box("m3", x - TRACK / 2, low, x + TRACK / 2, high)
+    for channel in channels:
         if channel == "cap":
             continue
-        square("via2", x, y, 0.19)
-        if channel not in rail_y:
-            segments.setdefault((channel, net), []).append(x)
+        for y in net_ys(channel, net):
+            square("via2", x, y, 0.19)
+            if channel not in rail_y:
+                segments.setdefault((channel, net), []).append(x)
 
 for index, (net, x, channels) in enumerate(columns):
-    ys = [y for c in channels for y in net_ys(c, net)]
-    low, high = min(ys), max(ys)
+    low, high = column_extent(net, channels)
     for other, x_other, channels_other in columns[index + 1:]:
-        ys_other = [y for c in channels_other for y in net_ys(c, other)]
-        low_other, high_other = min(ys_other), max(ys_other)
-        if other != net and abs(x - x_other) < 0.6 and low < high_other + 0.6 and low_other < high + 0.6:
+        low_other, high_other = column_extent(other, channels_other)
+        if other != net and abs(x - x_other) < 0.6 and low < high_other + 0.2 and low_other < high + 0.2:
             raise SystemExit(f"columns {net} and {other} collide at x={x:.2f}")
 
 # Metal2 tracks
@@ -408,6 +432,18 @@ print("Drawing tracks")
 for (channel, net), xs in list(segments.items()):
     if net in SIDE and channel != "p1_gate":
         xs += [-x for x in segments.get((channel, SIDE[net]), [])]
+
+# The outer units of the pair have inp gates, so inn's track is drawn as long as
+# inp's and the dip and din columns cross both.
+segments[("p1_gate", "inn")] += segments[("p1_gate", "inp")]
+
+# The clock inverter sits at the right end. Its gate tracks are drawn out to the
+# mirror image of that end, so that the dip, din, lp and ln columns on both
+# sides cross them equally.
+for channel in ("n_gate", "p2_gate"):
+    for net in ("clk", "clkb"):
+        xs = segments[(channel, net)]
+        xs += [-x for x in list(xs)]
 
 spans = {}
 for (channel, net), xs in segments.items():
@@ -429,9 +465,11 @@ for (channel, net), xs in segments.items():
                         and x0 < other_x1 + 0.25 and other_x0 < x1 + 0.25:
                     raise SystemExit(f"tracks {net} and {other} collide in {channel} "
                                      f"({x0:.2f}..{x1:.2f} against {other_x0:.2f}..{other_x1:.2f})")
-        for y in net_ys(channel, net):
-            box("m2", x0, y - TRACK / 2, x1, y + TRACK / 2)
+        box("m2", x0, y - TRACK / 2, x1, y + TRACK / 2)
         spans.setdefault((channel, net), []).append((x0, x1))
+    if (channel, net) in SHIELDS:
+        y = track_y[channel][SHIELDS[(channel, net)]]
+        box("m2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
 
 # Supply rails with substrate and well ties
 print("Drawing rails and wells")
