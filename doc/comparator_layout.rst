@@ -9,7 +9,7 @@ The double-tail comparator (``circuits/comparator.spice``) is the only block of 
 Floorplan
 ---------
 
-The cell is 20.06 um wide and 37.90 um tall, 760.27 um2, with the rows below from bottom to top.
+The cell is 21.47 um wide and 38.50 um tall, 826.6 um2, with the rows below from bottom to top. It is symmetric about the axis except for the clock inverter at the right end, whose width is left free at the left end as well.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,15 @@ Each side of the input pair is drawn as two units of two 3 um fingers (12 um, fo
 
 Every other device except the clock inverter has its partner mirrored about the vertical axis of the cell: the reset devices, the latch, the second-stage input switches, the buffers, the two halves of the SR latch and the integration capacitors. The first-stage and latch tails lie on the axis.
 
-The wiring is balanced as well. Each track of a paired net (dip and din, lp and ln, lpb and lnb, q and qb, sp and rp) is the mirror image of its partner's, dip and din each lie between two tail tracks, and the clock tracks are the farthest from the devices in both gate channels. The extraction below gives these wiring capacitances, each the sum over every neighbour.
+The wiring is balanced as well, because the comparator decides on floating top plates and a few tenths of a femtofarad more on one side shows up as offset (see the section on systematic offset in ``doc/failures.rst``). The script draws the following:
+
+- Each track of a paired net (dip and din, lp and ln, lpb and lnb, q and qb, sp and rp) is the mirror image of its partner's.
+- Where two partners lie on different tracks of one channel, the strips or gates of the net nearer the devices run on to its partner's track, and the Metal3 column of either net spans the tracks of both.
+- The clock tracks are the farthest from the devices in both gate channels, and run out to the mirror image of the clock inverter's end.
+- dip and din each lie between two tail tracks, and inp and inn between two vdd tracks. The inn track is as long as the inp track, so the dip and din columns cross both.
+- The tail column lies on the axis.
+
+The extraction of commit 2df362c gives these wiring capacitances, each the sum over every neighbour.
 
 .. list-table::
    :header-rows: 1
@@ -48,17 +56,19 @@ The wiring is balanced as well. Each track of a paired net (dip and din, lp and 
      - p side (fF)
      - n side (fF)
    * - dip, din
-     - 9.80
-     - 10.01
+     - 10.14
+     - 10.15
    * - lp, ln
-     - 10.65
-     - 11.07
+     - 11.02
+     - 11.13
    * - lpb, lnb
-     - 5.01
-     - 4.94
+     - 5.09
+     - 5.00
    * - q, qb
-     - 10.25
-     - 11.72
+     - 10.89
+     - 12.82
+
+The couplings of dip and din to each node that moves while the comparator integrates (tail, lp, ln, clk and clkb) differ between the sides by at most 0.01 fF. The q and qb tracks are not mirror images in the gate channels, so qb lies next to clkb (4.32 fF, against 0.11 fF from q). Both outputs are held by the SR latch while the comparator decides, and balancing this coupling in a copy of the extracted netlist moved the offset by about 0.01 mV.
 
 Ports and probes
 ----------------
@@ -93,7 +103,7 @@ Every port and the four inner nets that the benches probe are labelled on Metal2
 Verification
 ------------
 
-``signoff run signoff/comparator.toml`` checks the layout with the kit's KLayout DRC deck, matches it to the schematic with Magic and netgen, and runs the noise bench on the extracted netlist at tt, ss_cold and ff_hot. It passed with the layout script, schematic and noise bench of commit 92e36b8, with the figures below.
+``signoff run signoff/comparator.toml`` checks the layout with the kit's KLayout DRC deck, matches it to the schematic with Magic and netgen, and runs the noise bench on the extracted netlist at tt, ss_cold and ff_hot. It passed with the layout script, schematic and noise bench of commit 2df362c, with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -105,15 +115,15 @@ Verification
    * - LVS
      - 28 devices and 7 ports match
    * - Wiring
-     - 78.94 fF, capacitance only
+     - 88.98 fF, capacitance only
    * - Noise, extracted
-     - 0.30177 mV rms at tt, 0.21909 at ss_cold, 0.34928 at ff_hot (limit 0.6)
+     - 0.28684 mV rms at tt, 0.20806 at ss_cold, 0.33217 at ff_hot (limit 0.6)
    * - Planted fault
      - caught by LVS
 
-The kit's ``run_drc.py`` run by hand on one thread (``--mp=1 --no_density``) also reported no violation.
+The kit's ``run_drc.py`` run by hand on one thread (``--mp=1 --no_density``) reported no violation on the layout of commit 92e36b8. It was not run on the present layout.
 
-In ``signoff/dabsarcal.toml`` the comparator has its layout key, so every bench there simulates the extracted netlist. The figures below are from ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``, with and without ``--schematic``. The schematic has no estimated wire loads now, so its decision is a little faster than in the README.
+In ``signoff/dabsarcal.toml`` the comparator has its layout key, so every bench there simulates the extracted netlist. The benches load the comparator as the converter does (``benches/comparator_fixture.spice``). The figures below are nominal, without mismatch, from ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER --samples 0`` on the layout of commit 2df362c and on the layout before it (commit 128e505). The offset bench searches in 0.31 mV steps, so the rows marked fine come from a copy of its run folder with 12 halvings of +-2 mV (1 uV steps), run by ngspice directly. The same copy with the schematic's subcircuit gives the schematic column.
 
 .. list-table::
    :header-rows: 1
@@ -122,19 +132,58 @@ In ``signoff/dabsarcal.toml`` the comparator has its layout key, so every bench 
      - Corner
      - Figure
      - Schematic
-     - Extracted
-   * - comparator_delay
-     - ss_cold
-     - slowest decision of 40 samples (ns)
-     - 1.8695
-     - 2.3252
+     - Extracted, 128e505
+     - Extracted, 2df362c
    * - comparator_offset
      - tt
-     - offset sigma of 40 samples (mV)
-     - 3.026
-     - 2.628
+     - offset (mV)
+     - not run
+     - 0.78037
+     - -0.15814
+   * - comparator_offset
+     - ss_cold
+     - offset (mV)
+     - not run
+     - not run
+     - -0.14648
+   * - comparator_offset
+     - ff_hot
+     - offset (mV)
+     - not run
+     - not run
+     - -0.15901
+   * - comparator_offset, fine
+     - tt
+     - offset (mV)
+     - -0.0005
+     - 0.834
+     - -0.040
+   * - comparator_offset, fine
+     - ss_cold
+     - offset (mV)
+     - -0.0005
+     - 0.316
+     - -0.062
+   * - comparator_offset, fine
+     - ff_hot
+     - offset (mV)
+     - -0.0044
+     - 1.372
+     - -0.045
+   * - comparator_history
+     - tt
+     - trip after a high and a low decision (mV)
+     - not run
+     - 1.2933, 0.43367
+     - 0.41241, -0.42897
+   * - comparator_delay
+     - ss_cold
+     - decision time (ns)
+     - not run
+     - 2.2628
+     - 2.3349
 
-The extracted netlist holds every pair finger as its own device with its own mismatch draw, so its 40 offset samples are other draws than the schematic's, and the two sigmas differ by about what 40 samples allow. The extracted wiring adds about 10 fF to each first-stage output and 11 fF to each latch node, against the 1 fF that the schematic used to estimate, and this is why the decision is slower.
+The history bench's spread (0.84 mV at tt) follows the drivers' unequal impedances and not the layout, as the section on decisions that follow the bottom-plate state in ``doc/failures.rst`` describes. The decision time of 128e505 comes from a copy of the delay bench's run folder with that commit's netlist. The longer strips, gates and columns that balance the two sides add about 10 fF of wiring and 0.07 ns to the decision at ss_cold. The 40-sample offset and delay rows were not rerun for this layout. On the layout before commit 2df362c they gave an offset sigma of 2.628 mV at tt and a slowest decision of 2.3252 ns at ss_cold, on the benches of that time.
 
 Planted fault
 -------------

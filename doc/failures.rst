@@ -143,3 +143,18 @@ Noise bench lost its measure on the extracted comparator
 --------------------------------------------------------
 
 On the extracted comparator at ss_cold the noise bench stopped with "measure latch_n_s found nothing", so the noise row was not measured. The bench waited for both latch outputs to fall to 80% of vdd. On the schematic the two sides are exactly equal and fall together, but the layout's small asymmetry let lp win while ln stayed above the knee. The bench now times the integration on the lower of the two latch outputs, which is what its method describes, and its schematic figures did not change (0.23058, 0.31764 and 0.36757 mV rms at ss_cold, tt and ff_hot).
+
+Systematic comparator offset on floating top plates
+---------------------------------------------------
+
+With the benches on floating top plates, the extracted comparator of commit 128e505 showed a nominal offset of +0.834 mV at tt, +0.316 mV at ss_cold and +1.372 mV at ff_hot, against less than 0.005 mV for the schematic (comparator_offset, copies of the bench with 12 halvings of +-2 mV). The history bench's two trip points had a mean of +0.86 mV at tt. When the first stage starts to integrate, the tail, lp and ln swing by most of the supply, and a coupling from one of them to din that dip lacks moves din alone, which the decision reads as an input.
+
+Each coupling of the extracted netlist was set to the mean of itself and its mirror image in scratch copies of the bench. Balancing all of them gave -0.03 mV, and groups of them found the causes:
+
+- The clock tracks reached only from the axis to the clock inverter at the right end, so the din and ln columns crossed clk and clkb and the dip and lp columns did not. Balancing the clock couplings of dip and din alone removed 0.41 mV.
+- The ln track in the NMOS gate channel lies one track farther from the devices than lp, so the ln column ran 0.6 um farther beside the din column (1.70 against 1.66 fF, 0.19 mV). A difference of 0.04 fF on dip and din moves the offset by about 0.2 mV.
+- The poly of ln and the Metal1 strips of din ran farther over the well than those of lp and dip (0.32 mV together), and the tail column lay 0.26 um nearer the din column. Moving the tail column alone raised the offset from 0.171 to 0.195 mV, because its coupling had partly cancelled that of the ln column.
+
+qb lies next to clkb (3.04 fF, against 0.03 fF for q). Balancing it changed the offset by about 0.01 mV, because q and qb are held by the SR latch while the comparator decides.
+
+The layout script now draws the clock tracks out to the mirror image of the clock inverter's end, lets every strip, gate and column of a paired net reach its partner's tracks, puts the tail column on the axis, and gives inp and inn a vdd track on either side with tracks of equal length. The cell grew from 760 to 827 um2. The nominal offset is -0.040 mV at tt, -0.062 mV at ss_cold and -0.045 mV at ff_hot, and the history bench's trip points are +0.412 and -0.429 mV at tt, with a mean of -0.008 mV (commit 2df362c, extracted). Their spread of 0.84 mV is the drivers' and did not change.
