@@ -33,12 +33,14 @@ xngp ng tn lo vdd sg13_lv_pmos w=0.6u l=0.13u
 xngn ng tn vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * Output switches, widths scale with k
-* Reference: 3.0 kohm um at 1.0 V drive, ss_cold, so about 1.9 kohm at k = 8
+* Reference: 3.0 kohm um at 1.0 V drive, ss_cold, so about 0.65 kohm at k = 8,
+* the same as ground. Equal paths keep the comparator's common-mode kickback
+* common on both top plates, whatever the decided elements hold.
 * Ground: 0.78 kohm um at 1.05 V drive, ss_cold, so about 0.65 kohm at k = 8
 * Common mode: the NMOS has 0.55 V of drive at ss_cold (68 kohm um) and the
 * PMOS is barely on, so the gate is 0.5 um a unit on each side, about 13 kohm
 * at k = 8 and a time constant near 0.6 ns on the 45 fF element.
-xref out pg vref vdd sg13_lv_pmos w={0.2u*k} l=0.13u
+xref out pg vref vdd sg13_lv_pmos w={0.58u*k} l=0.13u
 xgnd out ng vss vss sg13_lv_nmos w={0.15u*k} l=0.13u
 xcmn out tn vcm vss sg13_lv_nmos w={0.5u*k} l=0.13u
 xcmp out tp vcm vdd sg13_lv_pmos w={0.5u*k} l=0.13u
