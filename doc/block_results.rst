@@ -186,7 +186,7 @@ The dac bench was rerun with this switch (commit 5f5e0e5). The sampling gain ros
 DAC driver
 ----------
 
-The driver bench switches 16 unary elements of a real array at once, with VREF and VCM through 50 ohm and 2 nF, and returns them to VCM. The overlap figure is the time during which two paths both have more than 0.3 V of gate drive. The last column is the closest that any two paths came to that limit in the same runs, taken from the gate waveforms of one driver.
+The driver bench switches 16 unary elements of a real array at once, with VREF and VCM through 50 ohm and 2 nF, and returns them to VCM. The overlap figure is the time during which two paths both have more than 0.3 V of gate drive. The figures are from the 14-transistor driver with its reference switch widened to 0.58 um a unit (commit a7dea8a), which matches the ground switch at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -196,31 +196,28 @@ The driver bench switches 16 unary elements of a real array at once, with VREF a
      - tau to VREF / ground / VCM (ns)
      - return residue after 94 ns, driver part
      - overlap (ns)
-     - largest drive on two paths at once (V)
    * - tt
-     - 0.020
-     - 0.059 / 0.013 / 0.062
+     - 0.031
+     - 0.016 / 0.014 / 0.068
      - 2.0e-5
      - 0
-     - 0.28
    * - ss_cold
-     - 0.015
-     - 0.016 / 0.010 / 0.673
+     - 0.013
+     - 0.010 / 0.011 / 0.732
      - 2.3e-5
      - 0
-     - 0.26
    * - ss_hot
-     - 0.014
-     - 0.024 / 0.013 / 0.192
+     - 0.021
+     - 0.013 / 0.015 / 0.210
      - 2.1e-5
      - 0
-     - 0.24
    * - ff_hot
-     - 0.025
-     - 0.047 / 0.017 / 0.034
-     - 2.4e-5
+     - 0.038
+     - 0.021 / 0.018 / 0.034
+     - 2.5e-5
      - 0
-     - 0.20
+
+With the narrower reference switch of commit 1fcc5cb the two paths came within 0.20 to 0.28 V of being on at once (read from the gate waveforms of one driver, not printed by the bench). That margin was not read again after the reference switch was widened.
 
 The 21-transistor driver gave the same return residue (2.0e-5 to 2.4e-5), and a run with reltol=1e-5 gave the same figure to five digits at ss_cold and tt. With hi and lo held low at ss_cold, the held top plate drifted by 5.6 uV between 59 ns and 454 ns once the VCM rail's own change was taken out, which is the whole residue of the switched run (5.7 uV). The figure therefore measures the drift of the held top plate, not the driver's return, and the driver's own part is below what the bench resolves. It misses its 1e-5 target by a factor of two at every corner and stands in ``signoff/pending``.
 

@@ -206,7 +206,7 @@ The first is the solver. Single-conversion runs of the converter at ss_cold (lev
 
 The second is in the circuit. The comparator history bench places the comparator on floating top plates with half of each array behind real drivers. After a high first decision the p half sits on ground and the n half on VREF, and the trip point of the next decision moves by +0.46 mV at tt. After a low one it moves by -0.46 mV. The shift is the same when the halves are switched before the first evaluation, with no decision before, so it follows the state of the bottom plates and not the comparator's own history. When the first-stage tail turns on, and again as dip and din rise, the input pair draws a common-mode charge from both top plates (3.6 mV of common mode at tt). A top plate whose switched elements sit behind the reference PMOS moves further than one whose elements sit behind the ground NMOS, so part of that kick is differential while the comparator decides (-0.8 mV for about 0.25 ns at tt). On the schematic, with the 21-transistor driver, the spread between the two histories was 0.93 mV at tt, 0.13 mV at ss_cold, 0.27 mV at ss_hot and 1.64 mV at ff_hot (comparator_history, nominal, commit 27297b6).
 
-Three changes were tried on copies of the history bench at tt, each with its netlist edited in a scratch folder. Matching the two paths' on-resistance, by widening the reference PMOS 2.9 times or by narrowing the ground NMOS as much, gave 0.56 and 0.52 mV. Making both paths ten times stronger gave 0.26 mV. Slowing the tail's turn-on with a three times weaker clock inverter pull-down gave 0.91 mV, and 0.86 mV with that device also three times longer. A half of 64 units instead of 128 gave 0.24 mV. None reaches the 0.1 mV target, so the history_spread row stays open, and the shift is to be carried into the converter model as a threshold that follows the decided bottom-plate state.
+Three changes were tried on copies of the history bench at tt, each with its netlist edited in a scratch folder. Matching the two paths' on-resistance, by widening the reference PMOS 2.9 times or by narrowing the ground NMOS as much, gave 0.56 and 0.52 mV. Making both paths ten times stronger gave 0.26 mV. Slowing the tail's turn-on with a three times weaker clock inverter pull-down gave 0.91 mV, and 0.86 mV with that device also three times longer. A half of 64 units instead of 128 gave 0.24 mV. None reaches the 0.1 mV target. The matched paths cost least, so the reference switch of the 14-transistor driver was widened to 0.58 um a unit, which matches the ground switch at ss_cold and passes the driver bench at every corner. With that driver and the extracted comparator the spread is 0.53 mV at tt and 1.09 mV at ff_hot (comparator_history, commit a7dea8a). The history_spread row stays open, and the shift is to be carried into the converter model as a threshold that follows the decided bottom-plate state.
 
 The first whole-converter runs read the outer ramp codes too close to mid-scale: code 64 came out as 66 at tt, 68 at ss_hot and 72 at ff_hot, but exact at ss_cold. The waveforms showed 44 uA flowing into the n input at 0.92 V while it tracked, and none at 0.08 V. The device that holds the switch's isolated well at vss during hold had its body in that well, so its source at vss was a forward-biased junction whenever the well followed a high input. The current dropped 4 mV across the source resistance and grew with temperature. The device now has its body on vss, outside the well.
 
