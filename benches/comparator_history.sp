@@ -26,8 +26,11 @@ save v(q) v(topp) v(topn) v(vdd)
 * Search each history
 * After a high first decision the p half goes to ground and the n half to
 * VREF, so the second decision sees the input less about 0.48 V, and the
-* other way round after a low one. Each trial reads the second decision and
-* the top-plate difference just before its clock.
+* other way round after a low one. The input is tracked for only 10 ns,
+* which leaves part of it unsampled at slow corners, so a first trial
+* measures the sampled share and centres the search. Each trial then reads
+* the second decision and the top-plate difference just before its clock,
+* and ten halvings of +-2 mV leave 4 uV.
 let trips = vector(2)
 let history = 0
 while history < 2
@@ -40,8 +43,16 @@ while history < 2
     alterparam lfirst = 1
     let centre = -0.4836
   end
-  let low = centre - 6e-3
-  let high = centre + 6e-3
+  alterparam xin = $&centre
+  reset
+  tran 0.1n 52.5n
+  let difference = v(topp) - v(topn)
+  meas tran sampled find difference at=13.9n
+  meas tran residue find difference at=45.1n
+  let centre = centre - residue * centre / sampled
+  destroy all
+  let low = centre - 2e-3
+  let high = centre + 2e-3
   let below = 0
   let above = 0
   let step = 0
