@@ -43,5 +43,7 @@ xloadqb qbload qb vdd vss sg13g2_inv_1
 
 * The output latch is bistable while the comparator resets, and the top
 * plates have no DC path while the switches are open, so the operating point
-* is given both.
-.ic v(q)={qstart*vdd} v(qb)={(1-qstart)*vdd} v(topp)={vcm} v(topn)={vcm}
+* is given both. The plates start at the input, as after the converter's
+* 110 ns of tracking, because the 10 ns track here leaves part of the input
+* unsampled at slow corners.
+.ic v(q)={qstart*vdd} v(qb)={(1-qstart)*vdd} v(topp)={vcm+xin/2} v(topn)={vcm-xin/2}
