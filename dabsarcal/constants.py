@@ -5,10 +5,11 @@ import sys
 VREF = 1.0
 VCM = 0.5
 
-# From the dac bench at tt (signoff sim, schematic): alpha = C_T / (C_T + C_P),
-# and the full scale, alpha * VREF over the gain of the sampling switches.
-ALPHA_TT = 0.96373
-FS = 0.96531
+# From the dac bench at tt (signoff sim, extracted comparator, other blocks
+# schematic): alpha = C_T / (C_T + C_P), and the full scale, alpha * VREF over
+# the gain of the sampling switches.
+ALPHA_TT = 0.96188
+FS = 0.96346
 LSB = FS / 512
 
 CODES = 1024
