@@ -75,5 +75,5 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - S3
      - At ss_cold, levels 0.1 LSB inside code edges converted one code off, because single decisions on residues of 0.1 to 0.4 mV went against their sign.
      - serious
-     - Two causes. The solver at reltol=1e-4 decided such residues wrongly in the converter, so the converter's options are chosen by the comparator's trip point. The comparator's common-mode kickback becomes differential through the unequal impedance of the bottom plates, so the trip point follows the decided state (0.13 to 1.64 mV between the two states of the first unary group). That shift stays above its 0.1 mV target and is open in ``signoff/pending``.
-     - Now: the comparator offset, delay and history benches load the comparator with floating top plates behind real drivers, and the history_spread row prints the spread at every corner. ``make edges`` converts levels 0.1 LSB inside code edges at tt and ss_cold.
+     - Three causes. Steps longer than 0.3 ns moved the comparator's trip point by over 1 mV on floating top plates, so the converter runs with a largest step of 0.3 ns (``doc/simulator_options.rst``). The drawn comparator's unbalanced wiring gave 0.8 mV of systematic offset on floating plates, and the balanced layout leaves 0.04 mV. The comparator's common-mode kickback becomes differential through the unequal impedance of the bottom plates, so the trip point follows the decided state; matched reference and ground switches halved that, to 0.08 mV at ss_cold and 0.53 to 1.09 mV at the other corners, which stays open in ``signoff/pending`` (history_spread).
+     - Now: the comparator offset, delay and history benches load the comparator with floating top plates behind real drivers, and the history_spread row prints the spread at every corner. ``make edges`` converts the ramp levels 0.1 LSB inside their code edges at tt and ss_cold, outside CI (results in the README).

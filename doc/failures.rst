@@ -243,7 +243,7 @@ In the one-conversion window at ss_cold (code 64), the reference run (gear, relt
 Converter CPU time above its target
 -----------------------------------
 
-The converter bench took 1,105 s of CPU at tt (1,233 to 1,327 s at the other corners) with the 14-transistor driver and trapezoidal integration, against a target of 600 s. The driver has 14 transistors rather than about 10, because each of the four gates needs its own pull-up and pull-down and break-before-make needs the reference gate's pull-down to wait for tp. The cost per accepted time point is about 60 ms, so the remaining gain must come from fewer transistors or fewer time points. This stays open.
+The converter bench took 1,105 s of CPU at tt (1,233 to 1,327 s at the other corners) with the 14-transistor driver and trapezoidal integration, against a target of 600 s. The driver has 14 transistors rather than about 10, because each of the four gates needs its own pull-up and pull-down and break-before-make needs the reference gate's pull-down to wait for tp. The cost per accepted time point is about 60 ms, so the remaining gain must come from fewer transistors or fewer time points. The largest step was then cut from 5 ns to 0.3 ns, because longer steps moved the comparator's trip point by over 1 mV on floating top plates (``doc/simulator_options.rst``), and the bench took 1,610 to 1,664 s of CPU a corner (commit 0b77cc0, four corners run at once). The three attempts were the 14-transistor driver, two driver cuts of about ten transistors that broke break-before-make (see the driver sections above), and the option study. This stays open in ``signoff/pending`` (converter_cpu).
 
 Systematic comparator offset on floating top plates
 ---------------------------------------------------
@@ -259,3 +259,8 @@ Each coupling of the extracted netlist was set to the mean of itself and its mir
 qb lies next to clkb (3.04 fF, against 0.03 fF for q). Balancing it changed the offset by about 0.01 mV, because q and qb are held by the SR latch while the comparator decides.
 
 The layout script now draws the clock tracks out to the mirror image of the clock inverter's end, lets every strip, gate and column of a paired net reach its partner's tracks, puts the tail column on the axis, and gives inp and inn a vdd track on either side with tracks of equal length. The cell grew from 760 to 827 um2. The nominal offset is -0.040 mV at tt, -0.062 mV at ss_cold and -0.045 mV at ff_hot, and the history bench's trip points are +0.412 and -0.429 mV at tt, with a mean of -0.008 mV (commit 2df362c, extracted). Their spread of 0.84 mV is the drivers' and did not change.
+
+Full scale taken with the schematic comparator
+----------------------------------------------
+
+With the drawn comparator in place, the converter at ff_hot gave codes 62, 191, 257, 509, 514, 766, 833 and 961 for levels at the centres of codes 64 to 960, a gain 0.3 % above the ideal. The extracted comparator's wiring adds capacitance on each top plate, and the dac bench then gave alpha 0.96188 at tt against the 0.96373 that FS had been taken from with the schematic comparator. FS is now taken from the dac bench with the extracted comparator (0.96346 V at tt), which leaves a gain error of 0.11 % at ff_hot from the gain's own drift over the corners.

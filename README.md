@@ -12,36 +12,11 @@ dabsarcal is a 10-bit, 2 MS/s differential SAR ADC, hard IP for the 1.2 V core o
                                   ^ dac_driver x35 <------ hi/lo per element and side -+
 ```
 
-Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circuits/`), and the controller is synthesisable SystemVerilog (`rtl/`). In the benches the controller runs in Icarus under ngspice's d_cosim.
+Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circuits/`), and the controller is synthesisable SystemVerilog (`rtl/`). The comparator is drawn (`tools/draw_comparator.py`, `doc/comparator_layout.rst`), and every bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. In the benches the controller runs in Icarus under ngspice's d_cosim.
 
 ## Results
 
-All figures below are from the schematic, with estimated wire loads: no block is drawn yet. They come from `.ci/run` on a clean clone of commit 0a056c4 on 2026-12-20, whose `signoff run signoff/dabsarcal.toml` ended `SIGNOFF OPEN`. The table is signoff's own `spec/table.md` from that run. Rows that are "not measured" belong to parts that are not built yet, and each stands in `signoff/pending` with its reason.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Transistors, typical: largest ramp code error against the ideal code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Transistors, every corner: largest ramp code error against the ideal code | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Transistors, typical, 1.2 V, 2 MS/s: analog supply current, logic excluded | at most 25 | 13.274 | uA | tt | 13.274 | 13.274 | met on the schematic |
-| Extracted comparator, 1.05 V, slow, -40 C: decision time for a 1 mV input, slowest of 40 mismatch samples | at most 3 | 1.9368 | ns | ss_cold sample 22 | 1.8368 | 1.9368 | met on the schematic |
-| Extracted comparator: input offset, sigma of 40 mismatch samples, reported as the converter's offset | at most 5 | 3.7469 | mV | ff_hot, sigma of 40 samples | 2.3511 | 3.7469 | met on the schematic |
-| Comparator input-referred noise, an estimate from .noise | at most 0.6 | 0.36757 | mV rms | ff_hot | 0.21893 | 0.36757 | met on the schematic |
-| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 |  | dB |  |  |  | not measured |
-| Model against transistors: largest difference on any ramp code | at most 1 |  | LSB |  |  |  | not measured |
-| Model against transistors: difference in the swapped-pair code difference | at most 1 |  | LSB |  |  |  | not measured |
-| Model, 3% random unit mismatch: SFDR after calibration | at least 70 |  | dB |  |  |  | not measured (stretch) |
-| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 |  |  |  |  |  | not measured (stretch) |
-| Controller: failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Controller: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Controller: violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Controller: worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller: worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller: worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller: worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-
-Every one of the eight ramp levels (codes 64, 192, 258, 509, 514, 765, 832 and 960) converted to its own code at all four corners in that run. The swapped pair, with four units added to element 0 on side p, gave a code difference of -8 LSB (normal minus swapped) at every corner, as `dabsarcal/sar.py` predicts. The analog supply current was 13.3 uA at tt, 13.0 at ss_cold, 12.2 at ss_hot and 15.4 at ff_hot. The block benches' figures are in `doc/block_results.rst`, and one conversion at tt is plotted in `doc/conversion_tt.png`.
-
-![One conversion at tt, code 765](doc/conversion_tt.png)
+RESULTS_PLACEHOLDER
 
 ## Using the IP
 
@@ -70,34 +45,34 @@ Every one of the eight ramp levels (codes 64, 192, 258, 509, 514, 765, 832 and 9
 | swapped | out | high with the swapped code of a calibration pair |
 | calibrating | out | high through every calibration frame |
 
+### Timing and levels
+
 hi and lo change on the falling edge of clk. The integration must deliver them to the drivers within 1.6 ns of that edge, because the DAC settles in the 14 ns before the next comparison. The converter bench delays them by exactly 1.6 ns.
 
-The code is floor(D) + 512, clipped to 0 and 1023, where D is the sum of each decision times its weight, plus half a decision for the last comparison. The full scale is ±FS with FS = alpha_tt x VREF, and alpha_tt comes from the DAC bench at tt (see `dabsarcal/constants.py`).
+The code is floor(D) + 512, clipped to 0 and 1023, where D is the sum of each decision times its weight, plus half a decision for the last comparison. The full scale is ±FS, where FS is alpha_tt x VREF divided by the sampling switches' gain, both from the dac bench at tt (`dabsarcal/constants.py`, 0.96346 V).
+
+### Source and references
+
+Drive each input from at most 5 kohm, any filter resistor included. On the switch bench the held value then stays within 0.06 LSB of a straight line and settles within 0.1 LSB after a full-scale step at every corner, and at ff_hot it depends on the previous sample by 0.083 LSB at about 5 kohm against 0.022 LSB at 100 ohm (doc/block_results.rst and doc/failures.rst, schematic). VREF and VCM must each come from 50 ohm or less with 2 nF of decoupling, as in every bench. The input switch draws up to 57 uA of channel charge from the source at each turn-off.
 
 ## Building and checking
 
-You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3.11 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that this project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout with its Python module (`$PYTHON_EXE`), Python 3.11 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that this project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the controller and runs the converter bench at tt (the typical ramp) |
-| `make test` | everything CI runs: the controller build, the Python and RTL tests, and `signoff run` on every configuration in `signoff/` |
+| `make sim` | builds the controller and the comparator layout, and runs the converter bench at tt (the typical ramp) |
+| `make test` | everything CI runs: the controller and layout builds, the Python and RTL tests, and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the comparator into `build/layout/comparator.gds` |
+| `make layout-png` | redraws `doc/comparator_layout.png` from that layout |
+| `make crossings` | runs each block's shortest bench once at the crossings outside the sign-off corners, and the converter at ff, 85 C and 1.05 V (`doc/crossings.rst`, not part of CI) |
+| `make edges` | converts the eight ramp levels moved 0.4 LSB off their code centres, at tt and ss_cold (not part of CI) |
 
-`signoff sim signoff/dabsarcal.toml BENCH --corner CORNER` runs one bench at one corner while you work.
+`signoff sim signoff/dabsarcal.toml BENCH --corner CORNER` runs one bench at one corner while you work. Give `--out build/signoff/NAME` to run two at once.
 
 ### Run times
 
-The same clean-clone run took 46 minutes on 8 cores. Each ngspice run is one thread, and signoff runs them in parallel. The times below are the wall seconds of single runs on the loaded machine.
-
-| Bench | Corner | Runs | Seconds each |
-|---|---|---|---|
-| converter | tt, ss_cold, ss_hot, ff_hot | 1 each | 2,410 to 2,520 |
-| comparator_delay | ss_cold | 40 | 30 to 47 |
-| comparator_offset | tt, ss_cold, ss_hot, ff_hot | 40 each | 16 to 27 |
-| comparator_noise | tt, ss_cold, ss_hot, ff_hot | 1 each | 6 to 10 |
-| planted fault (comparator_delay) | ss_cold | 40 | 220 s for the check |
-
-The converter transient (5 us of the whole circuit with about 1,550 transistors) sets the CI time. It already runs with the XSPICE truncation tolerance restored and with only the plotted nodes saved. KLU made it slower in a short trial (60 s against 22 s for 60 ns), so it is not used.
+RUNTIMES_PLACEHOLDER
 
 ## Repository
 
@@ -105,9 +80,9 @@ The converter transient (5 us of the whole circuit with about 1,550 transistors)
 |---|---|
 | circuits | the blocks: bootstrap_switch, cap_array, dac_driver, comparator, and the analog top sar_analog |
 | rtl | the controller |
-| benches | ngspice decks, the controller's d_cosim wrapper and the generated design constants |
+| benches | ngspice decks, the comparator's fixture, the controller's d_cosim wrapper, the generated design constants and the crossings configuration |
 | dabsarcal | design constants, the conversion model and the converter bench's post script |
-| tools | netlist generators and the gm/ID and on-resistance table scripts |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| tools | the comparator's layout and plot scripts, netlist generators, and the gm/ID and on-resistance table scripts |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | Python and RTL tests, and the planted faults |
-| doc | design review, design failures and the device tables |
+| doc | design review, design failures, block results, crossings, simulator options, comparator layout and the device tables |
