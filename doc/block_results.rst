@@ -1,12 +1,12 @@
 Block bench results
 ===================
 
-These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. The switch figures are from commit 5f5e0e5, and the driver figures from the 14-transistor driver of commit 1fcc5cb. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
+These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. Each section names its commit. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
 
 DAC gain and full scale
 -----------------------
 
-The dac bench switches the first unary group on both sides at once and takes alpha from the top-plate step, then samples a full-scale input and takes the gain of the sampling switches. FS in ``dabsarcal/constants.py`` is the full scale at tt.
+The dac bench switches the first unary group on both sides at once and takes alpha from the top-plate step, then samples a full-scale input and takes the gain of the sampling switches. FS in ``dabsarcal/constants.py`` is the full scale at tt. The figures are from commit b1b4c9a, with the drawn comparator's extracted netlist on the top plates and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -18,29 +18,31 @@ The dac bench switches the first unary group on both sides at once and takes alp
      - full scale (V)
      - full scale / FS
    * - tt
-     - 0.96373
+     - 0.96188
      - 1.0000
-     - 0.99671
-     - 0.96691
+     - 0.99836
+     - 0.96346
      - 1.0000
    * - ss_cold
-     - 0.96460
+     - 0.96287
+     - 1.0010
+     - 0.99849
+     - 0.96432
      - 1.0009
-     - 0.99773
-     - 0.96679
-     - 0.99987
    * - ss_hot
-     - 0.96476
-     - 1.0011
-     - 0.99762
-     - 0.96706
-     - 1.0002
+     - 0.96298
+     - 1.0012
+     - 0.99850
+     - 0.96443
+     - 1.0010
    * - ff_hot
-     - 0.96265
+     - 0.96065
+     - 0.99872
+     - 0.99820
+     - 0.96238
      - 0.99888
-     - 0.99588
-     - 0.96663
-     - 0.99971
+
+The full scale moves by 0.21 % over the corners, which is 0.95 LSB at the outer ramp levels and sets most of the ramp error at ss_cold and ff_hot.
 
 Input switch
 ------------

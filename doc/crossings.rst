@@ -67,7 +67,7 @@ Every figure is within its target except the in-range droop at fast and hot sili
 DAC driver and full scale
 -------------------------
 
-Driver and dac benches, commit 0b77cc0.
+Driver bench with the matched reference switch, commit c8953df, and dac bench, commit 0b77cc0 (alpha against the ALPHA_TT and FS of that commit, taken with the schematic comparator).
 
 .. list-table::
    :header-rows: 1
@@ -80,25 +80,61 @@ Driver and dac benches, commit 0b77cc0.
      - alpha / alpha_tt
      - full scale / FS
    * - ff_low_supply
-     - 0.022
-     - 0.029 / 0.015 / 0.069
-     - 2.4e-5
+     - 0.034
+     - 0.013 / 0.016 / 0.068
+     - 2.5e-5
      - 0
      - 0.9981
      - 0.9983
    * - ss_cold_fast_passives
      - 0.019
-     - 0.015 / 0.010 / 0.606
-     - 1.2e-6
+     - 0.010 / 0.011 / 0.655
+     - 1.6e-6
      - 0
      - 0.9983
      - 0.9985
    * - ff_hot_slow_passives
-     - 0.016
-     - 0.052 / 0.019 / 0.035
+     - 0.025
+     - 0.023 / 0.020 / 0.036
      - 2.0e-5
      - 0
      - 1.0003
      - 1.0002
 
-Settling, time constants and overlap hold their targets. The return residue misses 1e-5 by the same factor of two as at the sign-off corners (driver_return_residue in ``signoff/pending``). The full scale stays within 0.17 % of FS, inside the 0.2 % gain budget.
+Settling, time constants and overlap hold their targets. The return residue misses 1e-5 by the same factor of two as at the sign-off corners (driver_return_residue in ``signoff/pending``). The full scale stays within 0.17 % of the FS of its commit, inside the 0.2 % gain budget.
+
+Comparator
+----------
+
+Comparator offset, delay, noise and history benches, extracted comparator, no mismatch. The noise runs are from commit a7dea8a and the others from commit b1b4c9a, whose fixture starts the top plates at the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - offset (mV, 0.31 mV steps)
+     - decision for 1 mV (ns)
+     - noise (mV rms)
+     - history spread (mV)
+   * - ff_low_supply
+     - -0.16
+     - 1.22
+     - 0.33
+     - 0.21
+   * - ss_cold_fast_passives
+     - -0.16
+     - 2.26
+     - 0.22
+     - 0.09
+   * - ff_hot_slow_passives
+     - -0.16
+     - 0.86
+     - 0.33
+     - 1.01
+
+Decision time and noise hold their limits of 3 ns and 0.6 mV rms. The history spread meets 0.1 mV with slow transistors and cold, and misses it elsewhere as it does at the sign-off corners (history_spread in ``signoff/pending``).
+
+Whole converter
+---------------
+
+The converter bench ran once at ff_low_supply (commit 908e8b0, before FS was taken with the extracted comparator). It converted the eight ramp levels to 63, 191, 257, 509, 514, 766, 833 and 961 against 64 to 960, a ramp error of 1 LSB, and the swapped pair gave 609 and 617 (-8 LSB). The analog current was 13.1 uA. The codes spread outwards because FS was then 0.19 % above the full scale of the converter with the drawn comparator, the failure recorded as "Full scale taken with the schematic comparator" in ``doc/failures.rst``.

@@ -16,7 +16,64 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circu
 
 ## Results
 
-RESULTS_PLACEHOLDER
+All figures below come from `.ci/run` on a clean clone of commit b1b4c9a on 2026-12-21, with an empty HOME. Its `signoff run signoff/dabsarcal.toml` ended `SIGNOFF OPEN` (every failure on the pending list) and its `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration; every other block is its schematic with estimated wire loads. The tables are signoff's own `spec/table.md` from that run. Rows that are "not measured" belong to parts that are not built yet, and each stands in `signoff/pending` with its reason, as does the missed history_spread row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transistors, typical: largest ramp code error against the ideal code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Transistors, every corner: largest ramp code error against the ideal code | at most 2 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
+| Transistors, typical, 1.2 V, 2 MS/s: analog supply current, logic excluded | at most 25 | 13.963 | uA | tt | 13.963 | 13.963 | met on the schematic |
+| Extracted comparator, 1.05 V, slow, -40 C: decision time for a 1 mV input, slowest of 40 mismatch samples | at most 3 | 2.4024 | ns | ss_cold sample 21 | 2.2781 | 2.4024 | met on the schematic |
+| Extracted comparator: input offset, sigma of 40 mismatch samples, reported as the converter's offset | at most 5 | 4.1781 | mV | ff_hot, sigma of 40 samples | 2.6591 | 4.1781 | met on the schematic |
+| Comparator input-referred noise, an estimate from .noise | at most 0.6 | 0.33218 | mV rms | ff_hot | 0.20806 | 0.33218 | met on the schematic |
+| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 |  | dB |  |  |  | not measured |
+| Model against transistors: largest difference on any ramp code | at most 1 |  | LSB |  |  |  | not measured |
+| Model against transistors: difference in the swapped-pair code difference | at most 1 |  | LSB |  |  |  | not measured |
+| Model, 3% random unit mismatch: SFDR after calibration | at least 70 |  | dB |  |  |  | not measured (stretch) |
+| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 |  |  |  |  |  | not measured (stretch) |
+| Controller: failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Controller: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Controller: violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Controller: worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller: worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller: worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller: worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Comparator on floating top plates behind real drivers: spread of the trip point after a high and after a low first decision | at most 0.1 | 1.0857 | mV | ff_hot | 0.083707 | 1.0857 | missed on the schematic |
+
+The drawn comparator's own configuration (kind analog: DRC, LVS, the noise row and the planted layout fault) gave:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Extracted comparator: input-referred noise, an estimate from .noise | at most 0.6 | 0.33217 | mV rms | ff_hot | 0.20806 | 0.33217 | met |
+
+### Converter
+
+The eight ramp levels sit at the centres of codes 64, 192, 258, 509, 514, 765, 832 and 960. In the same run they converted as below, and the swapped pair, with four units added to element 0 on side p, gave a code difference of -8 LSB (normal minus swapped) at every corner, as `dabsarcal/sar.py` predicts.
+
+| Corner | Ramp codes | Pair, normal / swapped | Analog current (uA) |
+|---|---|---|---|
+| tt | 64 192 258 509 514 765 832 960 | 609 / 617 | 13.96 |
+| ss_cold | 65 193 259 509 514 765 832 959 | 608 / 617 | 13.76 |
+| ss_hot | 65 192 258 509 514 765 832 960 | 609 / 617 | 12.84 |
+| ff_hot | 63 191 258 509 514 765 832 961 | 609 / 617 | 15.96 |
+
+EDGES_PLACEHOLDER
+
+One conversion at tt (code 765) from the same run, with the top plates converging, the comparator clock and decisions, and the bottom plates of two elements:
+
+![One conversion at tt, code 765](doc/conversion_tt.png)
+
+### Comparator, schematic and extracted layout
+
+COMPARE_PLACEHOLDER
+
+The comparator is 21.47 x 38.50 um (826.6 um2), with a common-centroid input pair between dummies and every other pair mirrored about one axis (`doc/comparator_layout.rst`).
+
+![Comparator layout](doc/comparator_layout.png)
+
+### Blocks and crossings
+
+The block benches' figures at the four corners are in `doc/block_results.rst`, and the runs at the crossings outside the sign-off corners in `doc/crossings.rst`. The faults found in the plan and in the first cut, with the test that covers each, are in `doc/design_review.rst`, and every design failure met so far, with its cause and fix, in `doc/failures.rst`.
 
 ## Using the IP
 
@@ -72,7 +129,20 @@ You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout with its Python
 
 ### Run times
 
-RUNTIMES_PLACEHOLDER
+The clean-clone run of commit b1b4c9a took 2,055 s of wall time on 8 cores, which it shared with four converter runs of `make edges` at a lower priority, and 11,422 s of CPU (user plus system, 190 CPU-minutes). On a machine of 2 cores the same work needs about 95 minutes of CPU time per core, inside CI's 120 minutes but over the 150 CPU-minutes aimed at. Each ngspice run is one thread, and signoff runs them in parallel. The converter transient sets the time. Its figure was measured on all four corners of commit 0b77cc0 run at once, and every other figure on one run of commit b1b4c9a, as user plus system time of the `signoff sim` command, extraction of the comparator included.
+
+| Bench | Corners in CI | Runs in CI | CPU seconds a run |
+|---|---|---|---|
+| converter | tt, ss_cold, ss_hot, ff_hot | 1 each | 1,610 to 1,664 |
+| comparator_offset | tt, ss_cold, ss_hot, ff_hot | 40 each | 16 |
+| comparator_delay | ss_cold | 40, and 40 more for the planted tail fault | 25 |
+| comparator_history | tt, ss_cold, ss_hot, ff_hot | 1 each | 107 |
+| comparator_noise | tt, ss_cold, ss_hot, ff_hot, and tt, ss_cold, ff_hot in `signoff/comparator.toml` | 1 each | 13 |
+| dac | not in CI | | 66 |
+| driver | not in CI | | 22 |
+| switch | not in CI | | 13 |
+
+The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=10 and a largest step of 0.3 ns, chosen by the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU and merged capacitor units gave no gain on it. Its 600 s target and the 150 CPU-minute aim are missed, and both stand in `signoff/pending`.
 
 ## Repository
 
