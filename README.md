@@ -57,7 +57,14 @@ The eight ramp levels sit at the centres of codes 64, 192, 258, 509, 514, 765, 8
 | ss_hot | 65 192 258 509 514 765 832 960 | 609 / 617 | 12.84 |
 | ff_hot | 63 191 258 509 514 765 832 961 | 609 / 617 | 15.96 |
 
-EDGES_PLACEHOLDER
+`make edges` converted the same eight levels moved 0.4 LSB off their code centres, 0.1 LSB inside a code edge, on commit b1b4c9a (outside CI). At tt all 16 codes were right. At ss_cold 6 of 16 were one off, as the table shows, where a wrong code is marked with its ideal one in parentheses. Every one of these stays inside the ramp rows' limits, but the errors at ss_cold mean that a residue within about 0.2 mV of a decision is still not resolved there, and the cause is not yet found (edge_codes in `signoff/pending`).
+
+| Corner | Shift (LSB) | Ramp codes | Pair, normal / swapped |
+|---|---|---|---|
+| tt | -0.4 | 64 192 258 509 514 765 832 960 | 608 / 616 |
+| tt | +0.4 | 64 192 258 509 514 765 832 960 | 609 / 617 |
+| ss_cold | -0.4 | 64 192 258 508 (509) 513 (514) 765 832 959 (960) | 608 / 616 |
+| ss_cold | +0.4 | 65 (64) 192 258 510 (509) 515 (514) 765 832 960 | 609 / 617 |
 
 One conversion at tt (code 765) from the same run, with the top plates converging, the comparator clock and decisions, and the bottom plates of two elements:
 
@@ -65,7 +72,25 @@ One conversion at tt (code 765) from the same run, with the top plates convergin
 
 ### Comparator, schematic and extracted layout
 
-COMPARE_PLACEHOLDER
+The extracted figures come from the clean-clone run of commit b1b4c9a. The schematic figures come from `signoff sim signoff/dabsarcal.toml BENCH --corner CORNER --schematic` on the same commit, run after it with the same samples. Since the comparator is drawn, its schematic carries no estimated wire loads. The extracted netlist adds about 10 fF of wiring on each of dip and din and 11 fF on each of lp and ln (`doc/comparator_layout.rst`), and it models each finger of the input pair as a device of its own, so its mismatch samples are other draws than the schematic's.
+
+| Figure | Corner | Schematic | Extracted layout | Limit |
+|---|---|---|---|---|
+| offset, sigma of 40 samples (mV) | tt | 2.73 | 3.50 | 5 |
+| | ss_cold | 2.10 | 2.66 | 5 |
+| | ss_hot | 2.25 | 2.88 | 5 |
+| | ff_hot | 3.58 | 4.18 | 5 |
+| decision for 1 mV, slowest of 40 samples (ns) | ss_cold | 1.95 | 2.40 | 3 |
+| noise, estimate from .noise (mV rms) | tt | 0.318 | 0.287 | 0.6 |
+| | ss_cold | 0.231 | 0.208 | 0.6 |
+| | ss_hot | 0.330 | 0.298 | 0.6 |
+| | ff_hot | 0.368 | 0.332 | 0.6 |
+| trip-point spread after a high and a low first decision (mV) | tt | 0.573 | 0.527 | 0.1 |
+| | ss_cold | 0.100 | 0.084 | 0.1 |
+| | ss_hot | 0.152 | 0.156 | 0.1 |
+| | ff_hot | 0.901 | 1.086 | 0.1 |
+
+Every comparator bench samples its inputs through the bootstrapped switches onto floating top plates of the array's capacitance behind real drivers (`benches/comparator_fixture.spice`), as the converter does. The trip-point spread is measured with half of each array moved after the first decision. It comes from the comparator's common-mode kickback, which the unequal impedance of the two sides' bottom plates turns differential (`doc/failures.rst`), and it stays open.
 
 The comparator is 21.47 x 38.50 um (826.6 um2), with a common-centroid input pair between dummies and every other pair mirrored about one axis (`doc/comparator_layout.rst`).
 
