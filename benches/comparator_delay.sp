@@ -22,6 +22,8 @@ let low = -20e-3
 let high = 20e-3
 let below = 0
 let above = 0
+let highs = 0
+let lows = 0
 let step = 0
 while step < 8
   let middle = (low + high) / 2
@@ -35,9 +37,11 @@ while step < 8
   if decision > half
     let high = middle
     let above = residue
+    let highs = highs + 1
   else
     let low = middle
     let below = residue
+    let lows = lows + 1
   end
   destroy all
   let step = step + 1
@@ -45,8 +49,8 @@ end
 let trip = (low + high) / 2
 
 * Scale the overdrive to the top plates
-* At slow corners the 10 ns track leaves part of the input unsampled, so
-* the input step is scaled by the sampled share to give 1 mV on the plates.
+* The input step is scaled by the measured ratio of top-plate to input
+* difference, so that the plates see 1 mV.
 let sampled_share = (above - below) / (high - low)
 let overdrive = 1e-3 / sampled_share
 
@@ -80,7 +84,13 @@ let decision = decision * 1e9
 let trip_mv = trip * 1e3
 echo trip_mv = $&trip_mv
 echo sampled_share = $&sampled_share
-echo decision_ns = $&decision
+
+* Print only a decision timed about a trip point found inside the window
+if highs * lows > 0
+  echo decision_ns = $&decision
+else
+  echo trip point outside the search window
+end
 .endc
 
 .end

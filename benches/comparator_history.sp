@@ -26,12 +26,12 @@ save v(q) v(topp) v(topn) v(vdd)
 * Search each history
 * After a high first decision the p half goes to ground and the n half to
 * VREF, so the second decision sees the input less about 0.48 V, and the
-* other way round after a low one. The input is tracked for only 10 ns,
-* which leaves part of it unsampled at slow corners, so a first trial
-* measures the sampled share and centres the search. Each trial then reads
+* other way round after a low one. A first trial measures the residue
+* that the move leaves and centres the search on it. Each trial then reads
 * the second decision and the top-plate difference just before its clock,
 * and ten halvings of +-2 mV leave 4 uV.
 let trips = vector(2)
+let found = 0
 let history = 0
 while history < 2
   if history = 0
@@ -55,6 +55,8 @@ while history < 2
   let high = centre + 2e-3
   let below = 0
   let above = 0
+  let highs = 0
+  let lows = 0
   let step = 0
   while step < 10
     let middle = (low + high) / 2
@@ -68,14 +70,19 @@ while history < 2
     if second > half
       let high = middle
       let above = residue
+      let highs = highs + 1
     else
       let low = middle
       let below = residue
+      let lows = lows + 1
     end
     destroy all
     let step = step + 1
   end
   echo history $&history between $&below and $&above
+  if highs * lows > 0
+    let found = found + 1
+  end
   let trips[history] = (above + below) / 2 * 1e3
   let history = history + 1
 end
@@ -85,7 +92,13 @@ let trip_low = trips[1]
 let spread = abs(trip_high - trip_low)
 echo trip_after_high_mv = $&trip_high
 echo trip_after_low_mv = $&trip_low
-echo history_spread_mv = $&spread
+
+* Print the spread only when both trip points lie inside their windows
+if found = 2
+  echo history_spread_mv = $&spread
+else
+  echo trip point outside the search window
+end
 .endc
 
 .end

@@ -20,8 +20,10 @@ save v(q) v(topp) v(topn) v(vdd)
 * halvings of +-20 mV leave 0.31 mV, a tenth of the offset's sigma.
 let low = -20e-3
 let high = 20e-3
-let below = low
-let above = high
+let below = 0
+let above = 0
+let highs = 0
+let lows = 0
 let step = 0
 while step < 7
   let middle = (low + high) / 2
@@ -35,15 +37,24 @@ while step < 7
   if decision > half
     let high = middle
     let above = residue
+    let highs = highs + 1
   else
     let low = middle
     let below = residue
+    let lows = lows + 1
   end
   destroy all
   let step = step + 1
 end
+
+* Print only a trip point found inside the window, so that a run outside it
+* gives no figure and fails.
 let offset = (above + below) / 2 * 1e3
-echo offset_mv = $&offset
+if highs * lows > 0
+  echo offset_mv = $&offset
+else
+  echo trip point outside the search window
+end
 .endc
 
 .end
