@@ -1,0 +1,145 @@
+"""Controller arithmetic, bit for bit."""
+
+import dataclasses
+
+from . import constants as k
+
+# Unary pair weights live in 31-bit accumulators of 9 integer and 22 fraction bits.
+# Conversion values carry one more fraction bit, so the half weights of the swapped
+# conversion stay exact.
+WEIGHT_FRACTION = 22
+VALUE_FRACTION = 23
+ACCUMULATOR_BITS = 31
+FROZEN_FRACTION = 12
+NOMINAL = (2 * k.UNARY_UNITS) << WEIGHT_FRACTION
+ONE = 1 << VALUE_FRACTION
+
+# The update is 2^-10 of the pair difference, taken from 2^-23 to 2^-22 units.
+STEP_SHIFT = 10 + VALUE_FRACTION - WEIGHT_FRACTION
+
+RESET_PAIR_LIMIT = 1 << 18
+SKIP_MARGIN = 16
+
+LFSR_SEED = 0x5A5A5A
+LFSR_BITS = 23
+LFSR_STEPS = 9
+DITHER_ELEMENTS = tuple(k.UNARY_GROUPS[1]) + (k.UNARY_ELEMENTS,)
+
+
+def lfsr_advance(state):
+    for _ in range(LFSR_STEPS):
+        feedback = ((state >> 22) ^ (state >> 17)) & 1
+        state = ((state << 1) | feedback) & ((1 << LFSR_BITS) - 1)
+    return state
+
+
+def code_of(value):
+    """Code from a conversion value in 2^-23 LSB: floor(D) + 512, clipped."""
+    return min(max((value >> VALUE_FRACTION) + k.CODES // 2, 0), k.CODES - 1)
+
+
+@dataclasses.dataclass(frozen=True)
+class Pair:
+    """What one calibration pair does: element under test, calibrated side, order, dither."""
+
+    index: int
+    element: int
+    side: str
+    swapped_first: bool
+    dither: dict
+
+    @property
+    def swap(self):
+        return (self.element, self.side)
+
+
+def pair_plan(index, lfsr):
+    """Plan of pair number index (from reset), whose dither comes from the LFSR state lfsr."""
+    element = index % k.UNARY_ELEMENTS
+    passes = index // k.UNARY_ELEMENTS
+    dither = {element_: (lfsr >> bit) & 1 for bit, element_ in enumerate(DITHER_ELEMENTS)}
+    return Pair(index, element, "n" if passes & 1 else "p", bool(passes >> 1 & 1), dither)
+
+
+def pair_plans(count):
+    """Plans of the first count pairs after reset."""
+    lfsr = LFSR_SEED
+    plans = []
+    for index in range(count):
+        plans.append(pair_plan(index, lfsr))
+        lfsr = lfsr_advance(lfsr)
+    return plans
+
+
+def group_of(element):
+    return next(step for step, group in enumerate(k.UNARY_GROUPS) if element in group)
+
+
+class Controller:
+    """Weights, pair counter and freeze of the controller, and the codes it computes."""
+
+    def __init__(self, pair_limit=RESET_PAIR_LIMIT):
+        self.weights = [NOMINAL] * k.UNARY_ELEMENTS
+        self.pair_limit = pair_limit
+        self.pairs = 0
+        self.lfsr = LFSR_SEED
+        self.frozen = False
+
+    def next_pair(self):
+        """Plan of the next calibration pair, or None once the weights are frozen."""
+        if not self.frozen and self.pairs >= self.pair_limit:
+            self.freeze()
+        if self.frozen:
+            return None
+        return pair_plan(self.pairs, self.lfsr)
+
+    def step_weights(self, swap=None):
+        """Weight of each of the ten decisions, in 2^-23 LSB."""
+        groups = [sum(2 * self.weights[e] for e in group) for group in k.UNARY_GROUPS]
+        if swap is None:
+            return groups + [8 * ONE, 4 * ONE, 2 * ONE, ONE, ONE // 2]
+
+        # the reference stands in for half of the element under test
+        element, _ = swap
+        groups[group_of(element)] += 8 * ONE - self.weights[element]
+        return groups + [self.weights[element], 4 * ONE, 2 * ONE, ONE, ONE // 2]
+
+    def value(self, decisions, swap=None):
+        """D in 2^-23 LSB from ten decisions of +1 or -1."""
+        if len(decisions) != 10 or any(d not in (1, -1) for d in decisions):
+            raise ValueError(f"ten decisions of +1 or -1 expected, not {decisions}")
+        return sum(d * w for d, w in zip(decisions, self.step_weights(swap)))
+
+    def convert(self, decisions):
+        return code_of(self.value(decisions))
+
+    def calibrate(self, pair, normal, swapped):
+        """Codes of one pair from the decisions of its normal and swapped conversions; updates."""
+        if pair != self.next_pair():
+            raise ValueError(f"pair {pair.index} is not the controller's next pair")
+        value_normal = self.value(normal)
+        value_swapped = self.value(swapped, pair.swap)
+        code_normal = code_of(value_normal)
+
+        # update the element under test unless the pair ends near either end of the range
+        if SKIP_MARGIN <= code_normal < k.CODES - SKIP_MARGIN:
+            difference = value_normal - value_swapped
+            if normal[group_of(pair.element)] < 0:
+                difference = -difference
+            weight = self.weights[pair.element] - (difference >> STEP_SHIFT)
+            self.weights[pair.element] = weight & ((1 << ACCUMULATOR_BITS) - 1)
+
+        self.pairs += 1
+        self.lfsr = lfsr_advance(self.lfsr)
+        if self.pairs >= self.pair_limit:
+            self.freeze()
+        return code_normal, code_of(value_swapped)
+
+    def freeze(self):
+        """Round every weight to 9.12 and stop calibrating."""
+        drop = WEIGHT_FRACTION - FROZEN_FRACTION
+        self.weights = [((w + (1 << (drop - 1))) >> drop) << drop for w in self.weights]
+        self.frozen = True
+
+    def weights_lsb(self):
+        return [w / (1 << WEIGHT_FRACTION) for w in self.weights]
