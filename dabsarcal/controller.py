@@ -1,6 +1,7 @@
 """Controller arithmetic, bit for bit."""
 
 import dataclasses
+import operator
 
 from . import constants as k
 
@@ -27,10 +28,13 @@ DITHER_ELEMENTS = tuple(k.UNARY_GROUPS[1]) + (k.UNARY_ELEMENTS,)
 
 
 def lfsr_advance(state):
-    for _ in range(LFSR_STEPS):
-        feedback = ((state >> 22) ^ (state >> 17)) & 1
-        state = ((state << 1) | feedback) & ((1 << LFSR_BITS) - 1)
-    return state
+    """Nine shifts of the LFSR with taps 22 and 17 at once.
+
+    Each of the nine feedback bits comes from bits of the old state only, because the
+    taps lie at least nine places above the bits that come in.
+    """
+    feedback = ((state >> (LFSR_BITS - 1 - 8)) ^ (state >> (17 - 8))) & ((1 << LFSR_STEPS) - 1)
+    return ((state << LFSR_STEPS) | feedback) & ((1 << LFSR_BITS) - 1)
 
 
 def code_of(value):
@@ -71,8 +75,11 @@ def pair_plans(count):
     return plans
 
 
+GROUP_OF = tuple(step for step, group in enumerate(k.UNARY_GROUPS) for _ in group)
+
+
 def group_of(element):
-    return next(step for step, group in enumerate(k.UNARY_GROUPS) if element in group)
+    return GROUP_OF[element]
 
 
 class Controller:
@@ -84,6 +91,7 @@ class Controller:
         self.pairs = 0
         self.lfsr = LFSR_SEED
         self.frozen = False
+        self._groups = None
 
     def next_pair(self):
         """Plan of the next calibration pair, or None once the weights are frozen."""
@@ -95,7 +103,9 @@ class Controller:
 
     def step_weights(self, swap=None):
         """Weight of each of the ten decisions, in 2^-23 LSB."""
-        groups = [sum(2 * self.weights[e] for e in group) for group in k.UNARY_GROUPS]
+        if self._groups is None:
+            self._groups = [sum(2 * self.weights[e] for e in group) for group in k.UNARY_GROUPS]
+        groups = list(self._groups)
         if swap is None:
             return groups + [8 * ONE, 4 * ONE, 2 * ONE, ONE, ONE // 2]
 
@@ -106,16 +116,16 @@ class Controller:
 
     def value(self, decisions, swap=None):
         """D in 2^-23 LSB from ten decisions of +1 or -1."""
-        if len(decisions) != 10 or any(d not in (1, -1) for d in decisions):
+        if len(decisions) != 10 or not set(decisions) <= {1, -1}:
             raise ValueError(f"ten decisions of +1 or -1 expected, not {decisions}")
-        return sum(d * w for d, w in zip(decisions, self.step_weights(swap)))
+        return sum(map(operator.mul, decisions, self.step_weights(swap)))
 
     def convert(self, decisions):
         return code_of(self.value(decisions))
 
     def calibrate(self, pair, normal, swapped):
         """Codes of one pair from the decisions of its normal and swapped conversions; updates."""
-        if pair != self.next_pair():
+        if self.frozen or pair.index != self.pairs:
             raise ValueError(f"pair {pair.index} is not the controller's next pair")
         value_normal = self.value(normal)
         value_swapped = self.value(swapped, pair.swap)
@@ -126,8 +136,10 @@ class Controller:
             difference = value_normal - value_swapped
             if normal[group_of(pair.element)] < 0:
                 difference = -difference
-            weight = self.weights[pair.element] - (difference >> STEP_SHIFT)
-            self.weights[pair.element] = weight & ((1 << ACCUMULATOR_BITS) - 1)
+            old = self.weights[pair.element]
+            self.weights[pair.element] = (old - (difference >> STEP_SHIFT)) & ((1 << ACCUMULATOR_BITS) - 1)
+            if self._groups is not None:
+                self._groups[group_of(pair.element)] += 2 * (self.weights[pair.element] - old)
 
         self.pairs += 1
         self.lfsr = lfsr_advance(self.lfsr)
@@ -139,6 +151,7 @@ class Controller:
         """Round every weight to 9.12 and stop calibrating."""
         drop = WEIGHT_FRACTION - FROZEN_FRACTION
         self.weights = [((w + (1 << (drop - 1))) >> drop) << drop for w in self.weights]
+        self._groups = None
         self.frozen = True
 
     def weights_lsb(self):

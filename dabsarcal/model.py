@@ -1,0 +1,439 @@
+"""Converter model."""
+
+import dataclasses
+import functools
+import math
+
+import numpy as np
+
+from . import constants as k
+from . import controller
+from . import measure
+from . import sar
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+# frame timing
+CLOCK_NS = 31.25
+NORMAL_FIRST_DECISION = 4
+PAIR_FIRST_DECISIONS = (5, 18)
+# The switches open on the falling edge of cycle 3, the comparator clock rises at the start
+# of each decision cycle, and the controller reads the latch on the falling edge.
+SAMPLE_NS = 3.5 * CLOCK_NS
+READ_AFTER_CLOCK_NS = CLOCK_NS / 2
+
+# 1.7 um square cap_cmim at 1.5 fF/um2 and 40 aF/um of edge
+UNIT_FARAD = 1.5e-15 * 1.7 * 1.7 + 40e-18 * 4 * 1.7
+UNITS_PER_SIDE = 256
+UNIT_MISMATCH = 0.03
+SEEDS = tuple(range(1, 9))
+
+# Decisions of every conversion, in order: five unary groups, 4C, 2C, C, termination, last.
+STEPS = 10
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    """Block figures at one corner, in the converter's own terms."""
+
+    temperature: float = 27.0
+    alpha: float = k.ALPHA_TT
+    full_scale_ratio: float = 1.0
+    sampling_gain: float = 1.0
+    settle_fraction: float = 0.0
+    return_fraction: float = 0.0
+    droop_lsb: float = 0.0
+    droop_slope_v: float = 0.04
+    ron_ohm: tuple = ()
+    offset_mv: float = 0.0
+    trip_after_high_mv: float = None
+    trip_after_low_mv: float = None
+    noise_mv: float = 0.0
+    decision_ns: float = 0.0
+    vdd: float = 1.2
+
+    @classmethod
+    def from_blocks(cls, blocks, temperature, vdd):
+        """Parameters from the figures of the block benches, {bench: {figure: value}}."""
+
+        def figure(bench, name):
+            try:
+                return float(blocks[bench][name])
+            except KeyError:
+                raise KeyError(f"the {bench} bench gave no {name}") from None
+
+        dac, driver, switch = blocks["dac"], blocks["driver"], blocks["switch"]
+        values = dict(
+            temperature=temperature,
+            vdd=vdd,
+            alpha=figure("dac", "alpha"),
+            full_scale_ratio=figure("dac", "full_scale_ratio"),
+            sampling_gain=figure("dac", "sampling_gain"),
+            settle_fraction=figure("driver", "settle_error_lsb") / UNITS_PER_SIDE,
+            return_fraction=figure("driver", "residue_ratio"),
+            droop_lsb=figure("switch", "droop_in_range_lsb"),
+            ron_ohm=tuple(figure("switch", f"ron_at_{step}") for step in range(11)),
+            offset_mv=figure("comparator_offset", "offset_mv"),
+        )
+        del dac, driver
+
+        # Take the subthreshold slope of the off switch from its droop with the top plate
+        # 0.12 V below ground against at ground, both with the input at 1 V.
+        below, at_ground = figure("switch", "droop_lsb_case0"), figure("switch", "droop_lsb_case4")
+        if below > at_ground > 0:
+            values["droop_slope_v"] = 0.12 / math.log(below / at_ground)
+        del switch
+
+        if "comparator_noise" in blocks:
+            values["noise_mv"] = figure("comparator_noise", "noise_mv")
+        if "comparator_delay" in blocks:
+            values["decision_ns"] = figure("comparator_delay", "decision_ns")
+        if "comparator_history" in blocks:
+            values["trip_after_high_mv"] = figure("comparator_history", "trip_after_high_mv")
+            values["trip_after_low_mv"] = figure("comparator_history", "trip_after_low_mv")
+        return cls(**values)
+
+    @property
+    def lsb_volts(self):
+        return k.FS / 512
+
+    def top_to_lsb(self, millivolts):
+        """A top-plate difference in mV as an input-referred number of LSB."""
+        return millivolts * 1e-3 / (self.sampling_gain * self.lsb_volts)
+
+
+def draw_units(seed, sigma=UNIT_MISMATCH):
+    """Units of each element on sides p and n, each unit its own draw."""
+    rng = np.random.default_rng(seed)
+    sizes = [k.UNARY_UNITS] * k.UNARY_ELEMENTS + list(k.LOWER_UNITS)
+
+    def side():
+        return np.array([np.sum(1 + sigma * rng.standard_normal(size)) for size in sizes])
+
+    return side(), side()
+
+
+def nominal_units():
+    units = np.array(sar.nominal_units())
+    return units, units.copy()
+
+
+class Converter:
+    """One converter: its two arrays, and the block figures of its corner."""
+
+    def __init__(self, parameters, units_p, units_n, seed=None):
+        self.parameters = parameters
+        self.units = {"p": np.asarray(units_p, float), "n": np.asarray(units_n, float)}
+        parasitic = UNITS_PER_SIDE * (1 / parameters.alpha - 1)
+
+        # one element moved by one level shifts the residue by its share of the plate
+        self.step = {
+            side: parameters.full_scale_ratio * units * (UNITS_PER_SIDE + parasitic) / (units.sum() + parasitic)
+            for side, units in self.units.items()
+        }
+        self.plate_farad = {side: (units.sum() + parasitic) * UNIT_FARAD for side, units in self.units.items()}
+        self.rng = np.random.default_rng(seed) if seed is not None else None
+        self._plans = {}
+
+    # drive plans
+
+    def step_sizes(self, swap):
+        """Residue moved by each of the ten decisions, for a normal (None) or swapped plan."""
+        if swap not in self._plans:
+            sizes = [sum(self.step[side][element] for side, element in drives) for drives in sar._steps(swap)]
+            self._plans[swap] = np.array(sizes + [0.0])
+        return self._plans[swap]
+
+    def true_weights(self):
+        """Weights the calibration should reach: each half against its own side's reference."""
+        reference = {side: self.step[side][k.UNARY_ELEMENTS:].sum() for side in "pn"}
+        return np.array([8 * (self.step["p"][e] / reference["p"] + self.step["n"][e] / reference["n"])
+                         for e in range(k.UNARY_ELEMENTS)])
+
+    # analog conversion
+
+    def sample(self, signal, times_ns, noisy):
+        """Held differential input in LSB: tracking delay of each switch, then kT/C."""
+        p = self.parameters
+        volts = p.lsb_volts
+        held = np.zeros(len(times_ns))
+        for side, sign in (("p", 1), ("n", -1)):
+            level = k.VCM + sign * signal(times_ns) * volts / 2
+            if p.ron_ohm:
+                delay_ns = np.interp(level, np.linspace(0, 1, len(p.ron_ohm)), p.ron_ohm) * self.plate_farad[side] * 1e9
+                level = k.VCM + sign * signal(times_ns - delay_ns) * volts / 2
+            held += sign * (level - k.VCM) / volts
+        if noisy and self.rng is not None:
+            kelvin = p.temperature + 273.15
+            sigma = math.sqrt(sum(BOLTZMANN * kelvin / c for c in self.plate_farad.values())) / volts
+            held += sigma * self.rng.standard_normal(len(held))
+        return held
+
+    def droop(self, residue, source, elapsed_ns):
+        """Change of the residue from the off switches' leakage over elapsed_ns."""
+        p = self.parameters
+        if not p.droop_lsb:
+            return 0.0
+        volts = p.lsb_volts
+        thermal = BOLTZMANN * (p.temperature + 273.15) / ELECTRON
+        change = np.zeros_like(residue)
+        for sign in (1, -1):
+            top = k.VCM + sign * residue * volts / 2
+            node = k.VCM + sign * source * volts / 2
+            across = node - top
+            # Subthreshold leakage with the gate at ground: the lower terminal is the source.
+            rate = p.droop_lsb / 400 * np.exp(-np.minimum(top, node) / p.droop_slope_v) * (1 - np.exp(-np.abs(across) / thermal))
+            change += sign * np.sign(across) * rate * elapsed_ns
+        return change
+
+    def convert(self, held, swaps, first_decision, signal=None, sample_times_ns=None, noisy=False, start=None, since_ns=0.0):
+        """Decisions (samples x 10, +1 or -1) of one conversion of each held value.
+
+        swaps: a plan for every sample (None or (element, side)); first_decision: the frame
+        cycle of decision 1; start: residue already added on the plates, and since_ns the
+        time after sampling up to which droop is already in it. Returns the decisions, the
+        droop added, and the residue that the DAC moved.
+        """
+        p = self.parameters
+        count = len(held)
+        if len(set(swaps)) > 1:
+            sizes = np.array([self.step_sizes(swap) for swap in swaps])
+        else:
+            sizes = np.tile(self.step_sizes(swaps[0]), (count, 1))
+        residue = np.array(held, float) + (0 if start is None else start)
+        decisions = np.zeros((count, STEPS), dtype=int)
+        drooped = np.zeros(count)
+        moved_total = np.zeros(count)
+        previous = np.zeros(count)
+        offset = p.top_to_lsb(p.offset_mv)
+        history = None
+        if p.trip_after_high_mv is not None:
+            history = (p.top_to_lsb(p.trip_after_high_mv), p.top_to_lsb(p.trip_after_low_mv))
+        noise = p.top_to_lsb(p.noise_mv)
+        elapsed = since_ns
+        for step in range(STEPS):
+            # let the plates droop until this decision
+            now = (first_decision + step) * CLOCK_NS - SAMPLE_NS
+            if signal is not None:
+                change = self.droop(residue, signal(sample_times_ns + now), now - elapsed)
+                residue = residue + change
+                drooped += change
+            elapsed = now
+
+            # compare what the plates hold, with the last step still settling
+            seen = residue + p.settle_fraction * previous
+            threshold = offset if step == 0 or history is None else np.where(decisions[:, 0] > 0, *history)
+            if noisy and self.rng is not None and noise:
+                seen = seen + noise * self.rng.standard_normal(count)
+            decision = np.where(seen > threshold, 1, -1)
+
+            # A decision that is not ready at the falling edge is read wrong.
+            if p.decision_ns:
+                late = self.decision_time_ns(np.abs(seen - threshold)) > READ_AFTER_CLOCK_NS
+                decision = np.where(late, -decision, decision)
+            decisions[:, step] = decision
+
+            moved = decision * sizes[:, step]
+            residue = residue - moved
+            moved_total += moved
+            previous = moved
+        return decisions, drooped, moved_total
+
+    def decision_time_ns(self, overdrive_lsb):
+        """Regeneration from the 1 mV decision time, with every ns of it taken as regeneration."""
+        p = self.parameters
+        millivolts = np.maximum(overdrive_lsb * p.sampling_gain * p.lsb_volts * 1e3, 1e-30)
+        tau = p.decision_ns / math.log(p.vdd / 2 / 1e-3)
+        return p.decision_ns + tau * np.log(1.0 / millivolts)
+
+    def dither_shift(self, dithers):
+        """Residue moved when the dither elements return to VCM after sampling."""
+        elements = list(controller.DITHER_ELEMENTS)
+        levels = 2 * np.array([[dither[e] for e in elements] for dither in dithers]) - 1
+        return levels @ (self.step["p"][elements] + self.step["n"][elements])
+
+    def convert_normal(self, held, signal=None, sample_times_ns=None, noisy=False):
+        decisions, _, _ = self.convert(held, [None], NORMAL_FIRST_DECISION, signal, sample_times_ns, noisy)
+        return decisions
+
+    def convert_pairs(self, plans, held, signal=None, sample_times_ns=None, noisy=False, later_shift=0.0):
+        """Decisions of the normal and the swapped conversion of each pair.
+
+        later_shift adds a residue to the later conversion of each pair only, for tests of
+        the order's alternation.
+        """
+        held = held - self.dither_shift([plan.dither for plan in plans])
+        swapped_first = np.array([plan.swapped_first for plan in plans])
+        swaps = [plan.swap for plan in plans]
+        first, second = PAIR_FIRST_DECISIONS
+
+        # first conversion, then the second on the plates that the return left
+        one, drooped, moved = self.convert(held, [s if f else None for s, f in zip(swaps, swapped_first)], first,
+                                           signal, sample_times_ns, noisy)
+        start = drooped - self.parameters.return_fraction * moved + later_shift
+        last_ns = (first + STEPS - 1) * CLOCK_NS - SAMPLE_NS
+        two, _, _ = self.convert(held, [None if f else s for s, f in zip(swaps, swapped_first)], second,
+                                 signal, sample_times_ns, noisy, start=start, since_ns=last_ns)
+        normal = np.where(swapped_first[:, None], two, one)
+        swapped = np.where(swapped_first[:, None], one, two)
+        return normal, swapped
+
+
+# Calibration and figures
+
+SETTLE_LSB = 0.25
+PAIR_CYCLES = 32
+NORMAL_CYCLES = 16
+
+
+@functools.lru_cache(maxsize=2)
+def _plans(count):
+    return controller.pair_plans(count)
+
+
+def pair_times_ns(count):
+    return np.arange(count) * PAIR_CYCLES * CLOCK_NS + SAMPLE_NS
+
+
+def calibrate(converter, signal, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shift=0.0):
+    """Run the start-up calibration on signal(t_ns) and return the controller and settle_pairs.
+
+    settle_pairs is the number of pairs after which every weight stays within 0.25 LSB of
+    its true value to the freeze; it is pairs + 1 when the weights never got there.
+    """
+    plans = _plans(pairs)
+    times = pair_times_ns(pairs)
+    held = converter.sample(signal, times, noisy)
+    normal, swapped = converter.convert_pairs(plans, held, signal, times, noisy, later_shift)
+
+    unit = 1 << controller.WEIGHT_FRACTION
+    true = converter.true_weights()
+    bound = SETTLE_LSB * unit
+    target = [round(weight * unit) for weight in true]
+    state = controller.Controller(pair_limit=pairs)
+    outside = {e for e in range(k.UNARY_ELEMENTS) if abs(state.weights[e] - target[e]) > bound}
+    last_outside = -1 if not outside else 0
+    normal_rows, swapped_rows = normal.tolist(), swapped.tolist()
+    for index, plan in enumerate(plans):
+        state.calibrate(plan, normal_rows[index], swapped_rows[index])
+        element = plan.element
+        if abs(state.weights[element] - target[element]) > bound:
+            outside.add(element)
+        else:
+            outside.discard(element)
+        if outside:
+            last_outside = index + 1
+    if not state.frozen:
+        raise RuntimeError("the controller did not freeze after its pairs")
+    final = [e for e in range(k.UNARY_ELEMENTS) if abs(state.weights[e] - target[e]) > bound]
+    settle = pairs + 1 if final else max(last_outside, 0)
+    return state, settle
+
+
+def weight_errors(state, converter):
+    return np.array(state.weights_lsb()) - converter.true_weights()
+
+
+def group_errors(state, converter):
+    errors = weight_errors(state, converter)
+    return np.array([errors[list(group)].sum() for group in k.UNARY_GROUPS])
+
+
+def codes_of(state, decisions):
+    """Codes of normal conversions with the controller's present weights."""
+    weights = np.array(state.step_weights(), dtype=object)
+    values = decisions.astype(object) @ weights
+    return np.array([controller.code_of(int(value)) for value in values])
+
+
+def sine(amplitude_lsb, frequency_hz, phase=0.0):
+    omega = 2 * math.pi * frequency_hz * 1e-9
+    return lambda t_ns: amplitude_lsb * np.sin(omega * np.asarray(t_ns) + phase)
+
+
+def dc(level_lsb):
+    return lambda t_ns: np.full(np.shape(t_ns), float(level_lsb))
+
+
+SAMPLE_RATE_HZ = 1e9 / (NORMAL_CYCLES * CLOCK_NS)
+RECORD = 4096
+NYQUIST_SHARE = 0.49
+AMPLITUDE_DBFS = -0.5
+DC_LEVELS_LSB = (0.3, 100.3, 400.3, 310.0, -310.0)
+
+
+def normal_times_ns(count):
+    return np.arange(count) * NORMAL_CYCLES * CLOCK_NS + SAMPLE_NS
+
+
+def test_sine(record=RECORD, share=NYQUIST_SHARE):
+    """The coherent sine near Nyquist, its bin and its amplitude in LSB."""
+    signal_bin = measure.coherent_bin(record, share)
+    amplitude = k.CODES / 2 * 10 ** (AMPLITUDE_DBFS / 20)
+    return sine(amplitude, signal_bin / record * SAMPLE_RATE_HZ), signal_bin
+
+
+def convert_record(converter, state, signal, count, noisy=True):
+    times = normal_times_ns(count)
+    held = converter.sample(signal, times, noisy)
+    return codes_of(state, converter.convert_normal(held, signal, times, noisy))
+
+
+def sine_figures(converter, state, record=RECORD, share=NYQUIST_SHARE, noisy=True):
+    signal, signal_bin = test_sine(record, share)
+    codes = measure.check_codes(convert_record(converter, state, signal, record, noisy), record)
+    return measure.sine_figures(codes, signal_bin)
+
+
+def ramp_linearity(converter, state, per_code=32, noisy=False):
+    """DNL and INL from a slow ramp over more than the full range."""
+    count = per_code * (k.CODES + 16)
+    span = (k.CODES + 16) / 2
+    levels = np.linspace(-span, span, count)
+    held = converter.sample(lambda t: np.interp(t, normal_times_ns(count), levels), normal_times_ns(count), noisy)
+    codes = codes_of(state, converter.convert_normal(held, None, None, noisy))
+    return measure.ramp_linearity(codes)
+
+
+def with_offset(parameters, seed, sigma_mv):
+    """The corner's parameters with a random comparator offset of one mismatch draw."""
+    draw = np.random.default_rng(1000 + seed).standard_normal()
+    return dataclasses.replace(parameters, offset_mv=parameters.offset_mv + sigma_mv * draw)
+
+
+# Model against the transistors
+
+def agreement(parameters, ramp_codes, pair_codes, level_shift_lsb=0.0):
+    """Model codes of the converter bench's ramp and pair, and their differences from the transistors'.
+
+    The model converts the same levels with nominal capacitors and weights, and the first
+    calibration pair after reset with four units added to element 0 on side p, without
+    noise or kT/C, which the transient does not simulate.
+    """
+    units_p, units_n = nominal_units()
+    state = controller.Controller()
+    converter = Converter(parameters, units_p, units_n)
+    levels = np.array([code - 511.5 + level_shift_lsb for code in k.RAMP_CODES])
+    model_ramp = codes_of(state, converter.convert_normal(levels, dc(0), np.zeros(len(levels))))
+
+    # the pair level is held through both conversions
+    units_p = units_p.copy()
+    units_p[k.PAIR_ELEMENT] += k.PAIR_EXTRA_UNITS
+    plan = controller.pair_plans(1)[0]
+    pair_converter = Converter(parameters, units_p, units_n)
+    level = k.PAIR_CODE - 511.5 + level_shift_lsb
+    normal, swapped = pair_converter.convert_pairs([plan], np.array([level]), dc(level), np.zeros(1))
+    model_pair = state.calibrate(plan, normal[0].tolist(), swapped[0].tolist())
+
+    ramp_codes = list(ramp_codes)
+    if len(ramp_codes) != len(model_ramp):
+        raise ValueError(f"{len(ramp_codes)} transistor ramp codes, expected {len(model_ramp)}")
+    figures = {
+        "model_ramp_difference_lsb": max(abs(int(a) - int(b)) for a, b in zip(model_ramp, ramp_codes)),
+        "model_pair_difference_lsb": abs((model_pair[0] - model_pair[1]) - (pair_codes[0] - pair_codes[1])),
+        "model_pair_normal_code": model_pair[0],
+        "model_pair_swapped_code": model_pair[1],
+    }
+    figures |= {f"model_ramp_code{index}": int(code) for index, code in enumerate(model_ramp)}
+    return figures

@@ -1,0 +1,129 @@
+"""Converter model and controller arithmetic."""
+
+import numpy as np
+import pytest
+
+from dabsarcal import constants as k
+from dabsarcal import controller
+from dabsarcal import model
+from dabsarcal import sar
+
+
+def lfsr_by_shifts(state):
+    for _ in range(controller.LFSR_STEPS):
+        feedback = ((state >> 22) ^ (state >> 17)) & 1
+        state = ((state << 1) | feedback) & ((1 << controller.LFSR_BITS) - 1)
+    return state
+
+
+def test_lfsr_matches_one_shift_at_a_time():
+    print("comparing the nine-shift LFSR step with single shifts")
+    state = controller.LFSR_SEED
+    for _ in range(5000):
+        assert controller.lfsr_advance(state) == lfsr_by_shifts(state)
+        state = lfsr_by_shifts(state)
+
+
+def test_pair_plan_alternates_side_every_pass_and_order_every_two():
+    print("reading the plans of the first five passes")
+    plans = controller.pair_plans(5 * k.UNARY_ELEMENTS)
+    firsts = [plans[index * k.UNARY_ELEMENTS] for index in range(5)]
+    assert [plan.side for plan in firsts] == ["p", "n", "p", "n", "p"]
+    assert [plan.swapped_first for plan in firsts] == [False, False, True, True, False]
+    assert [plan.element for plan in plans[:33]] == list(range(31)) + [0, 1]
+    assert plans[0].dither == {16: 0, 17: 1, 18: 0, 19: 1, 20: 1, 21: 0, 22: 1, 23: 0, 31: 0}
+
+
+def test_code_centre_gives_its_own_code():
+    print("converting code centres with nominal capacitors")
+    converter = model.Converter(model.Parameters(), *model.nominal_units())
+    state = controller.Controller()
+    codes = np.array([0, 1, 15, 16, 255, 256, 511, 512, 767, 1007, 1008, 1022, 1023])
+    assert list(model.codes_of(state, converter.convert_normal(codes - 511.5))) == list(codes)
+
+
+@pytest.mark.parametrize("swap", [None, (0, "p"), (17, "n"), (30, "p")])
+def test_model_decides_as_the_charge_equations(swap):
+    print(f"comparing decisions with sar.convert, swap {swap}")
+    # without a top-plate parasitic, as the charge equations have none
+    units_p, units_n = model.draw_units(3)
+    converter = model.Converter(model.Parameters(alpha=1.0), units_p, units_n)
+    levels = np.linspace(-500.3, 500.7, 41)
+    dither = {16: 1, 17: 0, 18: 1, 19: 1, 20: 0, 21: 0, 22: 1, 23: 0, 31: 1}
+    if swap is None:
+        decisions = converter.convert_normal(levels)
+        expected = [sar.convert(x, list(units_p), list(units_n))[2] for x in levels]
+    else:
+        plan = controller.Pair(0, swap[0], swap[1], False, dither)
+        _, decisions = converter.convert_pairs([plan] * len(levels), levels)
+        expected = [sar.convert(x, list(units_p), list(units_n), swap=swap, dither=dither)[2] for x in levels]
+    assert decisions.tolist() == expected
+
+
+def test_controller_value_is_the_charge_equations_value():
+    print("comparing D with sar.convert at nominal weights")
+    state = controller.Controller()
+    for x in np.linspace(-520, 520, 57):
+        for swap in (None, (4, "p"), (29, "n")):
+            _, value, decisions = sar.convert(x, swap=swap)
+            assert state.value(decisions, swap) == int(value * 2 ** controller.VALUE_FRACTION)
+
+
+def test_freeze_rounds_to_twelve_fraction_bits():
+    print("freezing weights half a step either side of a 9.12 value")
+    state = controller.Controller(pair_limit=0)
+    half = 1 << 9
+    state.weights = [controller.NOMINAL + half, controller.NOMINAL + half - 1] + [controller.NOMINAL] * 29
+    assert state.next_pair() is None
+    assert state.frozen
+    assert state.weights[:2] == [controller.NOMINAL + 2 * half, controller.NOMINAL]
+
+
+def test_pairs_near_the_ends_make_no_update():
+    # The first pair's dither adds 8 LSB to the held value.
+    print("calibrating element 0 on pairs that end near either end")
+    for level, moves in ((-505.0, False), (-490.0, True), (480.0, True), (500.0, False)):
+        units_p, units_n = model.nominal_units()
+        units_p[0] += 2
+        converter = model.Converter(model.Parameters(), units_p, units_n)
+        state = controller.Controller()
+        plan = state.next_pair()
+        normal, swapped = converter.convert_pairs([plan], np.array([level]))
+        code, _ = state.calibrate(plan, normal[0].tolist(), swapped[0].tolist())
+        assert (state.weights[0] != controller.NOMINAL) == moves, (level, code)
+
+
+def test_agreement_with_the_model_itself_is_exact():
+    print("feeding the model's own codes back as transistor codes")
+    parameters = model.Parameters()
+    figures = model.agreement(parameters, [64, 192, 258, 509, 514, 765, 832, 960], (609, 617))
+    assert figures["model_ramp_difference_lsb"] == 0
+    assert figures["model_pair_difference_lsb"] == 0
+    assert figures["model_pair_normal_code"] - figures["model_pair_swapped_code"] == -8
+    shifted = model.agreement(parameters, [64, 192, 258, 511, 514, 765, 832, 960], (609, 619))
+    assert shifted["model_ramp_difference_lsb"] == 2
+    assert shifted["model_pair_difference_lsb"] == 2
+
+
+def test_a_difference_in_the_later_conversion_cancels_with_the_order():
+    print("calibrating with 0.034 LSB sgn(x) added to the later conversion of each pair")
+    units_p, units_n = model.draw_units(1)
+    signal, _ = model.test_sine()
+    times = model.pair_times_ns(controller.RESET_PAIR_LIMIT)
+    converter = model.Converter(model.Parameters(), units_p, units_n)
+    state, _ = model.calibrate(converter, signal, noisy=False, later_shift=0.034 * np.sign(signal(times)))
+    errors = model.group_errors(state, converter)
+    print("group errors", np.round(errors, 3))
+    assert np.all(np.abs(errors) < 0.1)
+
+
+def test_ideal_capacitors_keep_unbiased_weights_under_noise():
+    print("calibrating ideal capacitors with 0.3 mV of comparator noise")
+    parameters = model.Parameters(noise_mv=0.3)
+    converter = model.Converter(parameters, *model.nominal_units(), seed=5)
+    signal, _ = model.test_sine()
+    state, _ = model.calibrate(converter, signal)
+    errors = model.weight_errors(state, converter)
+    print("mean unary weight error", errors.mean())
+    assert abs(errors.mean()) < 0.02
+    assert np.all(np.abs(errors) < 0.25)
