@@ -3,6 +3,8 @@
 import dataclasses
 import functools
 import math
+import os
+import re
 
 import numpy as np
 
@@ -103,19 +105,48 @@ class Parameters:
         return millivolts * 1e-3 / (self.sampling_gain * self.lsb_volts)
 
 
-def draw_units(seed, sigma=UNIT_MISMATCH):
-    """Units of each element on sides p and n, each unit its own draw."""
+def unit_farad(width_um, length_um):
+    return 1.5e-15 * width_um * length_um + 40e-18 * 2 * (width_um + length_um)
+
+
+def array_capacitors(netlist):
+    """Capacitors of each element of cap_array in a netlist, in units, from their drawn sizes."""
+    match = re.search(r"(?ims)^\.subckt\s+cap_array\s+(\S+)\s+(.*?)$(.*?)^\.ends", netlist)
+    if not match:
+        raise ValueError("the netlist holds no cap_array")
+    top, ports, body = match[1].lower(), match[2].lower().split(), match[3]
+    elements = [[] for _ in ports]
+    unit = unit_farad(1.7, 1.7)
+    for line in body.splitlines():
+        words = line.lower().split()
+        if len(words) < 4 or words[0][0] != "x" or words[3] != "cap_cmim":
+            continue
+        size = dict(word.split("=") for word in words[4:] if "=" in word)
+        width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
+        if words[1] != top or words[2] not in ports:
+            raise ValueError(f"cap_array: {line.strip()} does not join the top plate to an element")
+        elements[ports.index(words[2])].append(unit_farad(width, length) / unit)
+    if len(elements) != k.UNARY_ELEMENTS + len(k.LOWER_UNITS) or not all(elements):
+        raise ValueError(f"cap_array has {len(elements)} elements, some of them empty")
+    return elements
+
+
+NOMINAL_ARRAY = [[1.0] * size for size in [k.UNARY_UNITS] * k.UNARY_ELEMENTS + list(k.LOWER_UNITS)]
+
+
+def draw_units(seed, array=NOMINAL_ARRAY, sigma=UNIT_MISMATCH):
+    """Units of each element on sides p and n, each capacitor its own draw."""
     rng = np.random.default_rng(seed)
-    sizes = [k.UNARY_UNITS] * k.UNARY_ELEMENTS + list(k.LOWER_UNITS)
 
     def side():
-        return np.array([np.sum(1 + sigma * rng.standard_normal(size)) for size in sizes])
+        return np.array([sum(size * (1 + sigma / math.sqrt(size) * rng.standard_normal()) for size in element)
+                         for element in array])
 
     return side(), side()
 
 
-def nominal_units():
-    units = np.array(sar.nominal_units())
+def nominal_units(array=NOMINAL_ARRAY):
+    units = np.array([sum(element) for element in array])
     return units, units.copy()
 
 
@@ -404,14 +435,23 @@ def with_offset(parameters, seed, sigma_mv):
 
 # Model against the transistors
 
-def agreement(parameters, ramp_codes, pair_codes, level_shift_lsb=0.0):
+def agreement(blocks, ramp_codes, pair_codes):
+    """Agreement figures inside a command bench, whose environment gives the corner."""
+    parameters = Parameters.from_blocks(blocks, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+        array = array_capacitors(netlist.read())
+    shift = float(os.environ.get("SIGNOFF_LEVEL_SHIFT_LSB", 0))
+    return compare_with_transistors(parameters, ramp_codes, pair_codes, array, shift)
+
+
+def compare_with_transistors(parameters, ramp_codes, pair_codes, array=NOMINAL_ARRAY, level_shift_lsb=0.0):
     """Model codes of the converter bench's ramp and pair, and their differences from the transistors'.
 
     The model converts the same levels with nominal capacitors and weights, and the first
     calibration pair after reset with four units added to element 0 on side p, without
     noise or kT/C, which the transient does not simulate.
     """
-    units_p, units_n = nominal_units()
+    units_p, units_n = nominal_units(array)
     state = controller.Controller()
     converter = Converter(parameters, units_p, units_n)
     levels = np.array([code - 511.5 + level_shift_lsb for code in k.RAMP_CODES])

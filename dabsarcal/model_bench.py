@@ -27,13 +27,18 @@ def corner_parameters(folder):
     return model.Parameters.from_blocks(blocks, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def sine_draws(parameters):
+def array():
+    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+        return model.array_capacitors(netlist.read())
+
+
+def sine_draws(parameters, capacitors):
     """Calibrate each mismatch draw on the sine, then convert the sine with the frozen weights."""
     signal, _ = model.test_sine()
     results = []
     for seed in model.SEEDS:
         started = time.process_time()
-        units_p, units_n = model.draw_units(seed)
+        units_p, units_n = model.draw_units(seed, capacitors)
         converter = model.Converter(model.with_offset(parameters, seed, OFFSET_SIGMA_MV), units_p, units_n, seed=seed)
         before = model.sine_figures(converter, controller.Controller())
         state, settle = model.calibrate(converter, signal)
@@ -44,9 +49,9 @@ def sine_draws(parameters):
     return results
 
 
-def dc_draws(parameters):
+def dc_draws(parameters, capacitors):
     """Calibrate the first draw on each DC level, and give each level's worst weight error."""
-    units_p, units_n = model.draw_units(model.SEEDS[0])
+    units_p, units_n = model.draw_units(model.SEEDS[0], capacitors)
     errors = []
     for level in model.DC_LEVELS_LSB:
         converter = model.Converter(parameters, units_p, units_n, seed=model.SEEDS[0])
@@ -64,7 +69,8 @@ def main():
     parameters = corner_parameters(folder)
     say(f"parameters {parameters}")
 
-    draws = sine_draws(parameters)
+    capacitors = array()
+    draws = sine_draws(parameters, capacitors)
     sndr, sndr_draw = min((row[0], index) for index, row in enumerate(draws))
     sfdr, _ = min((row[1], index) for index, row in enumerate(draws))
     settle = max(row[2] for row in draws)
@@ -74,7 +80,7 @@ def main():
     print(f"sndr_worst_draw = {model.SEEDS[sndr_draw]}")
     print(f"sndr_nominal_weights_db = {min(row[3] for row in draws):.3f}")
 
-    dc_errors = dc_draws(parameters)
+    dc_errors = dc_draws(parameters, capacitors)
     for index, error in enumerate(dc_errors):
         print(f"dc_weight_error_level{index}_lsb = {error:.4f}")
     print(f"dc_weight_error_lsb = {max(dc_errors):.4f}")

@@ -96,11 +96,11 @@ def test_pairs_near_the_ends_make_no_update():
 def test_agreement_with_the_model_itself_is_exact():
     print("feeding the model's own codes back as transistor codes")
     parameters = model.Parameters()
-    figures = model.agreement(parameters, [64, 192, 258, 509, 514, 765, 832, 960], (609, 617))
+    figures = model.compare_with_transistors(parameters, [64, 192, 258, 509, 514, 765, 832, 960], (609, 617))
     assert figures["model_ramp_difference_lsb"] == 0
     assert figures["model_pair_difference_lsb"] == 0
     assert figures["model_pair_normal_code"] - figures["model_pair_swapped_code"] == -8
-    shifted = model.agreement(parameters, [64, 192, 258, 511, 514, 765, 832, 960], (609, 619))
+    shifted = model.compare_with_transistors(parameters, [64, 192, 258, 511, 514, 765, 832, 960], (609, 619))
     assert shifted["model_ramp_difference_lsb"] == 2
     assert shifted["model_pair_difference_lsb"] == 2
 
@@ -127,3 +127,16 @@ def test_ideal_capacitors_keep_unbiased_weights_under_noise():
     print("mean unary weight error", errors.mean())
     assert abs(errors.mean()) < 0.02
     assert np.all(np.abs(errors) < 0.25)
+
+
+def test_array_is_read_from_the_netlist():
+    print("reading cap_array's capacitors from its netlist")
+    with open("circuits/cap_array.spice") as netlist:
+        text = netlist.read()
+    array = model.array_capacitors(text)
+    assert [len(element) for element in array] == [8] * 31 + [4, 2, 1, 1]
+    assert all(size == pytest.approx(1.0) for element in array for size in element)
+    slipped = text.replace("xe32u1 top b32", "xe32u1 top b33")
+    assert [len(element) for element in model.array_capacitors(slipped)][31:] == [4, 1, 2, 1]
+    with pytest.raises(ValueError, match="no cap_array"):
+        model.array_capacitors(text.replace("cap_array", "cap_other"))
