@@ -150,6 +150,38 @@ def nominal_units(array=NOMINAL_ARRAY):
     return units, units.copy()
 
 
+@dataclasses.dataclass(frozen=True)
+class PlanTable:
+    """Pair plans as arrays: swaps[0] is the normal plan, swap_of indexes the swapped one."""
+
+    swaps: tuple
+    swap_of: np.ndarray
+    swapped_first: np.ndarray
+    dither_levels: np.ndarray
+
+
+_TABLES = {}
+
+
+def plan_table(plans):
+    """The arrays of a sequence of plans, kept for the last sequences asked for."""
+    known = _TABLES.get(id(plans))
+    if known and known[0] is plans:
+        return known[1]
+    swaps = (None,) + tuple(dict.fromkeys(plan.swap for plan in plans))
+    number = {swap: index for index, swap in enumerate(swaps)}
+    table = PlanTable(
+        swaps,
+        np.array([number[plan.swap] for plan in plans]),
+        np.array([plan.swapped_first for plan in plans]),
+        2.0 * np.array([[plan.dither[e] for e in controller.DITHER_ELEMENTS] for plan in plans]) - 1,
+    )
+    if len(_TABLES) > 3:
+        _TABLES.clear()
+    _TABLES[id(plans)] = (plans, table)
+    return table
+
+
 class Converter:
     """One converter: its two arrays, and the block figures of its corner."""
 
@@ -218,20 +250,19 @@ class Converter:
             change += sign * np.sign(across) * rate * elapsed_ns
         return change
 
-    def convert(self, held, swaps, first_decision, signal=None, sample_times_ns=None, noisy=False, start=None, since_ns=0.0):
+    def convert(self, held, swaps, first_decision, signal=None, sample_times_ns=None, noisy=False, start=None, since_ns=0.0,
+                plan_of=None):
         """Decisions (samples x 10, +1 or -1) of one conversion of each held value.
 
-        swaps: a plan for every sample (None or (element, side)); first_decision: the frame
-        cycle of decision 1; start: residue already added on the plates, and since_ns the
+        swaps: the drive plans (None or (element, side)), and plan_of the plan of each sample,
+        by default the first; first_decision: the frame cycle of decision 1; start: residue already added on the plates, and since_ns the
         time after sampling up to which droop is already in it. Returns the decisions, the
         droop added, and the residue that the DAC moved.
         """
         p = self.parameters
         count = len(held)
-        if len(set(swaps)) > 1:
-            sizes = np.array([self.step_sizes(swap) for swap in swaps])
-        else:
-            sizes = np.tile(self.step_sizes(swaps[0]), (count, 1))
+        table = np.array([self.step_sizes(swap) for swap in swaps])
+        sizes = np.broadcast_to(table[0], (count, STEPS + 1)) if plan_of is None else table[plan_of]
         residue = np.array(held, float) + (0 if start is None else start)
         decisions = np.zeros((count, STEPS), dtype=int)
         drooped = np.zeros(count)
@@ -278,10 +309,9 @@ class Converter:
         tau = p.decision_ns / math.log(p.vdd / 2 / 1e-3)
         return p.decision_ns + tau * np.log(1.0 / millivolts)
 
-    def dither_shift(self, dithers):
-        """Residue moved when the dither elements return to VCM after sampling."""
+    def dither_shift(self, levels):
+        """Residue moved when the dither elements return to VCM after sampling, from their levels."""
         elements = list(controller.DITHER_ELEMENTS)
-        levels = 2 * np.array([[dither[e] for e in elements] for dither in dithers]) - 1
         return levels @ (self.step["p"][elements] + self.step["n"][elements])
 
     def convert_normal(self, held, signal=None, sample_times_ns=None, noisy=False):
@@ -294,18 +324,18 @@ class Converter:
         later_shift adds a residue to the later conversion of each pair only, for tests of
         the order's alternation.
         """
-        held = held - self.dither_shift([plan.dither for plan in plans])
-        swapped_first = np.array([plan.swapped_first for plan in plans])
-        swaps = [plan.swap for plan in plans]
+        table = plan_table(plans)
+        held = held - self.dither_shift(table.dither_levels)
+        swapped_first = table.swapped_first
         first, second = PAIR_FIRST_DECISIONS
 
         # first conversion, then the second on the plates that the return left
-        one, drooped, moved = self.convert(held, [s if f else None for s, f in zip(swaps, swapped_first)], first,
-                                           signal, sample_times_ns, noisy)
+        one, drooped, moved = self.convert(held, table.swaps, first, signal, sample_times_ns, noisy,
+                                           plan_of=np.where(swapped_first, table.swap_of, 0))
         start = drooped - self.parameters.return_fraction * moved + later_shift
         last_ns = (first + STEPS - 1) * CLOCK_NS - SAMPLE_NS
-        two, _, _ = self.convert(held, [None if f else s for s, f in zip(swaps, swapped_first)], second,
-                                 signal, sample_times_ns, noisy, start=start, since_ns=last_ns)
+        two, _, _ = self.convert(held, table.swaps, second, signal, sample_times_ns, noisy, start=start,
+                                 since_ns=last_ns, plan_of=np.where(swapped_first, 0, table.swap_of))
         normal = np.where(swapped_first[:, None], two, one)
         swapped = np.where(swapped_first[:, None], one, two)
         return normal, swapped
@@ -320,7 +350,7 @@ NORMAL_CYCLES = 16
 
 @functools.lru_cache(maxsize=2)
 def _plans(count):
-    return controller.pair_plans(count)
+    return tuple(controller.pair_plans(count))
 
 
 def pair_times_ns(count):
@@ -328,38 +358,88 @@ def pair_times_ns(count):
 
 
 def calibrate(converter, signal, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shift=0.0):
-    """Run the start-up calibration on signal(t_ns) and return the controller and settle_pairs.
+    """Run the start-up calibration on signal(t_ns); return the frozen controller and settle_pairs."""
+    (state, settle), = calibrate_many([converter], [signal], pairs, noisy, [later_shift])
+    return state, settle
 
-    settle_pairs is the number of pairs after which every weight stays within 0.25 LSB of
-    its true value to the freeze; it is pairs + 1 when the weights never got there.
+
+def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shifts=None):
+    """Calibrate several converters at once, each on its own signal.
+
+    The arithmetic is the controller's (dabsarcal/controller.py), done on every converter
+    together with 64-bit integers. settle_pairs is the number of pairs after which every
+    weight stays within 0.25 LSB of its true value to the freeze, and pairs + 1 when the
+    weights never get there.
     """
     plans = _plans(pairs)
     times = pair_times_ns(pairs)
-    held = converter.sample(signal, times, noisy)
-    normal, swapped = converter.convert_pairs(plans, held, signal, times, noisy, later_shift)
+    lanes = len(converters)
+    later_shifts = later_shifts or [0.0] * lanes
+    normal = np.empty((pairs, lanes, STEPS), dtype=np.int64)
+    swapped = np.empty((pairs, lanes, STEPS), dtype=np.int64)
+    for lane, (converter, signal) in enumerate(zip(converters, signals)):
+        held = converter.sample(signal, times, noisy)
+        normal[:, lane], swapped[:, lane] = converter.convert_pairs(plans, held, signal, times, noisy, later_shifts[lane])
 
+    one = controller.ONE
+    lower = np.array([8 * one, 4 * one, 2 * one, one, one // 2], dtype=np.int64)
     unit = 1 << controller.WEIGHT_FRACTION
-    true = converter.true_weights()
     bound = SETTLE_LSB * unit
-    target = [round(weight * unit) for weight in true]
-    state = controller.Controller(pair_limit=pairs)
-    outside = {e for e in range(k.UNARY_ELEMENTS) if abs(state.weights[e] - target[e]) > bound}
-    last_outside = -1 if not outside else 0
-    normal_rows, swapped_rows = normal.tolist(), swapped.tolist()
-    for index, plan in enumerate(plans):
-        state.calibrate(plan, normal_rows[index], swapped_rows[index])
-        element = plan.element
-        if abs(state.weights[element] - target[element]) > bound:
-            outside.add(element)
-        else:
-            outside.discard(element)
-        if outside:
-            last_outside = index + 1
-    if not state.frozen:
-        raise RuntimeError("the controller did not freeze after its pairs")
-    final = [e for e in range(k.UNARY_ELEMENTS) if abs(state.weights[e] - target[e]) > bound]
-    settle = pairs + 1 if final else max(last_outside, 0)
-    return state, settle
+    wrap = (1 << controller.ACCUMULATOR_BITS) - 1
+    drop = controller.WEIGHT_FRACTION - controller.FROZEN_FRACTION
+    elements = [plan.element for plan in plans]
+    groups = [controller.group_of(element) for element in elements]
+    low_margin = controller.SKIP_MARGIN - k.CODES // 2
+    high_margin = k.CODES // 2 - controller.SKIP_MARGIN
+
+    results = []
+    for lane, converter in enumerate(converters):
+        # the parts of both values that no weight bears on, for every pair at once
+        fixed_normal = (normal[:, lane, 5:] @ lower).tolist()
+        fixed_swapped = (swapped[:, lane, 6:] @ lower[1:]).tolist()
+        unary_normal = normal[:, lane, :5].tolist()
+        unary_swapped = swapped[:, lane, :5].tolist()
+        sixth_swapped = swapped[:, lane, 5].tolist()
+
+        weights = [controller.NOMINAL] * k.UNARY_ELEMENTS
+        sums = [sum(2 * weights[e] for e in group) for group in k.UNARY_GROUPS]
+        target = [round(weight * unit) for weight in converter.true_weights()]
+        outside = {e for e in range(k.UNARY_ELEMENTS) if abs(weights[e] - target[e]) > bound}
+        last_outside = 0 if outside else -1
+
+        for index in range(pairs):
+            element, group = elements[index], groups[index]
+            n, s = unary_normal[index], unary_swapped[index]
+            own = weights[element]
+
+            # both values, the swapped one with the reference for half the element
+            value_normal = n[0] * sums[0] + n[1] * sums[1] + n[2] * sums[2] + n[3] * sums[3] + n[4] * sums[4] + fixed_normal[index]
+            value_swapped = (s[0] * sums[0] + s[1] * sums[1] + s[2] * sums[2] + s[3] * sums[3] + s[4] * sums[4]
+                             + s[group] * (8 * one - own) + sixth_swapped[index] * own + fixed_swapped[index])
+
+            # update unless the normal code lies within the margin of either end
+            level = value_normal >> controller.VALUE_FRACTION
+            if low_margin <= level < high_margin:
+                difference = value_normal - value_swapped
+                if n[group] < 0:
+                    difference = -difference
+                changed = (own - (difference >> controller.STEP_SHIFT)) & wrap
+                sums[group] += 2 * (changed - own)
+                weights[element] = changed
+                if abs(changed - target[element]) > bound:
+                    outside.add(element)
+                else:
+                    outside.discard(element)
+            if outside:
+                last_outside = index + 1
+
+        state = controller.Controller(pair_limit=pairs)
+        state.weights = [((w + (1 << (drop - 1))) >> drop) << drop for w in weights]
+        state.pairs = pairs
+        state.frozen = True
+        never = any(abs(w - t) > bound for w, t in zip(state.weights, target))
+        results.append((state, pairs + 1 if never else max(last_outside, 0)))
+    return results
 
 
 def weight_errors(state, converter):

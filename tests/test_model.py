@@ -140,3 +140,25 @@ def test_array_is_read_from_the_netlist():
     assert [len(element) for element in model.array_capacitors(slipped)][31:] == [4, 1, 2, 1]
     with pytest.raises(ValueError, match="no cap_array"):
         model.array_capacitors(text.replace("cap_array", "cap_other"))
+
+
+def test_calibration_of_many_matches_the_controller():
+    print("calibrating three converters together and one at a time with the controller")
+    parameters = model.Parameters(noise_mv=0.4, droop_lsb=0.5, settle_fraction=1e-4)
+    signal, _ = model.test_sine()
+    pairs = 3 * k.UNARY_ELEMENTS * 4 + 7
+    converters = [model.Converter(parameters, *model.draw_units(seed), seed=seed) for seed in (1, 2, 3)]
+    together = model.calibrate_many(converters, [signal, model.dc(310.0), model.dc(-500.0)], pairs)
+
+    # the same draws again, pair by pair through the controller
+    for (state, _), seed, lane_signal in zip(together, (1, 2, 3), [signal, model.dc(310.0), model.dc(-500.0)]):
+        converter = model.Converter(parameters, *model.draw_units(seed), seed=seed)
+        plans = controller.pair_plans(pairs)
+        times = model.pair_times_ns(pairs)
+        held = converter.sample(lane_signal, times, True)
+        normal, swapped = converter.convert_pairs(plans, held, lane_signal, times, True)
+        reference = controller.Controller(pair_limit=pairs)
+        for plan, one, two in zip(plans, normal.tolist(), swapped.tolist()):
+            reference.calibrate(plan, one, two)
+        assert reference.frozen
+        assert state.weights == reference.weights
