@@ -262,7 +262,7 @@ class Converter:
         p = self.parameters
         count = len(held)
         table = np.array([self.step_sizes(swap) for swap in swaps])
-        sizes = np.broadcast_to(table[0], (count, STEPS + 1)) if plan_of is None else table[plan_of]
+        sizes = np.broadcast_to(table[0], (count, table.shape[1])) if plan_of is None else table[plan_of]
         residue = np.array(held, float) + (0 if start is None else start)
         decisions = np.zeros((count, STEPS), dtype=int)
         drooped = np.zeros(count)
