@@ -52,6 +52,8 @@ module sar_controller_cosim (
     .clk(in[3]),
     .calibrate(in[2]),
     .rst_n(in[1]),
+    .limit_load(1'b0),
+    .limit(19'd0),
     .q(in[0]),
     .sample(sample),
     .comp_clk(comp_clk),
@@ -60,7 +62,8 @@ module sar_controller_cosim (
     .code(code),
     .valid(valid),
     .swapped(swapped),
-    .calibrating(calibrating)
+    .calibrating(calibrating),
+    .frozen()
   );
 
   // delay as the routed cells

@@ -5,6 +5,8 @@ module sar_controller (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        calibrate,
+  input  logic        limit_load,
+  input  logic [18:0] limit,
   input  logic        q,
   output logic        sample,
   output logic        comp_clk,
@@ -13,7 +15,8 @@ module sar_controller (
   output logic [9:0]  code,
   output logic        valid,
   output logic        swapped,
-  output logic        calibrating
+  output logic        calibrating,
+  output logic        frozen
 );
 
   // array layout
@@ -36,13 +39,24 @@ module sar_controller (
   localparam logic [4:0] NORMAL_LAST = 5'd15;
   localparam logic [4:0] CAL_LAST = 5'd31;
 
-  // Weights are unsigned 9.12 numbers. The accumulator carries one more fraction bit,
-  // so the half weights of the swapped conversion stay exact.
-  localparam int WEIGHT_WIDTH = 21;
-  localparam int FRACTION = 13;
-  localparam int ACC_WIDTH = 29;
-  localparam logic [WEIGHT_WIDTH-1:0] WEIGHT_NOMINAL = 21'd16 << 12;
-  localparam logic signed [ACC_WIDTH-1:0] LSB = 29'sd1 << FRACTION;
+  // Each pair weight is an unsigned 9.22 accumulator. Conversion values carry one more
+  // fraction bit, so the half weights of the swapped conversion stay exact.
+  localparam int WEIGHT_WIDTH = 31;
+  localparam int WEIGHT_FRACTION = 22;
+  localparam int FROZEN_FRACTION = 12;
+  localparam int VALUE_WIDTH = 36;
+  localparam int FRACTION = 23;
+  localparam logic [WEIGHT_WIDTH-1:0] WEIGHT_NOMINAL = 31'd16 << WEIGHT_FRACTION;
+  localparam logic signed [VALUE_WIDTH-1:0] LSB = 36'sd1 << FRACTION;
+
+  // The update is 2^-10 of the pair difference, moved from 2^-23 to 2^-22 units.
+  localparam int STEP_SHIFT = 10 + FRACTION - WEIGHT_FRACTION;
+  localparam int CORRECTION_WIDTH = VALUE_WIDTH + 1 - STEP_SHIFT;
+  localparam logic [9:0] SKIP_LOW = 10'd16;
+  localparam logic [9:0] SKIP_HIGH = 10'd1008;
+
+  localparam int PAIR_BITS = 19;
+  localparam logic [PAIR_BITS-1:0] PAIR_LIMIT_RESET = 19'd1 << 18;
 
   localparam logic [22:0] LFSR_SEED = 23'h5A5A5A;
 
@@ -55,10 +69,13 @@ module sar_controller (
   logic       park;
 
   // calibration pair selection
-  logic [4:0]  cal_element;
-  logic        cal_side;
-  logic        cal_swapped_first;
-  logic [22:0] lfsr;
+  logic [4:0]           cal_element;
+  logic [1:0]           cal_pass;
+  logic                 cal_side;
+  logic                 cal_swapped_first;
+  logic [22:0]          lfsr;
+  logic [PAIR_BITS-1:0] pair_count;
+  logic [PAIR_BITS-1:0] pair_limit;
 
   // plate drive
   logic [69:0] step_hi;
@@ -67,10 +84,15 @@ module sar_controller (
   logic [69:0] dither_lo;
 
   // result path
-  logic [WEIGHT_WIDTH-1:0]  weight [UNARY_ELEMENTS];
-  logic signed [ACC_WIDTH-1:0] acc;
-  logic [9:0] code_normal;
-  logic [9:0] code_swapped;
+  logic [WEIGHT_WIDTH-1:0]       weight [UNARY_ELEMENTS];
+  logic signed [VALUE_WIDTH-1:0] step_weight;
+  logic signed [VALUE_WIDTH-1:0] acc;
+  logic signed [VALUE_WIDTH-1:0] value_first;
+
+  // weight update
+  logic                               element_decision;
+  logic                               update_enable;
+  logic signed [CORRECTION_WIDTH-1:0] correction;
 
   // decode the current cycle
   function automatic logic [3:0] decision_of(input logic [4:0] at, input logic cal);
@@ -94,14 +116,33 @@ module sar_controller (
     endcase
   endfunction
 
-  function automatic logic [9:0] code_of(input logic signed [ACC_WIDTH-1:0] value);
-    logic signed [ACC_WIDTH-1:0] level;
+  function automatic logic [3:0] step_of(input logic [4:0] element);
+    if (element < 5'd16)
+      return 4'd1;
+    if (element < 5'd24)
+      return 4'd2;
+    if (element < 5'd28)
+      return 4'd3;
+    if (element < 5'd30)
+      return 4'd4;
+    return 4'd5;
+  endfunction
+
+  function automatic logic [9:0] code_of(input logic signed [VALUE_WIDTH-1:0] value);
+    logic signed [VALUE_WIDTH-1:0] level;
     level = (value >>> FRACTION) + 512;
     if (level < 0)
       return 10'd0;
     if (level > 1023)
       return 10'd1023;
     return level[9:0];
+  endfunction
+
+  // round to nearest at the frozen resolution
+  function automatic logic [WEIGHT_WIDTH-1:0] frozen_weight(input logic [WEIGHT_WIDTH-1:0] value);
+    logic [WEIGHT_WIDTH-1:0] rounded;
+    rounded = value + (WEIGHT_WIDTH'(1) << (WEIGHT_FRACTION - FROZEN_FRACTION - 1));
+    return rounded >> (WEIGHT_FRACTION - FROZEN_FRACTION) << (WEIGHT_FRACTION - FROZEN_FRACTION);
   endfunction
 
   function automatic logic [22:0] lfsr_advance(input logic [22:0] state);
@@ -119,6 +160,7 @@ module sar_controller (
   logic [4:0]  cycle_next;
   logic        cal_next;
   logic [34:0] element_one_hot;
+  logic [3:0]  element_step;
   logic        park_cycle;
 
   assign decision = decision_of(cycle, cal_frame);
@@ -126,9 +168,20 @@ module sar_controller (
   assign swap_now = cal_frame && (second_conversion ^ cal_swapped_first);
   assign frame_end = cycle == (cal_frame ? CAL_LAST : NORMAL_LAST);
   assign cycle_next = frame_end ? 5'd0 : cycle + 5'd1;
-  assign cal_next = frame_end ? calibrate : cal_frame;
   assign element_one_hot = 35'd1 << cal_element;
+  assign element_step = step_of(cal_element);
   assign park_cycle = cal_frame ? (cycle == 5'd15 || cycle == 5'd28) : cycle == 5'd14;
+
+  // Count the pairs at the frame end. Another pair starts only below the limit, and the
+  // frame end that reaches the limit freezes the weights.
+  logic [PAIR_BITS-1:0] pairs_done;
+  logic                 limit_reached;
+  logic                 freeze;
+
+  assign pairs_done = pair_count + PAIR_BITS'(cal_frame);
+  assign limit_reached = pairs_done >= pair_limit;
+  assign freeze = frame_end && !frozen && limit_reached;
+  assign cal_next = frame_end ? calibrate && !frozen && !limit_reached : cal_frame;
 
   // select the capacitors of this step
   logic [34:0] group;
@@ -173,33 +226,73 @@ module sar_controller (
       step_mask = {35'b0, TERMINATION};
   end
 
-  // weigh this step
-  logic signed [ACC_WIDTH-1:0] step_weight;
+  // sum the pair weights of each unary group
+  logic [VALUE_WIDTH-1:0] group_weight [5];
 
   always_comb begin
-    step_weight = '0;
-    case (decision)
+    for (int g = 0; g < 5; g++)
+      group_weight[g] = '0;
+    for (int e = 0; e < UNARY_ELEMENTS; e++)
+      group_weight[step_of(5'(e)) - 4'd1] += VALUE_WIDTH'(weight[e]) << 1;
+  end
+
+  // Weigh the next decision a cycle ahead, so that only the final add or subtract
+  // waits for q at the falling edge.
+  logic [3:0]                    decision_ahead;
+  logic                          swap_ahead;
+  logic [WEIGHT_WIDTH-1:0]       element_weight;
+  logic signed [VALUE_WIDTH-1:0] step_weight_next;
+
+  assign decision_ahead = decision_of(cycle_next, cal_next);
+  assign swap_ahead = cal_next && ((cycle_next >= 5'd18) ^ cal_swapped_first);
+  assign element_weight = weight[cal_element];
+
+  always_comb begin
+    step_weight_next = '0;
+    case (decision_ahead)
       4'd1, 4'd2, 4'd3, 4'd4, 4'd5: begin
-        for (int e = 0; e < UNARY_ELEMENTS; e++)
-          if (group[e]) begin
-            if (swap_here && e == int'(cal_element))
-              step_weight += (LSB <<< 3) + ACC_WIDTH'(weight[e]);
-            else
-              step_weight += ACC_WIDTH'(weight[e]) <<< 1;
-          end
+        step_weight_next = group_weight[decision_ahead - 4'd1];
+
+        // the lower array stands in for half of the element under test
+        if (swap_ahead && decision_ahead == element_step)
+          step_weight_next += (LSB <<< 3) - VALUE_WIDTH'(element_weight);
       end
-      4'd6: step_weight = swap_now ? ACC_WIDTH'(weight[cal_element]) : LSB <<< 3;
-      4'd7: step_weight = LSB <<< 2;
-      4'd8: step_weight = LSB <<< 1;
-      4'd9: step_weight = LSB;
-      4'd10: step_weight = LSB >>> 1;
+      4'd6: step_weight_next = swap_ahead ? VALUE_WIDTH'(element_weight) : LSB <<< 3;
+      4'd7: step_weight_next = LSB <<< 2;
+      4'd8: step_weight_next = LSB <<< 1;
+      4'd9: step_weight_next = LSB;
+      4'd10: step_weight_next = LSB >>> 1;
       default: ;
     endcase
   end
 
-  logic signed [ACC_WIDTH-1:0] acc_next;
+  logic signed [VALUE_WIDTH-1:0] acc_next;
 
   assign acc_next = (decision == 4'd1 ? '0 : acc) + (q ? step_weight : -step_weight);
+
+  // The first conversion of a pair is held from cycle 15 and the second stays in acc,
+  // so both values are at hand in cycles 28 to 31.
+  logic signed [VALUE_WIDTH-1:0] value_normal;
+  logic signed [VALUE_WIDTH-1:0] value_swapped;
+  logic signed [VALUE_WIDTH-1:0] reported_value;
+  logic [9:0]                    reported_code;
+
+  assign value_normal = cal_swapped_first ? acc : value_first;
+  assign value_swapped = cal_swapped_first ? value_first : acc;
+  assign reported_value = !cal_frame ? acc : cycle == 5'd30 ? value_swapped : value_normal;
+  assign reported_code = code_of(reported_value);
+
+  // correction of the element under test, d_j * (D_normal - D_swapped) in 2^-22 LSB
+  logic signed [VALUE_WIDTH:0] normal_wide;
+  logic signed [VALUE_WIDTH:0] swapped_wide;
+  logic signed [VALUE_WIDTH:0] difference;
+  logic [WEIGHT_WIDTH-1:0]     updated_weight;
+
+  assign normal_wide = value_normal;
+  assign swapped_wide = value_swapped;
+  assign difference = element_decision ? normal_wide - swapped_wide : swapped_wide - normal_wide;
+  assign updated_weight = element_weight
+      - {{(WEIGHT_WIDTH - CORRECTION_WIDTH){correction[CORRECTION_WIDTH-1]}}, correction};
 
   // sequence on the falling edge
   always_ff @(negedge clk or negedge rst_n) begin
@@ -211,19 +304,23 @@ module sar_controller (
       compare_enable <= 1'b0;
       step_hi <= '0;
       step_lo <= '0;
+      step_weight <= '0;
       acc <= '0;
+      value_first <= '0;
+      element_decision <= 1'b0;
+      update_enable <= 1'b0;
+      correction <= '0;
       code <= '0;
       valid <= 1'b0;
       swapped <= 1'b0;
-      code_normal <= '0;
-      code_swapped <= '0;
     end else begin
       cycle <= cycle_next;
       cal_frame <= cal_next;
-      compare_enable <= decision_of(cycle_next, cal_next) != 4'd0;
+      compare_enable <= decision_ahead != 4'd0;
+      step_weight <= step_weight_next;
 
       if (frame_end) begin
-        calibrating <= calibrate;
+        calibrating <= cal_next;
         track_hold <= 1'b1;
       end
       if (cycle == 5'd3)
@@ -242,54 +339,81 @@ module sar_controller (
         step_lo <= '0;
       end
 
+      // keep what the update needs from the pair
+      if (cal_frame && !swap_now && decision == element_step)
+        element_decision <= q;
+      if (cal_frame && cycle == 5'd15)
+        value_first <= acc;
+      if (cal_frame && cycle == 5'd28) begin
+        update_enable <= reported_code >= SKIP_LOW && reported_code < SKIP_HIGH;
+        correction <= CORRECTION_WIDTH'(difference >>> STEP_SHIFT);
+      end
+
       // hand out the codes
       valid <= 1'b0;
       swapped <= 1'b0;
       if (!cal_frame && cycle == 5'd14) begin
-        code <= code_of(acc);
+        code <= reported_code;
         valid <= 1'b1;
       end
-      if (cal_frame && decision == 4'd10) begin
-        if (swap_now)
-          code_swapped <= code_of(acc_next);
-        else
-          code_normal <= code_of(acc_next);
-      end
       if (cal_frame && cycle == 5'd28) begin
-        code <= code_normal;
+        code <= reported_code;
         valid <= 1'b1;
       end
       if (cal_frame && cycle == 5'd30) begin
-        code <= code_swapped;
+        code <= reported_code;
         valid <= 1'b1;
         swapped <= 1'b1;
       end
     end
   end
 
-  // Calibration pair selection. The LMS weight update, its accumulator, the pass counter that
-  // alternates side and order, the skip rule and the freeze are not built yet, so side and order
-  // keep their reset values.
+  // Step the pair counter. The pass number mod 4 gives the side (bit 0) and the order
+  // (bit 1), so the swapped conversion comes first in every other two passes.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cal_element <= '0;
-      cal_side <= 1'b0;
-      cal_swapped_first <= 1'b0;
+      cal_pass <= '0;
+      pair_count <= '0;
       lfsr <= LFSR_SEED;
     end else if (cal_frame && frame_end) begin
       cal_element <= cal_element == 5'(UNARY_ELEMENTS - 1) ? 5'd0 : cal_element + 5'd1;
+      if (cal_element == 5'(UNARY_ELEMENTS - 1))
+        cal_pass <= cal_pass + 2'd1;
+      pair_count <= pairs_done;
       lfsr <= lfsr_advance(lfsr);
     end
   end
 
-  // keep the weights, which only reset writes for now
+  assign cal_side = cal_pass[0];
+  assign cal_swapped_first = cal_pass[1];
+
+  // load the pair limit and freeze
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
+      pair_limit <= PAIR_LIMIT_RESET;
+      frozen <= 1'b0;
+    end else begin
+      if (limit_load)
+        pair_limit <= limit;
+      if (freeze)
+        frozen <= 1'b1;
+    end
+  end
+
+  // update one weight in cycle 29 of a pair, or round them all when they freeze
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       for (int e = 0; e < UNARY_ELEMENTS; e++)
         weight[e] <= WEIGHT_NOMINAL;
-    else
+    end else if (freeze) begin
       for (int e = 0; e < UNARY_ELEMENTS; e++)
-        weight[e] <= weight[e];
+        weight[e] <= frozen_weight(weight[e]);
+    end else if (cal_frame && cycle == 5'd29 && update_enable) begin
+      for (int e = 0; e < UNARY_ELEMENTS; e++)
+        if (cal_element == 5'(e))
+          weight[e] <= updated_weight;
+    end
   end
 
   // Act at the rising edge where the frame asks for it. Each of these flops changes only

@@ -5,10 +5,13 @@ module tb_sar_controller;
 
   localparam real PERIOD = 31.25;
   localparam int ELEMENTS = 70;
+  localparam logic [30:0] NOMINAL_WEIGHT = 31'd16 << 22;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       calibrate = 1'b0;
+  logic       limit_load = 1'b0;
+  logic [18:0] limit = '0;
   logic       q = 1'b0;
   wire        sample;
   wire        comp_clk;
@@ -18,11 +21,14 @@ module tb_sar_controller;
   wire        valid;
   wire        swapped;
   wire        calibrating;
+  wire        frozen;
 
   sar_controller dut (
     .clk(clk),
     .rst_n(rst_n),
     .calibrate(calibrate),
+    .limit_load(limit_load),
+    .limit(limit),
     .q(q),
     .sample(sample),
     .comp_clk(comp_clk),
@@ -31,7 +37,8 @@ module tb_sar_controller;
     .code(code),
     .valid(valid),
     .swapped(swapped),
-    .calibrating(calibrating)
+    .calibrating(calibrating),
+    .frozen(frozen)
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
@@ -254,6 +261,13 @@ module tb_sar_controller;
       $display("  mismatch pair, element 0, side p: normal %0d, swapped %0d, difference %0d",
                normal_code, swapped_code, difference);
 
+    // the heavy element's weight must rise, d_1 being +1 and the normal code the lower
+    if (dut.weight[0] <= NOMINAL_WEIGHT)
+      fail($sformatf("mismatch pair left weight 0 at %0d, expected above %0d",
+                     dut.weight[0], NOMINAL_WEIGHT));
+    else
+      $display("  weight 0 after the pair: %0.6f LSB", real'(dut.weight[0]) / 2.0 ** 22);
+
     // the next pair must bring a fresh dither
     next_code(normal_code, was_swapped, was_calibrating);
     next_code(swapped_code, was_swapped, was_calibrating);
@@ -267,6 +281,34 @@ module tb_sar_controller;
     else
       $display("  second pair: dither differs from the first");
 
+    // A pair limit below the pair count freezes the weights at the next frame end, rounded
+    // to 12 fraction bits, and no pair starts after that.
+    $display("freeze test");
+    @(negedge clk);
+    #1;
+    limit = 19'd1;
+    limit_load = 1'b1;
+    @(negedge clk);
+    #1;
+    limit_load = 1'b0;
+    calibrate = 1'b1;
+    next_code(value, was_swapped, was_calibrating);
+    if (frozen)
+      fail("froze before the frame end");
+    next_code(value, was_swapped, was_calibrating);
+    if (!frozen)
+      fail("limit below the pair count did not freeze");
+    for (int e = 0; e < 31; e++)
+      if (dut.weight[e][9:0] !== 10'd0)
+        fail($sformatf("frozen weight %0d is %0d, not rounded", e, dut.weight[e]));
+    repeat (3) begin
+      next_code(value, was_swapped, was_calibrating);
+      if (was_calibrating)
+        fail("pair started after the freeze");
+    end
+    calibrate = 1'b0;
+    $display("  frozen, weight 0 at %0.6f LSB, no pair in three requests", real'(dut.weight[0]) / 2.0 ** 22);
+
     if (errors == 0)
       $display("RESULT: PASS");
     else
@@ -275,7 +317,7 @@ module tb_sar_controller;
   end
 
   initial begin
-    #(400 * PERIOD);
+    #(600 * PERIOD);
     fail("timeout");
     $display("RESULT: FAIL, %0d mismatches", errors);
     $finish;

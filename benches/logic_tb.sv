@@ -1,0 +1,211 @@
+// Controller logic bench
+`timescale 1ns/1ps
+
+module logic_tb;
+
+  localparam real PERIOD = 31.25;
+  localparam int ELEMENTS = 70;
+  localparam int DECISIONS = 10;
+
+  // one unit moved by one level is 256 LSB over the side's total, inputs in 1/1000 LSB
+  localparam longint LEVEL_SCALE = 256 * 1000;
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic        calibrate = 1'b0;
+  logic        limit_load = 1'b0;
+  logic [18:0] limit = '0;
+  logic        q = 1'b0;
+  wire         sample;
+  wire         comp_clk;
+  wire [69:0]  hi;
+  wire [69:0]  lo;
+  wire [9:0]   code;
+  wire         valid;
+  wire         swapped;
+  wire         calibrating;
+  wire         frozen;
+
+  sar_controller dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .calibrate(calibrate),
+    .limit_load(limit_load),
+    .limit(limit),
+    .q(q),
+    .sample(sample),
+    .comp_clk(comp_clk),
+    .hi(hi),
+    .lo(lo),
+    .code(code),
+    .valid(valid),
+    .swapped(swapped),
+    .calibrating(calibrating),
+    .frozen(frozen)
+  );
+
+  always #(PERIOD / 2.0) clk = ~clk;
+
+  // case from the Python bench
+  longint caps [ELEMENTS];
+  longint total_p;
+  longint total_n;
+  longint droop;
+  int     pair_limit;
+  int     frames;
+  longint inputs [$];
+  bit     requests [$];
+
+  integer case_file;
+  integer result;
+
+  task automatic read_case(input string path);
+    string  label;
+    longint value;
+    int     request;
+    int     index;
+
+    case_file = $fopen(path, "r");
+    if (case_file == 0) begin
+      $display("ERROR: cannot open %s", path);
+      $finish;
+    end
+    void'($fscanf(case_file, "%s %d", label, droop));
+    void'($fscanf(case_file, "%s %d", label, pair_limit));
+    void'($fscanf(case_file, "%s %d", label, frames));
+    for (int side = 0; side < 2; side++) begin
+      void'($fscanf(case_file, "%s", label));
+      for (int e = 0; e < 35; e++) begin
+        void'($fscanf(case_file, "%d", value));
+        caps[35 * side + e] = value;
+      end
+    end
+    for (int f = 0; f < frames; f++) begin
+      if ($fscanf(case_file, "%s %d %d %d", label, index, value, request) != 4 || index != f) begin
+        $display("ERROR: frame %0d of %s is unreadable", f, path);
+        $finish;
+      end
+      inputs.push_back(value);
+      requests.push_back(request != 0);
+    end
+    $fclose(case_file);
+
+    total_p = 0;
+    total_n = 0;
+    for (int e = 0; e < 35; e++) begin
+      total_p += caps[e];
+      total_n += caps[35 + e];
+    end
+  endtask
+
+  // levels of the bottom plates, held at the end of tracking
+  int held [ELEMENTS];
+
+  function automatic int level(input int element);
+    if (hi[element])
+      return 1;
+    if (lo[element])
+      return -1;
+    return 0;
+  endfunction
+
+  // Decide from the charge on the two arrays. The top-plate difference is
+  // vin + 256 * shift_p / total_p - 256 * shift_n / total_n, compared here multiplied by
+  // 1000 * total_p * total_n, so that the bench and the Python model decide exactly alike.
+  // The later conversion of a pair sees the held input less the droop.
+  longint vin;
+  int     frame = -1;
+  int     decisions_taken;
+
+  function automatic bit top_plate_positive();
+    longint shift_p;
+    longint shift_n;
+    longint held_input;
+    shift_p = 0;
+    shift_n = 0;
+    for (int e = 0; e < 35; e++) begin
+      shift_p += caps[e] * (level(e) - held[e]);
+      shift_n += caps[35 + e] * (level(35 + e) - held[35 + e]);
+    end
+    held_input = decisions_taken >= DECISIONS ? vin - droop : vin;
+    return held_input * total_p * total_n + LEVEL_SCALE * (shift_p * total_n - shift_n * total_p) > 0;
+  endfunction
+
+  always @(posedge comp_clk) begin
+    q <= #2 top_plate_positive();
+    decisions_taken++;
+  end
+
+  // Start each frame at the end of tracking. Inputs change 1 ns after the edge, and the
+  // controller samples them on the next falling edge.
+  always @(negedge sample) begin
+    for (int e = 0; e < ELEMENTS; e++)
+      held[e] = level(e);
+    decisions_taken = 0;
+    frame++;
+
+    // weights that this frame converts with
+    $fwrite(result, "weights %0d", frame);
+    for (int e = 0; e < 31; e++)
+      $fwrite(result, " %0d", dut.weight[e]);
+    $fwrite(result, "\n");
+
+    if (frame < frames) begin
+      vin = inputs[frame];
+      #1;
+      calibrate = requests[frame];
+      if (frame == 0) begin
+        limit = 19'(pair_limit);
+        limit_load = 1'b1;
+        @(negedge clk);
+        #1;
+        limit_load = 1'b0;
+      end
+      if (frame % 20 == 0)
+        $display("  frame %0d of %0d", frame, frames);
+    end
+  end
+
+  // record each code
+  always @(posedge valid) begin
+    #1;
+    $fwrite(result, "code %0d %0d %0d\n", code, swapped, calibrating);
+  end
+
+  string case_path;
+  string result_path;
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_path))
+      case_path = "logic_case.txt";
+    if (!$value$plusargs("result=%s", result_path))
+      result_path = "logic_result.txt";
+    read_case(case_path);
+    $display("logic bench: %0d frames, pair limit %0d", frames, pair_limit);
+    result = $fopen(result_path, "w");
+    for (int e = 0; e < ELEMENTS; e++)
+      held[e] = 0;
+
+    // release reset between clock edges
+    rst_n = 1'b0;
+    #(2.3 * PERIOD);
+    rst_n = 1'b1;
+
+    // the frame after the last one shows that every code is out
+    wait (frame == frames);
+    $fwrite(result, "frozen %0d\n", frozen);
+    $fwrite(result, "pairs %0d\n", dut.pair_count);
+    $fwrite(result, "end\n");
+    $fclose(result);
+    $display("logic bench: done at %0.1f us", $realtime / 1000.0);
+    $finish;
+  end
+
+  initial begin
+    wait (frames > 0);
+    #(PERIOD * 32 * (frames + 4));
+    $display("ERROR: time-out");
+    $finish;
+  end
+
+endmodule
