@@ -188,7 +188,7 @@ class Expected:
 
 
 def run_model(case, adjust=None):
-    """Codes, final weights and pair count that the controller must give for the case.
+    """Codes, weights of each frame and the final ones, and pair count that the controller must give.
 
     adjust(case, model, pair) may return a new input for the frame of each pair.
     """
@@ -273,14 +273,17 @@ def compare(want, got):
         elif want.codes[index] != got.codes[index]:
             mismatches.append(f"code {index}: RTL {describe(got.codes, index)}, model {describe(want.codes, index)}")
 
-    # weights that each frame converts with, the final ones last
-    for frame, weights in enumerate(want.weights):
-        if frame >= len(got.weights):
-            mismatches += [f"weights of frame {frame}: RTL gave none"] * len(weights)
-            continue
-        for element, (rtl, model) in enumerate(zip(got.weights[frame], weights)):
-            if rtl != model:
-                mismatches.append(f"weight {element} of frame {frame}: RTL {rtl}, model {model}")
+    # weights that each frame converts with, the final ones last, one count an element
+    for element in range(k.UNARY_ELEMENTS):
+        differ = []
+        for frame, weights in enumerate(want.weights):
+            rtl = got.weights[frame][element] if frame < len(got.weights) else None
+            if rtl != weights[element]:
+                differ.append((frame, rtl, weights[element]))
+        if differ:
+            frame, rtl, model = differ[0]
+            mismatches.append(f"weight {element}: differs in {len(differ)} of {len(want.weights)} frames, "
+                              f"first in frame {frame}: RTL {rtl}, model {model}")
     if got.frozen != int(want.frozen):
         mismatches.append(f"frozen: RTL {got.frozen}, model {int(want.frozen)}")
     if got.pairs != want.pairs:

@@ -282,7 +282,7 @@ module sar_controller (
   assign reported_value = !cal_frame ? acc : cycle == 5'd30 ? value_swapped : value_normal;
   assign reported_code = code_of(reported_value);
 
-  // correction of the element under test, d_j * (D_normal - D_swapped) in 2^-22 LSB
+  // scale d_j * (D_normal - D_swapped) to the update, in 2^-22 LSB
   logic signed [VALUE_WIDTH:0] normal_wide;
   logic signed [VALUE_WIDTH:0] swapped_wide;
   logic signed [VALUE_WIDTH:0] difference;
@@ -368,8 +368,8 @@ module sar_controller (
     end
   end
 
-  // Step the pair counter. The pass number mod 4 gives the side (bit 0) and the order
-  // (bit 1), so the swapped conversion comes first in every other two passes.
+  // Step the pair counter. Only the pass number mod 4 is kept, whose bit 0 gives the side
+  // and bit 1 the order, so the swapped conversion comes first in passes 2 and 3 of four.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cal_element <= '0;
