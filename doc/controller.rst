@@ -1,0 +1,185 @@
+SAR controller
+==============
+
+The controller (``rtl/sar_controller.sv``) runs from one 32 MHz clock. A normal frame of 16 cycles samples the input and converts it with ten comparisons. A calibration pair of 32 cycles converts the same sample twice, once normally and once with one unary element exchanged for the lower array, and then moves that element's weight so that the two conversions agree. Every code is computed from 31 pair weights that the controller holds. ``dabsarcal/controller.py`` computes the same arithmetic bit for bit and is the reference for the RTL.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 32 MHz clock. Every input is sampled and every decision is taken on its falling edge.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. It clears the weights to 16.0, the pair count to 0 and the pair limit to 262144.
+   * - calibrate
+     - in
+     - Sampled at the end of each frame. High makes the next frame a calibration pair, unless the weights are frozen or the pair count has reached the limit.
+   * - limit_load
+     - in
+     - High on a falling edge loads ``limit`` into the pair-limit register.
+   * - limit[18:0]
+     - in
+     - New pair limit.
+   * - q
+     - in
+     - Comparator decision, high when top_p is above top_n. It must be steady at the falling edge that ends each comparison cycle.
+   * - sample
+     - out
+     - High while the input switches track.
+   * - comp_clk
+     - out
+     - The comparator evaluates while it is high. It is clk gated by a falling-edge flip-flop.
+   * - hi[69:0], lo[69:0]
+     - out
+     - Element drives, 0 to 34 on side p and 35 to 69 on side n. hi selects VREF, lo selects ground, neither selects VCM.
+   * - code[9:0]
+     - out
+     - Conversion result, floor(D) + 512 clipped to 0 and 1023.
+   * - valid
+     - out
+     - High for one cycle with each new code.
+   * - swapped
+     - out
+     - High with the swapped code of a calibration pair.
+   * - calibrating
+     - out
+     - High through every calibration frame.
+   * - frozen
+     - out
+     - High from the frame end at which the pair count reaches the limit until the next reset.
+
+Number formats
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Format
+     - Reset value
+   * - Pair weight W_j of unary element j (31 registers)
+     - unsigned, 31 bits, 9 integer and 22 fraction bits, in LSB
+     - 16.0
+   * - Conversion value D
+     - signed, 36 bits, 23 fraction bits, in LSB
+     - 0
+   * - Pair count
+     - unsigned, 19 bits
+     - 0
+
+D is the sum of each decision (+1 or -1) times the weight of its step. In a normal conversion the first five steps weigh the sums of the pair weights of the unary groups (16, 8, 4, 2 and 1 elements), and the next five weigh 8, 4, 2, 1 and 0.5 LSB. In the swapped conversion the group that holds element j weighs W_j/2 + 8 in place of W_j, the sixth step weighs W_j/2, and the next four weigh 4, 2, 1 and 0.5 LSB. Half weights are exact because D carries one more fraction bit than the weights.
+
+The weights of the next step are summed a cycle ahead into a register, because they depend only on the weights and the step. At the falling edge, only the add or subtract of that one register waits for q.
+
+Pair-limit register
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Width
+     - Reset value
+     - Loading
+   * - pair_limit
+     - 19 bits
+     - 262144 (2^18)
+     - ``limit[18:0]`` is taken at every falling edge of clk where ``limit_load`` is high.
+
+At the reset value, calibration stops after 262144 pairs, which take 0.26 s at 32 MHz. The d_cosim wrapper ``benches/sar_controller_cosim.sv`` ties ``limit_load`` low.
+
+Calibration in normal operation
+-------------------------------
+
+Hold ``calibrate`` high from reset. Every frame is then a calibration pair until the weights freeze, and each pair delivers two codes, the normal one first. Pair number n after reset (n is the pair count) is planned as follows:
+
+- The element under test is n mod 31, and the pass number is n div 31.
+- The element is exchanged on side p in even passes and on side n in odd passes.
+- The swapped conversion comes first when bit 1 of the pass number is set (passes 2, 3, 6, 7 and so on), so the order changes every two passes. A droop of the held sample between the two conversions then cancels over four passes on either side.
+- While the pair tracks, the eight elements 16 to 23 and the 4C pair take bits 0 to 8 of a 23-bit LFSR (taps 23 and 18, seed 0x5A5A5A, advanced 9 steps after each pair). A set bit holds side p at VREF and side n at ground, and a clear bit the opposite. The dither returns to VCM before the first comparison.
+
+After both conversions, if the normal code is at least 16 and below 1008, the weight of the element under test is updated at the falling edge that ends cycle 29:
+
+W_j <= W_j - floor(d_j * (D_normal - D_swapped) / 2^11)
+
+with D in units of 2^-23 LSB and W_j in units of 2^-22 LSB, so the step size is 2^-10. d_j is the normal conversion's decision at the unary step that holds element j. The result wraps to 31 bits. A pair whose normal code is below 16 or at least 1008 makes no update, but it is counted and advances the LFSR all the same.
+
+The pair count is compared with the limit at every frame end. At the frame end where the count reaches the limit, every weight is rounded at once to 12 fraction bits, W <= floor((W + 2^9) / 2^10) * 2^10 in units of 2^-22 LSB, ``frozen`` goes high, and no further pair starts until reset, whatever ``calibrate`` does. Because the test is made at every frame end, a limit loaded at or below the present count freezes the weights at the next frame end.
+
+Frame timing
+------------
+
+Cycle n of a frame begins at the falling edge that loads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Normal frame
+     - Calibration pair
+   * - sample high
+     - from the rising edge in cycle 0 to the falling edge that starts cycle 4
+     - the same
+   * - dither applied
+     - none
+     - from the rising edge in cycle 0 to the rising edge in cycle 4
+   * - comparisons (comp_clk high)
+     - second half of cycles 4 to 13
+     - second half of cycles 5 to 14 and 18 to 27
+   * - code and valid
+     - from the falling edge that starts cycle 15
+     - normal code from the start of cycle 29, swapped code from the start of cycle 31
+   * - frame end (calibrate and the pair limit are tested)
+     - falling edge that ends cycle 15
+     - falling edge that ends cycle 31
+
+A step that follows a decision changes hi and lo at the falling edge that takes the decision. The return to VCM after each conversion and the dither of a pair change them at a rising edge, in cycles where the falling-edge flip-flops they are combined with are steady, so the outputs do not glitch. Every bit of hi and lo comes from a flip-flop through at most an AND with the park flag and an OR with the dither. Your integration must deliver hi and lo to the drivers within 1.6 ns of the falling edge at the slow corner, because the DAC settles in the 14 ns before the next comparison. The converter bench delays them by exactly 1.6 ns.
+
+Verification
+------------
+
+``tests/test_rtl.py`` runs ``tests/rtl/tb_sar_controller.sv`` in Icarus. It checks the reset state, the code centres on a nominal array, a pair with four extra units on element 0, the rise of that element's weight after the pair, a fresh dither in the next pair, and a freeze by a limit loaded below the pair count. It also runs the d_cosim wrapper in ngspice.
+
+The logic bench compares the RTL with ``dabsarcal/controller.py`` bit for bit. Run it from the project root:
+
+.. code-block:: sh
+
+   SIGNOFF_DIR=build/logic python3 -m dabsarcal.logic_bench
+
+Its files go to ``$SIGNOFF_DIR`` (``build/logic`` if unset). It draws both arrays with 3 % random mismatch on every unit capacitor (seed 1021) and writes them, in thousandths of a unit, with the inputs, in thousandths of an LSB, for ``benches/logic_tb.sv``. The input is a sine of 505 LSB amplitude, one sample a frame. Six normal frames at the reset weights are followed by 124 pairs (four passes, so that both sides and both orders occur) with the pair limit loaded to 124 in the first frame, and then by 40 normal frames on frozen weights with ``calibrate`` still high. The later conversion of each pair sees the held input 0.25 LSB lower, so that a wrong order changes the codes. Eight pairs have their input placed so that the normal code is 15, 16, 1007 or 1008 while the two conversions differ, which tests both skip limits.
+
+The testbench's comparator decides from ``hi``, ``lo`` and the drawn capacitors, as the charge on the two arrays. The Python side converts each sample with the same integer charge model and the drive plan of ``dabsarcal/sar.py``, and computes the codes and weights with ``dabsarcal/controller.py``. The bench prints each mismatch and then ``failures``, the number of mismatching codes, of elements whose weight differs in any frame (the weights are compared at the start of every frame and at the end), of a wrong freeze flag or pair count, and one more for a missing or unreadable result. A second testbench, ``benches/logic_reset_tb.sv``, drives every input during reset, releases it, resets again in the middle of a pair, and prints as ``unknown_outputs`` the number of output bits that were X or Z at any check, from 1 ns into each reset to 1 ns after the fourth clock edge after its release. The bench exits non-zero if Icarus or any other step fails to run.
+
+The last run of the bench, on commit b653459, printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures
+     - 0
+   * - unknown_outputs
+     - 0
+   * - frames, pairs, pairs updated
+     - 170, 124, 101
+   * - codes compared
+     - 294
+   * - frames whose weights are compared
+     - 171
+   * - final weights
+     - 15.9990 to 16.0029 LSB
+   * - CPU time
+     - 2.6 s
+
+The update step of 2^-10 moves each weight by a few thousandths of an LSB in four passes, so the run checks the arithmetic, not the settling of the calibration. The planted fault ``tests/faults/controller_order_bit.patch`` takes the order from bit 0 of the pass number. Applied to a copy of the same commit, the bench printed ``failures = 56`` (39 codes and 17 weights) and ``unknown_outputs = 0``.
+
+``yosys -p "read_slang rtl/sar_controller.sv; synth -top sar_controller; stat"`` maps the controller to 13,155 generic cells, 1,347 of them flip-flops. Most of the logic is the adder tree of the group weights and the 31 weight registers. The kit's OpenROAD flow and its timing analysis have not been run on this RTL, so 32 MHz and the 1.6 ns output delay are not yet shown.

@@ -120,12 +120,16 @@ The block benches' figures at the four corners are in `doc/block_results.rst`, a
 |---|---|---|
 | clk | in | 32 MHz, 16 cycles a conversion |
 | rst_n | in | asynchronous reset, active low |
-| calibrate | in | sampled at the end of each frame; high makes the next frame a 32-cycle calibration pair |
+| calibrate | in | sampled at the end of each frame; high makes the next frame a 32-cycle calibration pair, unless the weights are frozen |
+| limit_load, limit[18:0] | in | load the pair limit (reset value 262144) on a falling edge |
 | q | in | comparator decision |
 | sample, comp_clk, hi[69:0], lo[69:0] | out | to the analog top |
 | code[9:0], valid | out | conversion result, valid high for one cycle |
 | swapped | out | high with the swapped code of a calibration pair |
 | calibrating | out | high through every calibration frame |
+| frozen | out | high once the pair limit is reached and the weights are rounded and held |
+
+The calibration sequence, the pair-limit register and the frame timing are described in `doc/controller.rst`.
 
 ### Timing and levels
 
@@ -180,4 +184,4 @@ The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=10 an
 | tools | the comparator's layout and plot scripts, netlist generators, and the gm/ID and on-resistance table scripts |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | Python and RTL tests, and the planted faults |
-| doc | design review, design failures, block results, crossings, simulator options, comparator layout and the device tables |
+| doc | the controller, design review, design failures, block results, crossings, simulator options, comparator layout and the device tables |
