@@ -104,7 +104,8 @@ module tb_sar_controller;
   // reports unknowns that none of its parts hold in this Icarus version.
   function automatic logic outputs_known();
     return (^sample !== 1'bx) && (^comp_clk !== 1'bx) && (^hi !== 1'bx) && (^lo !== 1'bx)
-        && (^code !== 1'bx) && (^valid !== 1'bx) && (^swapped !== 1'bx) && (^calibrating !== 1'bx);
+        && (^code !== 1'bx) && (^valid !== 1'bx) && (^swapped !== 1'bx) && (^calibrating !== 1'bx)
+        && (^frozen !== 1'bx);
   endfunction
 
   // check the outputs on every clock edge
