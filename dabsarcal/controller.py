@@ -94,7 +94,12 @@ class Controller:
         self._groups = None
 
     def next_pair(self):
-        """Plan of the next calibration pair, or None once the weights are frozen."""
+        """Plan of the next calibration pair, or None once the weights are frozen.
+
+        The RTL compares the count with the limit at every frame end. Here that happens
+        after each pair and whenever a pair is asked for, which is the same wherever the
+        limit is loaded before calibration starts.
+        """
         if not self.frozen and self.pairs >= self.pair_limit:
             self.freeze()
         if self.frozen:
@@ -150,7 +155,8 @@ class Controller:
     def freeze(self):
         """Round every weight to 9.12 and stop calibrating."""
         drop = WEIGHT_FRACTION - FROZEN_FRACTION
-        self.weights = [((w + (1 << (drop - 1))) >> drop) << drop for w in self.weights]
+        wrap = (1 << ACCUMULATOR_BITS) - 1
+        self.weights = [(((w + (1 << (drop - 1))) >> drop) << drop) & wrap for w in self.weights]
         self._groups = None
         self.frozen = True
 

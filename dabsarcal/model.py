@@ -434,7 +434,7 @@ def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy
                 last_outside = index + 1
 
         state = controller.Controller(pair_limit=pairs)
-        state.weights = [((w + (1 << (drop - 1))) >> drop) << drop for w in weights]
+        state.weights = [(((w + (1 << (drop - 1))) >> drop) << drop) & wrap for w in weights]
         state.pairs = pairs
         state.frozen = True
         never = any(abs(w - t) > bound for w, t in zip(state.weights, target))
