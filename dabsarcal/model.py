@@ -271,7 +271,9 @@ class Converter:
         offset = p.top_to_lsb(p.offset_mv)
         history = None
         if p.trip_after_high_mv is not None:
-            history = (p.top_to_lsb(p.trip_after_high_mv), p.top_to_lsb(p.trip_after_low_mv))
+            # the trip point moves about the offset by half the spread either way
+            half_spread = p.top_to_lsb(p.trip_after_high_mv - p.trip_after_low_mv) / 2
+            history = (offset + half_spread, offset - half_spread)
         noise = p.top_to_lsb(p.noise_mv)
         elapsed = since_ns
         for step in range(STEPS):
@@ -363,13 +365,15 @@ def calibrate(converter, signal, pairs=controller.RESET_PAIR_LIMIT, noisy=True, 
     return state, settle
 
 
-def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shifts=None):
+def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shifts=None, trace=None,
+                   trace_every=1024):
     """Calibrate several converters at once, each on its own signal.
 
     The arithmetic is the controller's (dabsarcal/controller.py), done on every converter
     together with 64-bit integers. settle_pairs is the number of pairs after which every
     weight stays within 0.25 LSB of its true value to the freeze, and pairs + 1 when the
-    weights never get there.
+    weights never get there. A list given as trace receives, for each converter, its
+    weight errors in LSB every trace_every pairs.
     """
     plans = _plans(pairs)
     times = pair_times_ns(pairs)
@@ -406,6 +410,7 @@ def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy
         target = [round(weight * unit) for weight in converter.true_weights()]
         outside = {e for e in range(k.UNARY_ELEMENTS) if abs(weights[e] - target[e]) > bound}
         last_outside = 0 if outside else -1
+        errors = []
 
         for index in range(pairs):
             element, group = elements[index], groups[index]
@@ -432,12 +437,16 @@ def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy
                     outside.discard(element)
             if outside:
                 last_outside = index + 1
+            if trace is not None and index % trace_every == 0:
+                errors.append([(w - t) / unit for w, t in zip(weights, target)])
 
         state = controller.Controller(pair_limit=pairs)
         state.weights = [(((w + (1 << (drop - 1))) >> drop) << drop) & wrap for w in weights]
         state.pairs = pairs
         state.frozen = True
         never = any(abs(w - t) > bound for w, t in zip(state.weights, target))
+        if trace is not None:
+            trace.append(np.array(errors))
         results.append((state, pairs + 1 if never else max(last_outside, 0)))
     return results
 
