@@ -74,13 +74,17 @@ def main():
     print(f"sndr_nominal_weights_db = {min(row[3] for row in rows):.3f}")
 
     # weights after calibration on DC
-    errors = []
+    errors, sndr_after_dc = [], []
     for index, (level, converter, (state, _)) in enumerate(zip(model.DC_LEVELS_LSB, levels, results[len(draws):])):
         error = float(np.max(np.abs(model.weight_errors(state, converter))))
-        say(f"DC {level:+.1f} LSB: worst weight error {error:.3f} LSB")
+        groups = model.group_errors(state, converter)
+        sndr_after_dc.append(model.sine_figures(converter, state).sndr_db)
+        say(f"DC {level:+.1f} LSB: worst weight error {error:.3f} LSB, worst group error "
+            f"{np.max(np.abs(groups)):.3f} LSB, sine SNDR with these weights {sndr_after_dc[-1]:.2f} dB")
         print(f"dc_weight_error_level{index}_lsb = {error:.4f}")
         errors.append(error)
     print(f"dc_weight_error_lsb = {max(errors):.4f}")
+    print(f"dc_sndr_db = {min(sndr_after_dc):.3f}")
     return 0
 
 
