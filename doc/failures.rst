@@ -264,3 +264,13 @@ Full scale taken with the schematic comparator
 ----------------------------------------------
 
 With the drawn comparator in place, the converter at ff_hot gave codes 62, 191, 257, 509, 514, 766, 833 and 961 for levels at the centres of codes 64 to 960, a gain 0.3 % above the ideal. The extracted comparator's wiring adds capacitance on each top plate, and the dac bench then gave alpha 0.96188 at tt against the 0.96373 that FS had been taken from with the schematic comparator. FS is now taken from the dac bench with the extracted comparator (0.96346 V at tt), which leaves a gain error of 0.11 % at ff_hot from the gain's own drift over the corners.
+
+Calibration on a DC input leaves whole groups off
+-------------------------------------------------
+
+The model (``dabsarcal/model_bench.py`` with the ss_hot figures of ``doc/block_results.rst``, draw 1) calibrated on a DC input of 100.3 LSB left every single weight within 0.11 LSB of its true value, but the 16 weights of the first group were all off the same way and their sum by 1.34 LSB. The sine then converted at 49.5 dB, against 57.7 dB after calibration on 0.3 LSB and 58.4 dB with the reset weights. With a DC input the residue's fraction of an LSB is the same in every pair, because the dither moves the sample by whole LSB (16 LSB a unary element, 8 LSB the 4C pair). The difference between the normal and the swapped conversion's lower bits is then the same small number in every pair, and the first group's decision is the same too, so the update folds it into every weight of the group alike. The same run with a 1 kHz sine of 4 LSB peak on the 100.3 LSB level gave 57.2 dB and group errors below 0.05 LSB. No fix has been taken in the circuit, because no capacitor of the array moves the sample by a fraction of an LSB. The integration notes require the input to move by at least 4 LSB peak during calibration, and the model bench prints the SNDR after each DC calibration (``dc_sndr_db``).
+
+Calibration gains little at 3 % unit mismatch
+---------------------------------------------
+
+With 3 % sigma on each unit capacitor, each element of 8 units is off by about 1 %, and the reset weights already give 55 to 59 dB in the model. After calibration the weights are within 0.02 LSB of their true values, but they are no longer whole numbers, so the value ``D`` falls anywhere within a code and ``floor(D)`` quantises a second time. This adds about as much error as the analog quantisation, which is up to 3 dB for a converter whose weights were already right to a fraction of an LSB, and shows as single missing codes in the DNL after calibration. The model gave 55.1 dB with reset weights and 57.9 dB after calibration for one draw, and 58.2 against 56.8 dB for another. The code rule ``floor(D) + 512`` is kept, because the output is a 10-bit code. The worst draw after calibration is what the SNDR row holds.

@@ -1,0 +1,105 @@
+Converter model
+===============
+
+The model in ``dabsarcal/model.py`` converts the way the transistors do, one decision at a time, from the charge on two arrays of unit capacitors. The digital side is the controller's own arithmetic in ``dabsarcal/controller.py``, bit for bit, which the logic bench holds against the RTL. The model takes its analog parameters from the block benches of the corner it is run at, so you get figures for a corner by running the model bench there.
+
+Conversion
+----------
+
+A residue ``r`` in LSB (FS/512, input referred) starts at the held input. Each decision ``k`` compares ``r`` with the comparator's threshold and moves ``r`` by the step of the elements it switches:
+
+.. math::
+
+   d_k = \operatorname{sign}(r_k + \varepsilon\, s_{k-1} d_{k-1} - \theta_k + n_k), \qquad
+   r_{k+1} = r_k - d_k s_k + \delta_k
+
+One unit capacitor ``c`` on side ``p`` or ``n`` moves the residue by
+
+.. math::
+
+   s = \frac{C_{FS}}{FS}\,\frac{c\,(256 + C_P)}{\sum c + C_P}
+
+in units of the nominal unit, where ``C_P = 256 (1/\alpha - 1)`` is the top-plate parasitic and ``C_FS/FS`` is the full-scale ratio of the corner. A step's size is the sum over the elements that it switches, following the drive plan of the normal or the swapped conversion. The code is ``floor(D) + 512``, clipped, with ``D`` the controller's value of the ten decisions.
+
+The terms and where they come from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Model
+     - Block bench and figure
+   * - unit mismatch
+     - every capacitor of ``cap_array`` its own draw, 3 % sigma for a 1.7 um unit, scaled by the square root of its area
+     - the capacitors are read from the corner's netlist
+   * - gain and C_P
+     - ``alpha`` and the full-scale ratio in the step size
+     - dac: ``alpha``, ``full_scale_ratio``, ``sampling_gain``
+   * - switch tracking
+     - each side samples its input ``R_on(v) C`` late, with ``R_on`` interpolated over 0 to 1 V
+     - switch: ``ron_at_0`` to ``ron_at_10``
+   * - kT/C
+     - Gaussian, ``sqrt(kT/C_p + kT/C_n)`` on the held value
+     - plate capacitance from the netlist and alpha
+   * - hold droop
+     - each top plate leaks towards its input node, ``I_0 exp(-V_min/V_s)(1 - exp(-|V|/V_T))``, with ``V_min`` the lower terminal and the gate at ground, integrated between decisions
+     - switch: ``droop_in_range_lsb`` gives ``I_0``, and its ratio to ``droop_lsb_case0`` (top plate 0.12 V below ground) gives ``V_s``
+   * - DAC settling
+     - a share ``epsilon`` of the previous step is still missing at the next decision
+     - driver: ``settle_error_lsb`` / 256
+   * - return residue
+     - the second conversion of a pair starts with the share ``rho`` of the first conversion's DAC movement left on the plates
+     - driver: ``residue_ratio``
+   * - comparator offset
+     - the nominal trip point, plus one random draw of 5 mV sigma for each mismatch draw
+     - comparator_offset: ``offset_mv`` (no mismatch)
+   * - trip-point history
+     - after the first decision the threshold moves by half the spread, towards the side that was decided
+     - comparator_history: ``trip_after_high_mv``, ``trip_after_low_mv``
+   * - comparator noise
+     - Gaussian on every decision
+     - comparator_noise: ``noise_mv``
+   * - decision time
+     - ``t = t_1mV + tau ln(1 mV/|v|)``, with all of ``t_1mV`` taken as regeneration; a decision not ready 15.6 ns after the clock is read wrong
+     - comparator_delay: ``decision_ns`` (no mismatch)
+
+The random offset uses the specification's 5 mV bound, because the 40-sample offset runs belong to the offset row and are not repeated here. It shifts every code alike and so leaves SNDR and the calibration unchanged, except through clipping. Two effects are not modelled: the switch's charge injection beyond the sampling gain, and the held value's bend with the input level, which the switch bench holds within 0.06 LSB.
+
+Calibration
+-----------
+
+Each pair samples once with the dither elements away from VCM, returns them, and converts twice. The controller then updates the element under test from the two values exactly as the RTL does (``doc/controller.rst``). The true weight of element ``j``, which the calibration converges to, is each half measured against its own side's reference:
+
+.. math::
+
+   W_j = 8\left(\frac{s_{p,j}}{R_p} + \frac{s_{n,j}}{R_n}\right)
+
+where ``R_p`` and ``R_n`` are the steps of the two lower arrays. ``settle_pairs`` is the number of pairs after which every one of the 31 weights stays within 0.25 LSB of its true value until the freeze. It is the number of pairs run plus one if any weight ends outside.
+
+The model bench
+---------------
+
+``python3 -m dabsarcal.model_bench`` is the ``model`` bench of ``signoff/dabsarcal.toml``. At its corner it runs the block benches dac, driver, switch, comparator_offset, comparator_noise, comparator_delay and comparator_history through the corner's header and netlist, writes the parameters to ``parameters.json`` in its run folder, and then:
+
+* draws eight mismatch cases (seeds 1 to 8), calibrates each for 2^18 pairs on the test sine, and converts the sine with the frozen weights,
+* calibrates draw 1 on DC inputs of 0.3, 100.3, 400.3, +310 and -310 LSB, and converts the sine with each set of weights.
+
+The test sine is -0.5 dBFS at bin 2007 of a 4,096-sample record at 2 MS/s (980.0 kHz), coherent and without a window. During calibration the same sine is sampled once a pair (every 1 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``sndr_db``, ``sfdr_db``
+     - the worst of the eight draws after calibration
+   * - ``settle_pairs``
+     - the largest of the eight
+   * - ``sndr_nominal_weights_db``
+     - the worst draw with the reset weights, for comparison
+   * - ``dc_weight_error_lsb``
+     - the largest weight error after calibration on any of the DC levels
+   * - ``dc_sndr_db``
+     - the sine's SNDR with the weights of the worst DC calibration
+
+``python3 tools/plot_datasheet.py RUN_FOLDER`` redraws the datasheet's curves from the ``parameters.json`` of a model bench run.
