@@ -29,7 +29,7 @@ save v(q) v(topp) v(topn) v(vdd)
 * other way round after a low one. A first trial measures the residue
 * that the move leaves and centres the search on it. Each trial then reads
 * the second decision and the top-plate difference just before its clock,
-* and ten halvings of +-2 mV leave 4 uV.
+* and eight halvings of +-2 mV leave 16 uV.
 let trips = vector(2)
 let found = 0
 let history = 0
@@ -58,7 +58,7 @@ while history < 2
   let highs = 0
   let lows = 0
   let step = 0
-  while step < 10
+  while step < 8
     let middle = (low + high) / 2
     alterparam xin = $&middle
     reset
