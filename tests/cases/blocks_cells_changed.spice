@@ -1,0 +1,5 @@
+* The cells of bench blocks
+.subckt divider top middle bottom
+r1 top middle 1k
+r2 middle bottom 3k
+.ends divider
