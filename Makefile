@@ -34,7 +34,7 @@ layout-png: doc/comparator_layout.png
 doc/comparator_layout.png: build/layout/comparator.gds tools/plot_comparator.py
 	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r tools/plot_comparator.py
 
-# typical ramp on transistors
+# typical ramp on transistors, with the block decks and the model's agreement
 sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) converter --corner tt
 
@@ -63,6 +63,7 @@ crossings: $(CROSSING_RUNS)
 
 # the converter at levels 0.1 LSB inside the code edges, at tt and ss_cold;
 # not part of CI
+# The shift reaches the block decks too, so each run simulates its own blocks.
 EDGE_SHIFT_LSB := 0.4 -0.4
 EDGE_RUNS := $(foreach corner,tt ss_cold,$(foreach shift,$(EDGE_SHIFT_LSB),build/edges/converter.$(corner).$(shift).log))
 

@@ -121,8 +121,8 @@ def without_copies(lines, cells):
             inside.append(words[1].lower())
         if not any(name in cells or KIT_CELL.match(name) for name in inside):
             kept.append(line)
-            missing = words[-1].lower()
-            if not control and first[:1] == "x" and KIT_CELL.match(missing) and missing not in cells:
+            used = words[-1].lower()
+            if not control and first[:1] == "x" and KIT_CELL.match(used) and used not in cells:
                 raise BlockError(f"the deck uses {words[-1]}, which $SIGNOFF_NETLIST lacks: add it to the bench's cell list")
         if first == ".ends" and len(inside) > 1:
             inside.pop()

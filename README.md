@@ -152,6 +152,14 @@ You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout with its Python
 
 `signoff sim signoff/dabsarcal.toml BENCH --corner CORNER` runs one bench at one corner while you work. Give `--out build/signoff/NAME` to run two at once.
 
+### Converter bench
+
+The converter bench is a command, `python3 -m dabsarcal.converter_bench`, because the model's agreement rows need block figures and transistor codes from the same corner. At each corner it runs the dac, driver, switch and comparator_offset decks, the last with no mismatch so that it gives the nominal comparator's trip point. It then runs the converter transient, prints the ramp codes, the pair codes and idd_ua, and passes the block figures and the codes to `agreement` in `dabsarcal/model.py`, whose figures it prints as well. The bench fails if the model is missing.
+
+`dabsarcal/blocks.py` assembles each block deck as signoff assembles a deck bench (header, `$SIGNOFF_NETLIST`, the deck without its own copies of the cells, and the corner's parameters again), and runs it in its own folder under the bench's run folder. It gives the same figures as `signoff sim` on that deck. Any ngspice error line, failed measure, missing figure, crash or time-out stops the bench with an error. The netlist must hold every kit cell that the block decks use, so the converter bench lists them among its cells.
+
+Block runs are kept in `build/blocks`, keyed by a hash of the whole run deck and every file that it reads, so a changed circuit, corner or deck is simulated again. Benches running in parallel share an entry through a lock, and only one of them simulates it. A parameter given with `--at` is part of the deck, so `make edges` simulates the blocks once for each shift.
+
 ### Run times
 
 The clean-clone run of commit b1b4c9a took 2,055 s of wall time on 8 cores, which it shared with four converter runs of `make edges` at a lower priority, and 11,422 s of CPU (user plus system, 190 CPU-minutes). On a machine of 2 cores the same work needs about 95 minutes of CPU time per core, inside CI's 120 minutes but over the 150 CPU-minutes aimed at. Each ngspice run is one thread, and signoff runs them in parallel. The converter transient sets the time. Its figure was measured on all four corners of commit 0b77cc0 run at once, and every other figure on one run of commit b1b4c9a, as user plus system time of the `signoff sim` command, extraction of the comparator included.
@@ -176,7 +184,7 @@ The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=10 an
 | circuits | the blocks: bootstrap_switch, cap_array, dac_driver, comparator, and the analog top sar_analog |
 | rtl | the controller |
 | benches | ngspice decks, the comparator's fixture, the controller's d_cosim wrapper, the generated design constants and the crossings configuration |
-| dabsarcal | design constants, the conversion model and the converter bench's post script |
+| dabsarcal | design constants, the conversion model, the converter bench with its block runs, and the code figures |
 | tools | the comparator's layout and plot scripts, netlist generators, and the gm/ID and on-resistance table scripts |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | Python and RTL tests, and the planted faults |
