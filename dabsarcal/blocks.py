@@ -19,7 +19,7 @@ BENCHES = Path("benches")
 # kept under build/blocks. The key hashes the whole run deck and every file
 # that it reads, so a changed circuit, corner or deck never reuses a result.
 CACHE = Path("build/blocks")
-CACHE_FORMAT = "dabsarcal blocks 1"
+CACHE_FORMAT = "dabsarcal blocks 2"
 
 # figures that each block bench must print
 FIGURES = {
@@ -184,6 +184,31 @@ def assemble(deck, folder, root=None):
     return text
 
 
+def plain_netlist(text):
+    """The netlist less its comments, with its subcircuits in name order where no name is defined twice.
+
+    Each bench's netlist names its bench in a comment and lists its own cells
+    in its own order, which would keep two benches from sharing a block run.
+    """
+    outside, parts, part = [], [], None
+    for line in text.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            part = [line]
+            parts.append(part)
+        elif part is not None:
+            part.append(line)
+            part = None if words[0].lower() == ".ends" else part
+        else:
+            outside.append(line)
+    names = [part[0].split()[1].lower() for part in parts if len(part[0].split()) > 1]
+    if len(names) == len(parts) == len(set(names)):
+        parts.sort(key=lambda part: part[0].split()[1].lower())
+    return "\n".join(outside + [line for part in parts for line in part])
+
+
 def cache_key(text, folder):
     """Hash of the run deck, the files that it reads, and ngspice's start-up file."""
     digest = hashlib.sha256(CACHE_FORMAT.encode())
@@ -192,7 +217,9 @@ def cache_key(text, folder):
     for name in re.findall(r"""(?im)^\.(?:inc\w*|lib)\s+['"]?([^'"\s]+)""", text) + re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)', text):
         path = folder / name
         digest.update(name.encode())
-        if not str(path.resolve()).startswith(kit) and path.exists():
+        if name == "cells.spice":
+            digest.update(plain_netlist(path.read_text(errors="replace")).encode())
+        elif not str(path.resolve()).startswith(kit) and path.exists():
             digest.update(path.read_bytes())
     start = Path(os.environ.get("SPICE_USERINIT_DIR", "."), ".spiceinit")
     if start.exists():

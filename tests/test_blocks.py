@@ -74,14 +74,21 @@ def test_unknown_bench_raises(bench):
         run(bench, "no_such_bench")
 
 
-def test_key_follows_the_netlist(bench):
-    print("hashing the run deck with two netlists")
+def key_with(netlist, bench):
+    print(f"hashing the run deck with {netlist}")
+    Path(os.environ["SIGNOFF_NETLIST"]).write_text((CASES / netlist).read_text())
     folder = bench / "key"
-    first = blocks.cache_key(blocks.assemble(CASES / "block_good.sp", folder), folder)
-    assert blocks.cache_key(blocks.assemble(CASES / "block_good.sp", folder), folder) == first
-    Path(os.environ["SIGNOFF_NETLIST"]).write_text((CASES / "blocks_cells_changed.spice").read_text())
-    second = blocks.cache_key(blocks.assemble(CASES / "block_good.sp", folder), folder)
-    assert second != first
+    return blocks.cache_key(blocks.assemble(CASES / "block_good.sp", folder), folder)
+
+
+def test_key_follows_the_netlist(bench):
+    first = key_with("blocks_cells.spice", bench)
+    assert key_with("blocks_cells.spice", bench) == first
+    assert key_with("blocks_cells_changed.spice", bench) != first
+
+
+def test_key_ignores_the_netlist_comments_and_order(bench):
+    assert key_with("blocks_cells_reordered.spice", bench) == key_with("blocks_cells.spice", bench)
 
 
 def test_changed_netlist_simulates_again(bench):
@@ -105,3 +112,11 @@ def test_concurrent_requests_simulate_once(bench):
     assert len(logs) == 1
     assert len(list((bench / "cache").glob("*.json"))) == 1
     assert sum("figures from" in error for _, error in outputs) == 1
+
+
+def test_key_follows_the_corner(bench, monkeypatch):
+    first = key_with("blocks_cells.spice", bench)
+    hot = bench / "hot.spice"
+    hot.write_text((CASES / "blocks_header.spice").read_text().replace(".temp 27", ".temp 85"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(hot))
+    assert key_with("blocks_cells.spice", bench) != first

@@ -3,3 +3,7 @@
 r1 top middle 1k
 r2 middle bottom 3k
 .ends divider
+
+.subckt load node
+rload node 0 1meg
+.ends load

@@ -158,7 +158,7 @@ The converter bench is a command, `python3 -m dabsarcal.converter_bench`, becaus
 
 `dabsarcal/blocks.py` assembles each block deck as signoff assembles a deck bench (header, `$SIGNOFF_NETLIST`, the deck without its own copies of the cells, and the corner's parameters again), and runs it in its own folder under the bench's run folder. It gives the same figures as `signoff sim` on that deck. Any ngspice error line, failed measure, missing figure, crash or time-out stops the bench with an error. The netlist must hold every kit cell that the block decks use, so the converter bench lists them among its cells.
 
-Block runs are kept in `build/blocks`, keyed by a hash of the whole run deck and every file that it reads, so a changed circuit, corner or deck is simulated again. Benches running in parallel share an entry through a lock, and only one of them simulates it. A parameter given with `--at` is part of the deck, so `make edges` simulates the blocks once for each shift.
+Block runs are kept in `build/blocks`, keyed by a hash of the whole run deck and every file that it reads, so a changed circuit, corner or deck is simulated again. The netlist enters the hash without its comments and with its cells in name order, so two benches that list the same cells share their block runs. Benches running in parallel share an entry through a lock, and only one of them simulates it. A parameter given with `--at` is part of the deck, so `make edges` simulates the blocks once for each shift.
 
 ### Run times
 
@@ -167,13 +167,15 @@ The clean-clone run of commit b1b4c9a took 2,055 s of wall time on 8 cores, whic
 | Bench | Corners in CI | Runs in CI | CPU seconds a run |
 |---|---|---|---|
 | converter | tt, ss_cold, ss_hot, ff_hot | 1 each | 1,610 to 1,664 |
-| comparator_offset | tt, ss_cold, ss_hot, ff_hot | 40 each | 16 |
+| comparator_offset | tt, ss_cold, ss_hot, ff_hot | 40 each, and 1 each in the converter bench | 16 |
 | comparator_delay | ss_cold | 40, and 40 more for the planted tail fault | 25 |
 | comparator_history | tt, ss_cold, ss_hot, ff_hot | 1 each | 107 |
 | comparator_noise | tt, ss_cold, ss_hot, ff_hot, and tt, ss_cold, ff_hot in `signoff/comparator.toml` | 1 each | 13 |
-| dac | not in CI | | 66 |
-| driver | not in CI | | 22 |
-| switch | not in CI | | 13 |
+| dac | tt, ss_cold, ss_hot, ff_hot, in the converter bench | 1 each | 66 |
+| driver | tt, ss_cold, ss_hot, ff_hot, in the converter bench | 1 each | 22 |
+| switch | tt, ss_cold, ss_hot, ff_hot, in the converter bench | 1 each | 13 |
+
+The converter bench has run as a command once, at tt with a stand-in for the model, and converted the same codes as the deck bench of commit b1b4c9a (64 192 258 509 514 765 832 960, pair 609 / 617, 13.96 uA). Its transient took 1,657 s of CPU, and its four block decks 123 s (dac 68, driver 27, switch 13, comparator_offset 15). The block decks add about 8 CPU-minutes to a clean CI run over the four corners. The other three corners have not been run as a command yet.
 
 The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=10 and a largest step of 0.3 ns, chosen by the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU and merged capacitor units gave no gain on it. Its 600 s target and the 150 CPU-minute aim are missed, and both stand in `signoff/pending`.
 
