@@ -73,7 +73,7 @@ class Parameters:
             full_scale_ratio=figure("dac", "full_scale_ratio"),
             sampling_gain=figure("dac", "sampling_gain"),
             settle_fraction=figure("driver", "settle_error_lsb") / UNITS_PER_SIDE,
-            return_fraction=figure("driver", "residue_ratio"),
+            return_fraction=figure("driver", "residue_driver_ratio"),
             droop_lsb=figure("switch", "droop_in_range_lsb"),
             ron_ohm=tuple(figure("switch", f"ron_at_{step}") for step in range(11)),
             offset_mv=figure("comparator_offset", "offset_mv"),

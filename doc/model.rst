@@ -49,7 +49,7 @@ The terms and where they come from:
      - driver: ``settle_error_lsb`` / 256
    * - return residue
      - the second conversion of a pair starts with the share ``rho`` of the first conversion's DAC movement left on the plates
-     - driver: ``residue_ratio``
+     - driver: ``residue_driver_ratio``, the return with the VCM rail's own recovery taken out, which the two sides of the converter cancel
    * - comparator offset
      - the nominal trip point, plus one random draw of 5 mV sigma for each mismatch draw
      - comparator_offset: ``offset_mv`` (no mismatch)
