@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 RTL := $(wildcard rtl/*.sv)
 COSIM_TOP := benches/sar_controller_cosim.sv
 
-.PHONY: all rtl layout layout-png sim test pytest signoff crossings edges clean
+.PHONY: all rtl layout layout-png sim test pytest signoff flow crossings edges clean
 
 all: rtl layout
 
@@ -48,6 +48,10 @@ signoff: rtl layout
 	done; exit $$status
 
 test: rtl layout pytest signoff
+
+# controller through the OpenROAD flow, with its routing and timing figures
+flow:
+	flow/run.sh build/flow
 
 # block benches once at the crossings outside the sign-off corners, and the
 # whole converter at fast, hot and low supply; not part of CI

@@ -1,0 +1,11 @@
+# Timing repair on the built clock tree
+
+# Read the constraints again, so that the port budgets count from the tree.
+set ::clock_tree_built 1
+read_sdc $::env(CONTROLLER_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose
