@@ -44,8 +44,8 @@ cd "$build"
     > "$build/flow.log" 2>&1 &
 make_pid=$!
 tail -n +1 -f "$build/flow.log" --pid=$make_pid |
-  awk '/synth\.sh .*synth\.tcl / { print "flow: Running synth.tcl"; fflush() }
-       /^Running .*, stage / { print "flow: " $0; fflush() }'
+  grep --line-buffered -E '^Running .*, stage |/synth\.sh .*/synth\.tcl ' |
+  sed -u -e 's/.*\/synth\.tcl .*/Running synth.tcl, stage 1_2_yosys/' -e 's/^/flow: /'
 wait $make_pid
 status=$?
 if [ $status -ne 0 ]; then

@@ -3,9 +3,13 @@
 set clk_period 31.25
 create_clock -name clk -period $clk_period [get_ports clk]
 
+# budgets
 set soc_budget [expr {0.2 * $clk_period}]
 set dac_settle 1.6
-set decision_time 6.0
+
+# The comparator decides within 3 ns for a 1 mV input. The rest covers its
+# clock buffer and smaller inputs.
+set decision_time 5.0
 
 # drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
