@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 RTL := $(wildcard rtl/*.sv)
 COSIM_TOP := benches/sar_controller_cosim.sv
 
-.PHONY: all rtl layout layout-png sim test pytest signoff flow crossings edges clean
+.PHONY: all rtl layout layout-png plots sim test pytest signoff flow crossings edges clean
 
 all: rtl layout
 
@@ -33,6 +33,12 @@ layout-png: doc/comparator_layout.png
 
 doc/comparator_layout.png: build/layout/comparator.gds tools/plot_comparator.py
 	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r tools/plot_comparator.py
+
+# datasheet curves from the model bench runs of a sign-off run; needs matplotlib
+MODEL_RUNS ?= build/signoff/dabsarcal/spec/model
+PLOT_CORNERS ?= ss_hot tt
+plots:
+	$(PYTHON) tools/plot_datasheet.py $(foreach corner,$(PLOT_CORNERS),$(MODEL_RUNS)/$(corner)) --out doc
 
 # typical ramp on transistors, with the block decks and the model's agreement
 sim: rtl layout
