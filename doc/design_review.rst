@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. The first cut on transistors was reviewed again, and that reading gave the cases S1 to S3. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI; "later" means that the part it needs is not built yet, and the row stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. The first cut on transistors was reviewed again, and that reading gave the cases S1 to S3. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI. The model, once built, gave the case M1.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Any difference between the two conversions of a pair that correlates with the element's direction (hold droop, return-to-VCM residue) biases every weight of a group. Droop of 0.1 LSB/us at ff and 85 C gave an MSB-group error of about 1 LSB.
      - serious
      - The order of the two conversions alternates every two passes. The return to VCM takes three cycles, with a residue target of 1e-5 of the step at ss_cold.
-     - Later: the model test with 0.034 LSB added to the later conversion, and the logic bench checking the alternating order. Now: the switch droop bench at ff_hot and the driver return bench at ss_cold (block benches, not rows).
+     - Now: the model test with 0.034 LSB sgn(x) added to the later conversion (every group error under 0.1 LSB, ``tests/test_model.py``), the logic bench, whose later conversion sees 0.25 LSB less so that the order is visible, with its planted order fault, and the model bench, which takes droop and return residue from the switch and driver benches at every corner.
    * - R2
      - Gain drift over corners. With a 1.14 um unit, cap_cmim's +-10 % and the MOS capacitance's -+4 % move alpha by up to 0.4 %, or 1.8 LSB at code 960.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - A DC or quiet input during start-up ruins the weights, because every decision is constant.
      - serious
      - During calibration pairs the eight 128 LSB elements take a fixed-seed pseudo-random pattern while tracking. Pairs that end within 16 LSB of either end make no update.
-     - Now: the converter pair with the dither applied. Later: the model calibrating on DC inputs of 0.3, 100.3 and 400.3 LSB.
+     - Now: the converter pair with the dither applied, and the model bench calibrating on DC inputs of 0.3, 100.3, 400.3, +310 and -310 LSB at every corner (dc_calibration row). Every weight stays within 0.25 LSB, but see M1.
    * - R6
      - Truncating each update to 12 fractional bits biases every unary weight 0.25 LSB low.
      - minor
      - Updates go into an accumulator with 22 fractional bits, and the weight is rounded when it freezes.
-     - Later: a model test on ideal capacitors, and the logic bench bit-exact against the model.
+     - Now: the model test on ideal capacitors with comparator noise (mean unary error under 0.02 LSB), and the logic bench, bit-exact against the model's arithmetic.
    * - C1
      - With a DC input of +310 LSB, the dither only moves the sample by multiples of 32 LSB, so the 8 LSB decision never changes and the MSB weights see no loop gain and drift by about 8 LSB over the group.
      - serious
      - The 4C pair is dithered from its own LFSR bit as well, so the 8 LSB decision reverses in half of the pairs.
-     - Now: the controller dithers b31 on both sides. Later: the model row with DC levels of +310 and -310 LSB.
+     - Now: the controller dithers b31 on both sides, and the model bench calibrates on +310 and -310 LSB at every corner.
    * - C2
      - At the planned ramp codes the remainder after the 256 LSB step is never below 63.5 LSB, so a slow step passes both ramp rows.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Nothing bounds the controller's output delay, which uses up DAC settling time. 6 ns of delay at the slow corner would leave the 256 LSB step 2 LSB short.
      - serious
      - hi and lo must reach the drivers within 1.6 ns of the falling clock edge at the slow corner. The converter bench delays them by exactly that.
-     - Now: the converter bench. Later: a constraint in the controller's flow.
+     - Now: the converter bench, and the flow's output constraint on hi and lo at the slow corner (``doc/flow.rst``).
    * - C4
      - A matched array gives a pair difference of 0 whether or not the swap takes place, so the pair rows pass for a controller that never swaps.
      - serious
      - The pair run adds four units to element 0 on side p, with an input whose 8 LSB decision opposes element 0, so a real swap gives about 8 LSB.
-     - Now: the converter bench and the controller testbench, whose comparator input is computed from hi and lo. Later: the model's pair figure.
+     - Now: the converter bench and the controller testbench, whose comparator input is computed from hi and lo, and the model's pair figure beside the transistors' (model_pair_agreement).
    * - S1
      - At turn-off the pull-downs of the bootstrap capacitor's bottom plate and of the switch's well turned on about 50 ps before the boosted gate had fallen, so the input source drove 0.38 mA into ground through the still-closed switch. The held value bent with the input (fitted HD3 of -68 dBc from 1 kohm).
      - serious
@@ -75,5 +75,10 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - S3
      - At ss_cold, levels 0.1 LSB inside code edges converted one code off, because single decisions on residues of 0.1 to 0.4 mV went against their sign.
      - serious
-     - Three causes. Steps longer than 0.3 ns moved the comparator's trip point by over 1 mV on floating top plates, so the converter runs with a largest step of 0.3 ns (``doc/simulator_options.rst``). The drawn comparator's unbalanced wiring gave 0.8 mV of systematic offset on floating plates, and the balanced layout leaves 0.04 mV. The comparator's common-mode kickback becomes differential through the unequal impedance of the bottom plates, so the trip point follows the decided state; matched reference and ground switches halved that, to 0.08 mV at ss_cold and 0.53 to 1.09 mV at the other corners, which stays open in ``signoff/pending`` (history_spread).
-     - Now: the comparator offset, delay and history benches load the comparator with floating top plates behind real drivers, and the history_spread row prints the spread at every corner. ``make edges`` converts the ramp levels 0.1 LSB inside their code edges at tt and ss_cold, outside CI (results in the README).
+     - Three causes. Steps longer than 0.3 ns moved the comparator's trip point by over 1 mV on floating top plates, so the converter runs with a largest step of 0.3 ns (``doc/simulator_options.rst``). The drawn comparator's unbalanced wiring gave 0.8 mV of systematic offset on floating plates, and the balanced layout leaves 0.04 mV. The comparator's common-mode kickback becomes differential through the unequal impedance of the bottom plates, so the trip point follows the decided state; matched reference and ground switches halved that, to 0.08 mV at ss_cold and 0.53 to 1.09 mV at the other corners, and the model carries the measured spread at every corner.
+     - Now: the comparator offset, delay and history benches load the comparator with floating top plates behind real drivers, and the model bench takes the history bench's two trip points at every corner. ``make edges`` converts the ramp levels 0.1 LSB inside their code edges at tt and ss_cold, outside CI (results in the README).
+   * - M1
+     - Calibration on a DC input of 100.3 LSB leaves each weight within 0.11 LSB, but the 16 weights of the first group all move the same way and their sum is 1.3 LSB off, so the sine then converts at 50 dB (model, ss_hot). The dither moves the sample by whole LSB, so the residue's fraction of an LSB is the same in every pair.
+     - serious
+     - None in the circuit, because no capacitor moves the sample by a fraction of an LSB. The input must move by at least 4 LSB peak during calibration, which brought the same case to 57.2 dB.
+     - Now: the model bench prints the sine's SNDR with the weights of each DC calibration (dc_sndr_db) at every corner, and the datasheet states the requirement.
