@@ -115,9 +115,28 @@ xana inp inn vref vcm vdd 0 sample comp_clk q
 + sar_analog
 
 * Simulator options, chosen against a reltol=1e-5 run (doc/simulator_options.rst)
-* XSPICE elements would otherwise cut the truncation tolerance to 1. Steps
-* longer than 0.3 ns moved the comparator's trip point by over 1 mV at ss_cold.
-.options method=trap reltol=1e-4 xtrtol=10
+* XSPICE elements would otherwise cut the truncation tolerance to 1. The
+* truncation error alone left the comparator's trip point 0.7 mV off at
+* ss_cold, so the step pacer below holds the time step near 45 ps while the
+* comparator decides, and the largest step elsewhere is 5 ns.
+.options method=trap reltol=1e-4 xtrtol=30
+
+* step pacer
+* These elements form a circuit of their own and only sense the comparator's
+* clock and latch nodes. While the clock is high and neither latch node has
+* fallen below VDD/2, the phase node ramps and the sine and cosine nodes turn,
+* and their truncation error limits the step to about a twelfth of
+* pace_period at xtrtol=30. Scale pace_period with the cube root of xtrtol
+* if that changes.
+.param pace_period=0.55n
+bpace_rate 0 pace_phase i = 1p * 6.2832 / {pace_period}
++ * ((v(xana.clock_i) > {vdd/2} && min(v(xana.xcmp.lp), v(xana.xcmp.ln)) > {vdd/2}) ? 1 : 0)
+cpace_phase pace_phase 0 1p
+rpace_phase pace_phase 0 1e12
+bpace_sin pace_sin 0 v = sin(v(pace_phase))
+cpace_sin pace_sin 0 1p
+bpace_cos pace_cos 0 v = cos(v(pace_phase))
+cpace_cos pace_cos 0 1p
 
 .control
 save v(xana.top_p) v(xana.top_n) v(xana.clock_i) v(q) v(sample) v(xana.bp0) v(xana.bn0) v(xana.bp16) v(diff) i(vdd) i(vref_source)
@@ -125,7 +144,7 @@ save v(xana.top_p) v(xana.top_n) v(xana.clock_i) v(q) v(sample) v(xana.bp0) v(xa
 * add four units to element 0 on side p while the pair tracks
 * The control block reads no parameters, so the times are tpair + 40 ns and tend.
 stop when time > 4065.625n
-tran 0.5n 5045.625n 0 0.3n uic
+tran 0.5n 5045.625n 0 5n uic
 let unit = @c.xana.xarr_p.xe0u0.c1[capacitance]
 alter @c.xana.xarr_p.xe0u0.c1[capacitance] = 2*unit
 alter @c.xana.xarr_p.xe0u1.c1[capacitance] = 2*unit
