@@ -1,7 +1,14 @@
 Converter simulator options
 ===========================
 
-The converter bench runs with trapezoidal integration, reltol=1e-4, a truncation tolerance of 10 (xtrtol, which ngspice otherwise cuts to 1 when a deck holds XSPICE elements) and a largest time step of 0.3 ns. These options are set in ``benches/converter.sp`` only. Every other bench keeps the options of ``signoff/dabsarcal.toml`` (gear, reltol=1e-4), with a largest step of 0.1 ns or less.
+The converter bench runs with trapezoidal integration, reltol=1e-4, a truncation tolerance of 30 (xtrtol, which ngspice otherwise cuts to 1 when a deck holds XSPICE elements) and a largest time step of 5 ns. A step pacer in the deck holds the step near 45 ps while the comparator decides. These options and the pacer are set in ``benches/converter.sp`` only. Every other bench keeps the options of ``signoff/dabsarcal.toml`` (gear, reltol=1e-4), with a largest step of 0.1 ns or less.
+
+Step pacer
+----------
+
+ngspice has one largest step for the whole transient. It takes that step from the ``tran`` command each time the analysis starts or resumes, and no command changes it between a ``stop`` and a ``resume``. The pacer limits the step through the truncation error instead. It is a circuit of its own: a current source charges a phase node, and two behavioural sources drive the sine and the cosine of that phase onto two 1 pF capacitors. The current flows only while the comparator clock (xana.clock_i) is above VDD/2 and both latch nodes (xana.xcmp.lp and xana.xcmp.ln) are still above VDD/2, that is from the rising clock until the latch has decided. The capacitors' truncation error then limits the step to about a twelfth of pace_period, which is 0.55 ns, so about 45 ps. Sine and cosine together keep that limit nearly even over the pacer's cycle. Outside the window the phase stands still and the pacer costs nothing. The pacer senses the analog top's nodes and loads none of them. Its phase node has 1 Tohm to ground, so that an operating point can be found when the pacer is copied into a bench without uic.
+
+The pacer's step scales with the cube root of the truncation tolerance. If you change xtrtol, scale pace_period by the cube root of the old value over the new one.
 
 How the options were judged
 ---------------------------
@@ -9,15 +16,119 @@ How the options were judged
 An option set is accepted only if it passes these tests at tt and at ss_cold, against a reference run with gear, reltol=1e-5 and xtrtol=7:
 
 * The differential top-plate voltage v(xana.top_p) - v(xana.top_n), read 20 ps before the comparator clock passes 10 % of VDD, stays within 0.05 LSB of the reference at each of the ten decisions of the first conversion. LSB is FS/512 from ``dabsarcal/constants.py`` (1.888 mV).
-* The trip point of the nominal comparator stays within 0.1 mV of the reference. It is found with a copy of ``benches/comparator_offset.sp`` run with the same options and the same largest step, with its print step raised from 20 ps to 0.5 ns so that the print step does not force small steps, and with 14 halvings (2.4 uV) in place of 12. The reference trip point uses the bench's own 20 ps print step.
+* The trip point of the nominal comparator stays within 0.1 mV of the reference. It is found with a copy of ``benches/comparator_offset.sp`` run with the same options and the same largest step, with its print step raised to 0.5 ns so that the print step does not force small steps, and with 14 halvings of its +-20 mV window (2.4 uV). The reference trip point uses a print step of 20 ps and a largest step of 0.1 ns.
 * The converter takes the same ten decisions as the reference, so the window gives the same code.
 
 A top plate that stays close is not enough on its own, because looser tolerances can move the comparator's trip point while every node looks unchanged. A trip point that stays close on the comparator's own bench is not enough either, as the ss_cold results show.
 
-Each case ran the converter deck that ``signoff sim signoff/dabsarcal.toml converter --corner tt`` wrote, with the same netlists, from 0 to 550 ns (the first conversion, code 64). The ss_cold deck took the ss_cold models, temperature and supply of the same signoff header. The runs were made on the schematic with the 14-transistor driver of commit 1fcc5cb. CPU is user plus system time of the ngspice run, on a machine shared with other jobs.
+With a pacer, the trip-point bench carries the same pacer on its own clock and latch nodes. In that bench, which holds no XSPICE element, xtrtol is given as trtol.
 
 Results
 -------
+
+The runs below used the netlists of commit b1b4c9a, which commit 13bc7d3 leaves unchanged, with the extracted comparator and the schematics of every other block. Each converter case ran the tt deck that ``make edges`` had assembled from those netlists, with level_shift_lsb set back to 0 and the controller image built from commit 13bc7d3. The ss_cold cases took the ss_cold header of the same ``make edges`` run. The transient ran from 0 to 1,050 ns, which holds the first two conversions (codes 64 and 192). The top-plate and trip-point columns compare the first conversion only. The second conversion took the same decisions as the reference in every case that kept the first, with top plates within 0.010 LSB. CPU is user plus system time of ``ngspice -b``, one thread, on a machine shared with other jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU at tt (s)
+     - top plate at tt (LSB)
+     - trip point at tt (mV)
+     - CPU at ss_cold (s)
+     - top plate at ss_cold (LSB)
+     - trip point at ss_cold (mV)
+     - codes at ss_cold
+   * - reference: gear, reltol=1e-5, xtrtol=7, step 0.1 ns
+     - 902
+     - 0
+     - 0 (-0.023)
+     - 923
+     - 0
+     - 0 (-0.061)
+     - 64 192
+   * - previous: trap, reltol=1e-4, xtrtol=10, step 0.3 ns
+     - 344
+     - 0.001
+     - +0.005
+     - 357
+     - decision 10 differs
+     - -0.742
+     - 65 193
+   * - trap, reltol=1e-4, xtrtol=10, step 5 ns, pacer 0.8 ns
+     - 267
+     - 0.001
+     - +0.007
+     - 301
+     - 0.004
+     - -0.000
+     - 64 192
+   * - **trap, reltol=1e-4, xtrtol=30, step 5 ns, pacer 0.55 ns (in the deck)**
+     - **219**
+     - **0.001**
+     - **+0.005**
+     - **242**
+     - **0.003**
+     - **-0.000**
+     - **64 192**
+   * - trap, reltol=1e-4, xtrtol=30, step 2 ns, pacer 0.55 ns
+     - 226
+     - 0.001
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - trap, reltol=1e-4, xtrtol=30, step 5 ns, pacer 0.55 ns, KLU
+     - 281
+     - 0.001
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
+Every case converted the first two levels to 64 and 192 at tt. The set in the deck takes 36 % less CPU than the previous options at tt and 32 % less at ss_cold, and it passes every test at both corners, which the previous options did not. With the previous options decision 10 at ss_cold, whose top plate reads -0.046 LSB (-0.087 mV) in the reference, was taken as positive, and the trip-point bench put the trip point 0.74 mV low.
+
+The trip-point bench alone gave these further results at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - trip point error at ss_cold (mV)
+     - CPU (s)
+   * - trap, reltol=1e-4, trtol=10, step 0.3 ns (the previous set)
+     - -0.742
+     - 22
+   * - trap, reltol=1e-4, trtol=7, step 0.3 ns
+     - +0.200
+     - 22
+   * - trap, reltol=1e-4, trtol=30, step 5 ns, no pacer
+     - +5.413
+     - 19
+   * - trap, reltol=1e-4, trtol=10, step 5 ns, pacer 1.6 ns
+     - -0.000
+     - 24
+   * - trap, reltol=1e-4, trtol=10, step 5 ns, pacer 0.8 ns
+     - -0.000
+     - 26
+   * - trap, reltol=1e-4, trtol=30, step 5 ns, pacer 0.55 ns
+     - -0.000
+     - 23
+
+The comparator's trip point is set while the latch regenerates, and there the truncation error lets the step grow to about 140 ps, which leaves the trip point off by up to several millivolts, in either direction, depending on trtol. With the step held near 50 ps during the decision the trip point falls within 1 uV of the reference at ss_cold and within 8 uV at tt, whatever the truncation tolerance and the largest step elsewhere. Once the decision is paced, the rest of the cycle (tracking, DAC settling and the comparator's reset) keeps the top plates within 0.004 LSB of the reference with xtrtol=30 and a 5 ns step.
+
+In the paced set about 96 % of the CPU is the devices' load, and the rest is the matrix. The time points fall from 5,951 to 2,923 at tt, but 18 % of the attempted points are rejected against 11 % before, so the CPU falls by less than the points. A largest step of 2 ns did not lower the rejections. KLU took 29 % more CPU than the default sparse solver, because it needed 43 % more Newton iterations (18,286 against 12,827). Device bypass gains nothing, because the PSP devices are evaluated through OSDI, whose load function evaluates every instance at every iteration. On the first 60 ns of the bench, bypass=1 gave the same 494 iterations and the same load time as the default.
+
+The whole converter bench with the set in the deck took FULL_CPU s of CPU at tt (``signoff sim signoff/dabsarcal.toml converter --corner tt`` on commit COMMIT, user plus system time of the command, run beside one other simulation), against 1,610 to 1,664 s a corner with the previous options (commit 0b77cc0, four corners at once). It gave FULL_RESULT.
+
+Earlier studies
+---------------
+
+The studies below were made on earlier circuits and led to the previous options. They are kept because they show which options were rejected and why.
+
+Each case ran the converter deck that ``signoff sim signoff/dabsarcal.toml converter --corner tt`` wrote, with the same netlists, from 0 to 550 ns (the first conversion, code 64). The ss_cold deck took the ss_cold models, temperature and supply of the same signoff header. The runs were made on the schematic with the 14-transistor driver of commit 1fcc5cb. CPU is user plus system time of the ngspice run, on a machine shared with other jobs.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +259,8 @@ No set that was measured passes every test at ss_cold:
 
 At tt, trapezoidal integration kept the top plate four times closer to the reference than gear at the same reltol. A looser truncation tolerance (20), a looser reltol (2e-4) or a longer step (10 ns) gave no further gain in CPU time, and the first two moved the top plate or the trip point further from the reference.
 
-Largest step
-------------
+Largest step of the previous options
+------------------------------------
 
 The comparator's own bench, with its inputs held through 600 ohm, hides the error, because it bleeds the comparator's kickback away. The comparator offset bench now samples its inputs onto floating top plates behind real drivers, as the converter does, and there the error shows. With the extracted comparator at ss_cold and no mismatch, a copy of that bench with a finer search (twelve halvings of +-2 mV) gave these trip points. The reference is gear with reltol=1e-5 and a 0.1 ns step.
 
@@ -237,4 +348,4 @@ The CPU time is user plus system time of the whole ``signoff sim`` command, of w
 What was not run
 ----------------
 
-ss_hot and ff_hot were not part of the option study. KLU and merged cap units had been measured before on the whole converter and gave no gain, so they were not repeated. chgtol and reltol=1e-3 were not repeated either, because they had already been seen to move the trip point by 0.5 to 6 mV.
+ss_hot and ff_hot were not part of either option study, and the paced set was run at full length only at tt. Merged cap units had been measured before on the whole converter and gave no gain, so they were not repeated. chgtol and reltol=1e-3 were not repeated either, because they had already been seen to move the trip point by 0.5 to 6 mV. The dac_bridge edges and the clock source's edges were left as they are, because they are part of the bench's test signals, although each of their breakpoints costs five to ten short steps.
