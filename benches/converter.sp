@@ -117,7 +117,7 @@ xana inp inn vref vcm vdd 0 sample comp_clk q
 * Simulator options, chosen against a reltol=1e-5 run (doc/simulator_options.rst)
 * XSPICE elements would otherwise cut the truncation tolerance to 1. The
 * truncation error alone left the comparator's trip point 0.7 mV off at
-* ss_cold, so the step pacer below holds the time step near 45 ps while the
+* ss_cold, so the step pacer below holds the time step near 90 ps while the
 * comparator decides, and the largest step elsewhere is 5 ns.
 .options method=trap reltol=1e-4 xtrtol=30
 
@@ -128,7 +128,7 @@ xana inp inn vref vcm vdd 0 sample comp_clk q
 * and their truncation error limits the step to about a twelfth of
 * pace_period at xtrtol=30. Scale pace_period with the cube root of xtrtol
 * if that changes.
-.param pace_period=0.55n
+.param pace_period=1.1n
 bpace_rate 0 pace_phase i = 1p * 6.2832 / {pace_period}
 + * ((v(xana.clock_i) > {vdd/2} && min(v(xana.xcmp.lp), v(xana.xcmp.ln)) > {vdd/2}) ? 1 : 0)
 cpace_phase pace_phase 0 1p
