@@ -240,12 +240,12 @@ Converter decisions at ss_cold that move with the simulator options
 
 In the one-conversion window at ss_cold (code 64), the reference run (gear, reltol=1e-5) and the previous options took every decision correctly. Trapezoidal integration with xtrtol=10 and a 5 ns step decided the last step's -1.45 mV as positive and gave code 65, although the top plate before that clock was within 0.002 LSB of the reference and the comparator on its own bench, with the same options, tripped within 0.02 mV of its reference. Gear with xtrtol=10, and trapezoidal integration damped with xmu=0.4, decided decision 4's +0.36 mV as negative and gave code 63. The comparator's decision in the converter at ss_cold therefore depends on the integration by more than 1 mV, which its own benches do not show. The cause was not found, and no fast option set was found that keeps every decision. The converter bench keeps the trapezoidal set, and doc/simulator_options.rst records the failing test.
 
-The cause was later found in the step control while the comparator's latch regenerates. The truncation error lets the step grow to about 140 ps there, and on the comparator offset bench with floating top plates this moved the trip point at ss_cold by -0.74 mV with xtrtol=10 and +5.4 mV with xtrtol=30. On the extracted comparator of commit b1b4c9a the 0.3 ns largest step no longer prevented it: decision 10 of the first conversion at ss_cold, -0.087 mV in the reference, was again decided positive and gave code 65. The converter bench now holds the step near 45 ps from the rising comparator clock until the latch has decided, with a step pacer that senses the clock and latch nodes. This keeps every decision of the first two conversions at tt and ss_cold, with a trip point within 8 uV of the reference (doc/simulator_options.rst). Whether this also explains the codes one off at ss_cold near the code edges (edge_codes in ``signoff/pending``) has not been checked, because ``make edges`` has not been run again.
+The cause was later found in the step control while the comparator's latch regenerates. The truncation error lets the step grow to about 140 ps there, and on the comparator offset bench with floating top plates this moved the trip point at ss_cold by -0.74 mV with xtrtol=10 and +5.4 mV with xtrtol=30. On the extracted comparator of commit b1b4c9a the 0.3 ns largest step no longer prevented it: decision 10 of the first conversion at ss_cold, -0.087 mV in the reference, was again decided positive and gave code 65. The converter bench now holds the step near 90 ps from the rising comparator clock until the latch has decided, with a step pacer that senses the clock and latch nodes. This keeps every decision of the first two conversions at tt and ss_cold, with a trip point within 8 uV of the reference (doc/simulator_options.rst). Whether this also explains the codes one off at ss_cold near the code edges (edge_codes in ``signoff/pending``) has not been checked, because ``make edges`` has not been run again.
 
 Converter CPU time above its target
 -----------------------------------
 
-The converter bench took 1,105 s of CPU at tt (1,233 to 1,327 s at the other corners) with the 14-transistor driver and trapezoidal integration, against a target of 600 s. The driver has 14 transistors rather than about 10, because each of the four gates needs its own pull-up and pull-down and break-before-make needs the reference gate's pull-down to wait for tp. The cost per accepted time point is about 60 ms, so the remaining gain must come from fewer transistors or fewer time points. The largest step was then cut from 5 ns to 0.3 ns, because longer steps moved the comparator's trip point by over 1 mV on floating top plates (``doc/simulator_options.rst``), and the bench took 1,610 to 1,664 s of CPU a corner (commit 0b77cc0, four corners run at once). The three attempts were the 14-transistor driver, two driver cuts of about ten transistors that broke break-before-make (see the driver sections above), and the option study. This stays open in ``signoff/pending`` (converter_cpu).
+The converter bench took 1,105 s of CPU at tt (1,233 to 1,327 s at the other corners) with the 14-transistor driver and trapezoidal integration, against a target of 600 s. The driver has 14 transistors rather than about 10, because each of the four gates needs its own pull-up and pull-down and break-before-make needs the reference gate's pull-down to wait for tp. The cost per accepted time point is about 60 ms, so the remaining gain must come from fewer transistors or fewer time points. The largest step was then cut from 5 ns to 0.3 ns, because longer steps moved the comparator's trip point by over 1 mV on floating top plates (``doc/simulator_options.rst``), and the bench took 1,610 to 1,664 s of CPU a corner (commit 0b77cc0, four corners run at once). The three attempts were the 14-transistor driver, two driver cuts of about ten transistors that broke break-before-make (see the driver sections above), and the option study. The paced options of ``doc/simulator_options.rst`` then brought it to 917 s at tt and 971 s at ss_cold (commit 6d8fed4). This stays open in ``signoff/pending`` (converter_cpu).
 
 Systematic comparator offset on floating top plates
 ---------------------------------------------------

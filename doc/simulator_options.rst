@@ -1,12 +1,12 @@
 Converter simulator options
 ===========================
 
-The converter bench runs with trapezoidal integration, reltol=1e-4, a truncation tolerance of 30 (xtrtol, which ngspice otherwise cuts to 1 when a deck holds XSPICE elements) and a largest time step of 5 ns. A step pacer in the deck holds the step near 45 ps while the comparator decides. These options and the pacer are set in ``benches/converter.sp`` only. Every other bench keeps the options of ``signoff/dabsarcal.toml`` (gear, reltol=1e-4), with a largest step of 0.1 ns or less.
+The converter bench runs with trapezoidal integration, reltol=1e-4, a truncation tolerance of 30 (xtrtol, which ngspice otherwise cuts to 1 when a deck holds XSPICE elements) and a largest time step of 5 ns. A step pacer in the deck holds the step near 90 ps while the comparator decides. These options and the pacer are set in ``benches/converter.sp`` only. Every other bench keeps the options of ``signoff/dabsarcal.toml`` (gear, reltol=1e-4), with a largest step of 0.1 ns or less.
 
 Step pacer
 ----------
 
-ngspice has one largest step for the whole transient. It takes that step from the ``tran`` command each time the analysis starts or resumes, and no command changes it between a ``stop`` and a ``resume``. The pacer limits the step through the truncation error instead. It is a circuit of its own: a current source charges a phase node, and two behavioural sources drive the sine and the cosine of that phase onto two 1 pF capacitors. The current flows only while the comparator clock (xana.clock_i) is above VDD/2 and both latch nodes (xana.xcmp.lp and xana.xcmp.ln) are still above VDD/2, that is from the rising clock until the latch has decided. The capacitors' truncation error then limits the step to about a twelfth of pace_period, which is 0.55 ns, so about 45 ps. Sine and cosine together keep that limit nearly even over the pacer's cycle. Outside the window the phase stands still and the pacer costs nothing. The pacer senses the analog top's nodes and loads none of them. Its phase node has 1 Tohm to ground, so that an operating point can be found when the pacer is copied into a bench without uic.
+ngspice has one largest step for the whole transient. It takes that step from the ``tran`` command each time the analysis starts or resumes, and no command changes it between a ``stop`` and a ``resume``. The pacer limits the step through the truncation error instead. It is a circuit of its own: a current source charges a phase node, and two behavioural sources drive the sine and the cosine of that phase onto two 1 pF capacitors. The current flows only while the comparator clock (xana.clock_i) is above VDD/2 and both latch nodes (xana.xcmp.lp and xana.xcmp.ln) are still above VDD/2, that is from the rising clock until the latch has decided. The capacitors' truncation error then limits the step to about a twelfth of pace_period, which is 1.1 ns, so about 90 ps. Sine and cosine together keep that limit nearly even over the pacer's cycle. Outside the window the phase stands still and the pacer costs nothing. The pacer senses the analog top's nodes and loads none of them. Its phase node has 1 Tohm to ground, so that an operating point can be found when the pacer is copied into a bench without uic.
 
 The pacer's step scales with the cube root of the truncation tolerance. If you change xtrtol, scale pace_period by the cube root of the old value over the new one.
 
@@ -63,13 +63,21 @@ The runs below used the netlists of commit b1b4c9a, which commit 13bc7d3 leaves 
      - 0.004
      - -0.000
      - 64 192
-   * - **trap, reltol=1e-4, xtrtol=30, step 5 ns, pacer 0.55 ns (in the deck)**
-     - **219**
+   * - trap, reltol=1e-4, xtrtol=30, step 5 ns, pacer 0.55 ns
+     - 219
+     - 0.001
+     - +0.005
+     - 242
+     - 0.003
+     - -0.000
+     - 64 192
+   * - **trap, reltol=1e-4, xtrtol=30, step 5 ns, pacer 1.1 ns (in the deck)**
+     - **207**
      - **0.001**
      - **+0.005**
-     - **242**
+     - **206**
      - **0.003**
-     - **-0.000**
+     - **-0.002**
      - **64 192**
    * - trap, reltol=1e-4, xtrtol=30, step 2 ns, pacer 0.55 ns
      - 226
@@ -88,7 +96,7 @@ The runs below used the netlists of commit b1b4c9a, which commit 13bc7d3 leaves 
      - not run
      - not run
 
-Every case converted the first two levels to 64 and 192 at tt. The set in the deck takes 36 % less CPU than the previous options at tt and 32 % less at ss_cold, and it passes every test at both corners, which the previous options did not. With the previous options decision 10 at ss_cold, whose top plate reads -0.046 LSB (-0.087 mV) in the reference, was taken as positive, and the trip-point bench put the trip point 0.74 mV low.
+Every case converted the first two levels to 64 and 192 at tt. The set in the deck takes 40 % less CPU than the previous options at tt and 42 % less at ss_cold, and it passes every test at both corners, which the previous options did not. The pacer of 0.55 ns passed as well, with 5 to 17 % more CPU. With the previous options decision 10 at ss_cold, whose top plate reads -0.046 LSB (-0.087 mV) in the reference, was taken as positive, although the top plate was within 0.0003 LSB of the reference, and the trip-point bench put the trip point 0.74 mV low.
 
 The trip-point bench alone gave these further results at ss_cold:
 
@@ -116,12 +124,59 @@ The trip-point bench alone gave these further results at ss_cold:
    * - trap, reltol=1e-4, trtol=30, step 5 ns, pacer 0.55 ns
      - -0.000
      - 23
+   * - trap, reltol=1e-4, trtol=30, step 5 ns, pacer 1.1 ns
+     - -0.002
+     - 20
 
-The comparator's trip point is set while the latch regenerates, and there the truncation error lets the step grow to about 140 ps, which leaves the trip point off by up to several millivolts, in either direction, depending on trtol. With the step held near 50 ps during the decision the trip point falls within 1 uV of the reference at ss_cold and within 8 uV at tt, whatever the truncation tolerance and the largest step elsewhere. Once the decision is paced, the rest of the cycle (tracking, DAC settling and the comparator's reset) keeps the top plates within 0.004 LSB of the reference with xtrtol=30 and a 5 ns step.
+The comparator's trip point is set while the latch regenerates, and there the truncation error lets the step grow to about 140 ps, which leaves the trip point off by up to several millivolts, in either direction, depending on trtol. With the step held at 100 ps or less during the decision, the trip point falls within 3 uV of the reference at ss_cold and within 8 uV at tt, whatever the truncation tolerance and the largest step elsewhere. Once the decision is paced, the rest of the cycle (tracking, DAC settling and the comparator's reset) keeps the top plates within 0.004 LSB of the reference with xtrtol=30 and a 5 ns step.
 
-In the paced set about 96 % of the CPU is the devices' load, and the rest is the matrix. The time points fall from 5,951 to 2,923 at tt, but 18 % of the attempted points are rejected against 11 % before, so the CPU falls by less than the points. A largest step of 2 ns did not lower the rejections. KLU took 29 % more CPU than the default sparse solver, because it needed 43 % more Newton iterations (18,286 against 12,827). Device bypass gains nothing, because the PSP devices are evaluated through OSDI, whose load function evaluates every instance at every iteration. On the first 60 ns of the bench, bypass=1 gave the same 494 iterations and the same load time as the default.
+ngspice's own statistics put more than 90 % of the transient's time into the devices' load, and the rest mostly into the matrix. The accepted time points fall from 5,952 to 2,834 at tt with the set in the deck, but 17 % of the attempted points are rejected against 11 % before, so the CPU falls by less than the points. A largest step of 2 ns did not lower the rejections (0.55 ns pacer). KLU took 29 % more CPU than the default sparse solver, because it needed 43 % more Newton iterations (18,286 against 12,827). Device bypass gains nothing, because the PSP devices are evaluated through OSDI, whose load function evaluates every instance at every iteration. On the first 60 ns of the bench, bypass=1 gave the same 494 iterations and the same load time as the default.
 
-The whole converter bench with the set in the deck took FULL_CPU s of CPU at tt (``signoff sim signoff/dabsarcal.toml converter --corner tt`` on commit COMMIT, user plus system time of the command, run beside one other simulation), against 1,610 to 1,664 s a corner with the previous options (commit 0b77cc0, four corners at once). It gave FULL_RESULT.
+Whole converter bench
+---------------------
+
+The whole bench was run with ``signoff sim signoff/dabsarcal.toml converter --corner CORNER``, two corners at a time on the shared machine. CPU is user plus system time of that command, and the ngspice run is nearly all of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (commit)
+     - Corner
+     - CPU (s)
+     - ramp codes
+     - ramp error (LSB)
+     - pair, normal / swapped
+     - analog current (uA)
+   * - pacer 1.1 ns, in the deck (6d8fed4)
+     - tt
+     - 917
+     - 64 192 258 509 514 765 832 960
+     - 0
+     - 609 / 617
+     - 13.99
+   * - pacer 1.1 ns, in the deck (6d8fed4)
+     - ss_cold
+     - 971
+     - 64 192 258 509 514 765 832 960
+     - 0
+     - 609 / 617
+     - 13.77
+   * - pacer 0.55 ns (03c5580)
+     - tt
+     - 1,014
+     - 64 192 258 509 514 765 832 960
+     - 0
+     - 609 / 617
+     - 14.00
+   * - pacer 0.55 ns (03c5580)
+     - ss_cold
+     - 1,100
+     - 64 192 258 509 514 765 832 960
+     - 0
+     - 609 / 617
+     - 13.78
+
+The set in the deck takes 40 to 45 % less CPU than the previous options, which took 1,610 to 1,664 s a corner (commit 0b77cc0, four corners at once), and in the CI run of commit b1b4c9a, with that commit's controller, they converted the ramp at ss_cold to 65 193 259 509 514 765 832 959 with the pair at 608 / 617. With the paced options every ramp code is exact at ss_cold as well, and the pair differs by 8 at both corners, as ``dabsarcal/sar.py`` predicts.
 
 Earlier studies
 ---------------
@@ -304,7 +359,7 @@ The comparator's own bench, with its inputs held through 600 ohm, hides the erro
      - -0.306
      - 25
 
-trtol stands for xtrtol here, because that bench holds no XSPICE element. A largest step of 0.5 ns or more moves the trip point by about 1.3 mV, and 0.3 ns or less keeps it within 5 uV of the reference, whatever the method. The previous options took the 0.5 ns print step as their largest step, which explains the one-off codes at ss_cold in the first review. On the converter window at tt (commit 2fe957b, trap, reltol=1e-4, xtrtol=10) a largest step of 0.3 ns took 189 s against 142 s for 5 ns on the same loaded machine, and converted the window's level to code 64. The converter bench therefore runs with trap, reltol=1e-4, xtrtol=10 and a largest step of 0.3 ns.
+trtol stands for xtrtol here, because that bench holds no XSPICE element. A largest step of 0.5 ns or more moves the trip point by about 1.3 mV, and 0.3 ns or less keeps it within 5 uV of the reference, whatever the method. The previous options took the 0.5 ns print step as their largest step, which explains the one-off codes at ss_cold in the first review. On the converter window at tt (commit 2fe957b, trap, reltol=1e-4, xtrtol=10) a largest step of 0.3 ns took 189 s against 142 s for 5 ns on the same loaded machine, and converted the window's level to code 64. The previous options were therefore trap, reltol=1e-4, xtrtol=10 and a largest step of 0.3 ns.
 
 With a largest step of 5 ns, the whole converter bench (commit 01cac1b, schematic) gave:
 

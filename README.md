@@ -158,11 +158,11 @@ You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout with its Python
 
 ### Run times
 
-The clean-clone run of commit b1b4c9a took 2,055 s of wall time on 8 cores, which it shared with four converter runs of `make edges` at a lower priority, and 11,422 s of CPU (user plus system, 190 CPU-minutes). On a machine of 2 cores the same work needs about 95 minutes of CPU time per core, inside CI's 120 minutes but over the 150 CPU-minutes aimed at. Each ngspice run is one thread, and signoff runs them in parallel. The converter transient sets the time. Its figure was measured on all four corners of commit 0b77cc0 run at once, and every other figure on one run of commit b1b4c9a, as user plus system time of the `signoff sim` command, extraction of the comparator included.
+The clean-clone run of commit b1b4c9a took 2,055 s of wall time on 8 cores, which it shared with four converter runs of `make edges` at a lower priority, and 11,422 s of CPU (user plus system, 190 CPU-minutes). On a machine of 2 cores the same work needs about 95 minutes of CPU time per core, inside CI's 120 minutes but over the 150 CPU-minutes aimed at. Each ngspice run is one thread, and signoff runs them in parallel. The converter transient sets the time. Its figures were measured at tt and ss_cold on commit 6d8fed4, two corners at once, and every other figure on one run of commit b1b4c9a, as user plus system time of the `signoff sim` command, extraction of the comparator included. The totals above come from the clean-clone run, when the converter took 1,610 to 1,664 s a corner. ss_hot and ff_hot have not been timed with the converter's present options, and no clean-clone run has been made with them.
 
 | Bench | Corners in CI | Runs in CI | CPU seconds a run |
 |---|---|---|---|
-| converter | tt, ss_cold, ss_hot, ff_hot | 1 each | 1,610 to 1,664 |
+| converter | tt, ss_cold, ss_hot, ff_hot | 1 each | 917 (tt), 971 (ss_cold) |
 | comparator_offset | tt, ss_cold, ss_hot, ff_hot | 40 each | 16 |
 | comparator_delay | ss_cold | 40, and 40 more for the planted tail fault | 25 |
 | comparator_history | tt, ss_cold, ss_hot, ff_hot | 1 each | 107 |
@@ -171,7 +171,7 @@ The clean-clone run of commit b1b4c9a took 2,055 s of wall time on 8 cores, whic
 | driver | not in CI | | 22 |
 | switch | not in CI | | 13 |
 
-The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=10 and a largest step of 0.3 ns, chosen by the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU and merged capacitor units gave no gain on it. Its 600 s target and the 150 CPU-minute aim are missed, and both stand in `signoff/pending`.
+The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target and the 150 CPU-minute aim are missed, and both stand in `signoff/pending`.
 
 ## Repository
 
