@@ -44,6 +44,7 @@ module sar_controller (
   localparam int WEIGHT_WIDTH = 31;
   localparam int WEIGHT_FRACTION = 22;
   localparam int FROZEN_FRACTION = 12;
+  localparam int ROUND_BITS = WEIGHT_FRACTION - FROZEN_FRACTION;
   localparam int VALUE_WIDTH = 36;
   localparam int FRACTION = 23;
   localparam logic [WEIGHT_WIDTH-1:0] WEIGHT_NOMINAL = 31'd16 << WEIGHT_FRACTION;
@@ -54,6 +55,11 @@ module sar_controller (
   localparam int CORRECTION_WIDTH = VALUE_WIDTH + 1 - STEP_SHIFT;
   localparam logic [9:0] SKIP_LOW = 10'd16;
   localparam logic [9:0] SKIP_HIGH = 10'd1008;
+
+  // Groups 1 to 4 keep the sum of their weights in a register as wide as that sum can
+  // grow. Group 5 is element 30 alone.
+  localparam int SUMS = 4;
+  localparam int SUM_WIDTH = WEIGHT_WIDTH + 4;
 
   localparam int PAIR_BITS = 19;
   localparam logic [PAIR_BITS-1:0] PAIR_LIMIT_RESET = 19'd1 << 18;
@@ -138,13 +144,6 @@ module sar_controller (
     return level[9:0];
   endfunction
 
-  // round to nearest at the frozen resolution
-  function automatic logic [WEIGHT_WIDTH-1:0] frozen_weight(input logic [WEIGHT_WIDTH-1:0] value);
-    logic [WEIGHT_WIDTH-1:0] rounded;
-    rounded = value + (WEIGHT_WIDTH'(1) << (WEIGHT_FRACTION - FROZEN_FRACTION - 1));
-    return rounded >> (WEIGHT_FRACTION - FROZEN_FRACTION) << (WEIGHT_FRACTION - FROZEN_FRACTION);
-  endfunction
-
   function automatic logic [22:0] lfsr_advance(input logic [22:0] state);
     logic [22:0] next;
     next = state;
@@ -158,8 +157,10 @@ module sar_controller (
   logic        swap_now;
   logic        frame_end;
   logic [4:0]  cycle_next;
+  logic        rounding;
   logic        cal_next;
   logic [34:0] element_one_hot;
+  logic        last_element;
   logic [3:0]  element_step;
   logic        park_cycle;
 
@@ -167,8 +168,9 @@ module sar_controller (
   assign second_conversion = cal_frame && cycle >= 5'd18;
   assign swap_now = cal_frame && (second_conversion ^ cal_swapped_first);
   assign frame_end = cycle == (cal_frame ? CAL_LAST : NORMAL_LAST);
-  assign cycle_next = frame_end ? 5'd0 : cycle + 5'd1;
+  assign cycle_next = frame_end || rounding ? 5'd0 : cycle + 5'd1;
   assign element_one_hot = 35'd1 << cal_element;
+  assign last_element = cal_element == 5'(UNARY_ELEMENTS - 1);
   assign element_step = step_of(cal_element);
   assign park_cycle = cal_frame ? (cycle == 5'd15 || cycle == 5'd28) : cycle == 5'd14;
 
@@ -226,14 +228,14 @@ module sar_controller (
       step_mask = {35'b0, TERMINATION};
   end
 
-  // sum the pair weights of each unary group
+  // weigh each unary group, in 2^-23 LSB
+  logic [SUM_WIDTH-1:0]   group_sum [SUMS];
   logic [VALUE_WIDTH-1:0] group_weight [5];
 
   always_comb begin
-    for (int g = 0; g < 5; g++)
-      group_weight[g] = '0;
-    for (int e = 0; e < UNARY_ELEMENTS; e++)
-      group_weight[step_of(5'(e)) - 4'd1] += VALUE_WIDTH'(weight[e]) << 1;
+    for (int g = 0; g < SUMS; g++)
+      group_weight[g] = {group_sum[g], 1'b0};
+    group_weight[4] = VALUE_WIDTH'(weight[UNARY_ELEMENTS - 1]) << 1;
   end
 
   // Weigh the next decision a cycle ahead, so that only the final add or subtract
@@ -268,7 +270,7 @@ module sar_controller (
 
   logic signed [VALUE_WIDTH-1:0] acc_next;
 
-  assign acc_next = (decision == 4'd1 ? '0 : acc) + (q ? step_weight : -step_weight);
+  assign acc_next = (decision == 4'd1 ? '0 : acc) + (q ? step_weight : ~step_weight) + VALUE_WIDTH'(!q);
 
   // The first conversion of a pair is held from cycle 15 and the second stays in acc,
   // so both values are at hand in cycles 28 to 31.
@@ -286,13 +288,10 @@ module sar_controller (
   logic signed [VALUE_WIDTH:0] normal_wide;
   logic signed [VALUE_WIDTH:0] swapped_wide;
   logic signed [VALUE_WIDTH:0] difference;
-  logic [WEIGHT_WIDTH-1:0]     updated_weight;
 
   assign normal_wide = value_normal;
   assign swapped_wide = value_swapped;
   assign difference = element_decision ? normal_wide - swapped_wide : swapped_wide - normal_wide;
-  assign updated_weight = element_weight
-      - {{(WEIGHT_WIDTH - CORRECTION_WIDTH){correction[CORRECTION_WIDTH-1]}}, correction};
 
   // sequence on the falling edge
   always_ff @(negedge clk or negedge rst_n) begin
@@ -376,12 +375,18 @@ module sar_controller (
       cal_pass <= '0;
       pair_count <= '0;
       lfsr <= LFSR_SEED;
-    end else if (cal_frame && frame_end) begin
-      cal_element <= cal_element == 5'(UNARY_ELEMENTS - 1) ? 5'd0 : cal_element + 5'd1;
-      if (cal_element == 5'(UNARY_ELEMENTS - 1))
-        cal_pass <= cal_pass + 2'd1;
-      pair_count <= pairs_done;
-      lfsr <= lfsr_advance(lfsr);
+    end else begin
+      if (cal_frame && frame_end) begin
+        cal_element <= last_element ? 5'd0 : cal_element + 5'd1;
+        if (last_element)
+          cal_pass <= cal_pass + 2'd1;
+        pair_count <= pairs_done;
+        lfsr <= lfsr_advance(lfsr);
+      end
+      if (freeze)
+        cal_element <= '0;
+      if (rounding)
+        cal_element <= last_element ? 5'd0 : cal_element + 5'd1;
     end
   end
 
@@ -401,18 +406,55 @@ module sar_controller (
     end
   end
 
-  // update one weight in cycle 29 of a pair, or round them all when they freeze
+  // The freeze rounds one weight a cycle, through the same path as the update. The
+  // frame that follows holds at cycle 0, tracking, until all 31 are done. The sweep
+  // takes over the element counter, which no pair needs once the weights are frozen.
   always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rounding <= 1'b0;
+    end else begin
+      if (freeze)
+        rounding <= 1'b1;
+      if (rounding && last_element)
+        rounding <= 1'b0;
+    end
+  end
+
+  // Step from the weight under test: the correction in a pair, or its own low ten bits
+  // as a signed number, which rounds to nearest when it is taken off.
+  logic                               weight_write;
+  logic signed [CORRECTION_WIDTH-1:0] weight_step;
+  logic signed [WEIGHT_WIDTH+1:0]     weight_sum;
+  logic [WEIGHT_WIDTH-1:0]            updated_weight;
+  logic signed [SUM_WIDTH-1:0]        sum_step;
+  logic [2:0]                         element_sum;
+  logic [SUM_WIDTH-1:0]               updated_sum;
+
+  assign weight_write = rounding || (cal_frame && cycle == 5'd29 && update_enable);
+  assign weight_step = rounding ? CORRECTION_WIDTH'($signed(element_weight[ROUND_BITS-1:0])) : correction;
+  assign weight_sum = $signed({2'b0, element_weight}) - weight_step;
+  assign updated_weight = weight_sum[WEIGHT_WIDTH-1:0];
+
+  // The weight wraps at 2^31, so its group sum moves by the step less the wrap.
+  assign sum_step = SUM_WIDTH'(weight_step) + (SUM_WIDTH'($signed(weight_sum[WEIGHT_WIDTH+1:WEIGHT_WIDTH])) <<< WEIGHT_WIDTH);
+  assign element_sum = 3'(element_step - 4'd1);
+  assign updated_sum = group_sum[element_sum[1:0]] - sum_step;
+
+  // Write on the rising edge, half a cycle after the falling edge that selects the
+  // element and the step. Every weight reader is a falling-edge register.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int e = 0; e < UNARY_ELEMENTS; e++)
         weight[e] <= WEIGHT_NOMINAL;
-    end else if (freeze) begin
-      for (int e = 0; e < UNARY_ELEMENTS; e++)
-        weight[e] <= frozen_weight(weight[e]);
-    end else if (cal_frame && cycle == 5'd29 && update_enable) begin
+      for (int g = 0; g < SUMS; g++)
+        group_sum[g] <= SUM_WIDTH'(WEIGHT_NOMINAL) * (16 >> g);
+    end else if (weight_write) begin
       for (int e = 0; e < UNARY_ELEMENTS; e++)
         if (cal_element == 5'(e))
           weight[e] <= updated_weight;
+      for (int g = 0; g < SUMS; g++)
+        if (element_sum == 3'(g))
+          group_sum[g] <= updated_sum & ((SUM_WIDTH'(1) << (SUM_WIDTH - g)) - 1);
     end
   end
 
