@@ -56,9 +56,9 @@ module sar_controller (
   localparam logic [9:0] SKIP_LOW = 10'd16;
   localparam logic [9:0] SKIP_HIGH = 10'd1008;
 
-  // Groups 1 to 4 keep the sum of their weights in a register as wide as that sum can
-  // grow. Group 5 is element 30 alone.
-  localparam int SUMS = 4;
+  // Each unary group keeps the sum of its weights in a register just wide enough for
+  // the sum of 16, 8, 4, 2 or 1 full accumulators.
+  localparam int GROUPS = 5;
   localparam int SUM_WIDTH = WEIGHT_WIDTH + 4;
 
   localparam int PAIR_BITS = 19;
@@ -90,7 +90,8 @@ module sar_controller (
   logic [69:0] dither_lo;
 
   // result path
-  logic [WEIGHT_WIDTH-1:0]       weight [UNARY_ELEMENTS];
+  logic [WEIGHT_WIDTH-1:0]       ring [UNARY_ELEMENTS];
+  logic [SUM_WIDTH-1:0]          group_sum [GROUPS];
   logic signed [VALUE_WIDTH-1:0] step_weight;
   logic signed [VALUE_WIDTH-1:0] acc;
   logic signed [VALUE_WIDTH-1:0] value_first;
@@ -157,6 +158,7 @@ module sar_controller (
   logic        swap_now;
   logic        frame_end;
   logic [4:0]  cycle_next;
+  logic [4:0]  rounds_left;
   logic        rounding;
   logic        cal_next;
   logic [34:0] element_one_hot;
@@ -228,37 +230,47 @@ module sar_controller (
       step_mask = {35'b0, TERMINATION};
   end
 
-  // weigh each unary group, in 2^-23 LSB
-  logic [SUM_WIDTH-1:0]   group_sum [SUMS];
-  logic [VALUE_WIDTH-1:0] group_weight [5];
-
-  always_comb begin
-    for (int g = 0; g < SUMS; g++)
-      group_weight[g] = {group_sum[g], 1'b0};
-    group_weight[4] = VALUE_WIDTH'(weight[UNARY_ELEMENTS - 1]) << 1;
-  end
-
   // Weigh the next decision a cycle ahead, so that only the final add or subtract
-  // waits for q at the falling edge.
+  // waits for q at the falling edge. The next decision is none at every frame end,
+  // so the frame type of this cycle serves and calibrate stays off the path.
   logic [3:0]                    decision_ahead;
   logic                          swap_ahead;
   logic [WEIGHT_WIDTH-1:0]       element_weight;
   logic signed [VALUE_WIDTH-1:0] step_weight_next;
 
-  assign decision_ahead = decision_of(cycle_next, cal_next);
-  assign swap_ahead = cal_next && ((cycle_next >= 5'd18) ^ cal_swapped_first);
-  assign element_weight = weight[cal_element];
+  assign decision_ahead = decision_of(cycle_next, cal_frame);
+  assign swap_ahead = cal_frame && ((cycle_next >= 5'd18) ^ cal_swapped_first);
+  assign element_weight = ring[0];
+
+  // One subtractor serves the group sums. It weighs the group of the next decision, and
+  // moves the sum of the element's group when the ring turns. The ring never turns in a
+  // cycle before a decision.
+  logic                          rotate;
+  logic [SUM_WIDTH-1:0]          sum_step;
+  logic [2:0]                    element_group;
+  logic [2:0]                    sum_select;
+  logic [VALUE_WIDTH-1:0]        sum_offset;
+  logic [VALUE_WIDTH-1:0]        adjusted_sum;
+
+  assign element_group = 3'(element_step - 4'd1);
+  assign sum_select = rotate ? element_group
+                    : decision_ahead >= 4'd1 && decision_ahead <= 4'd5 ? 3'(decision_ahead - 4'd1) : 3'd0;
+
+  // the lower array stands in for half of the element under test
+  always_comb begin
+    sum_offset = '0;
+    if (rotate)
+      sum_offset = {sum_step, 1'b0};
+    else if (swap_ahead && decision_ahead == element_step)
+      sum_offset = VALUE_WIDTH'(element_weight) - (LSB <<< 3);
+  end
+
+  assign adjusted_sum = {group_sum[sum_select], 1'b0} - sum_offset;
 
   always_comb begin
     step_weight_next = '0;
     case (decision_ahead)
-      4'd1, 4'd2, 4'd3, 4'd4, 4'd5: begin
-        step_weight_next = group_weight[decision_ahead - 4'd1];
-
-        // the lower array stands in for half of the element under test
-        if (swap_ahead && decision_ahead == element_step)
-          step_weight_next += (LSB <<< 3) - VALUE_WIDTH'(element_weight);
-      end
+      4'd1, 4'd2, 4'd3, 4'd4, 4'd5: step_weight_next = adjusted_sum;
       4'd6: step_weight_next = swap_ahead ? VALUE_WIDTH'(element_weight) : LSB <<< 3;
       4'd7: step_weight_next = LSB <<< 2;
       4'd8: step_weight_next = LSB <<< 1;
@@ -285,13 +297,15 @@ module sar_controller (
   assign reported_code = code_of(reported_value);
 
   // scale d_j * (D_normal - D_swapped) to the update, in 2^-22 LSB
-  logic signed [VALUE_WIDTH:0] normal_wide;
-  logic signed [VALUE_WIDTH:0] swapped_wide;
+  logic                        first_minus_second;
+  logic signed [VALUE_WIDTH:0] minuend;
+  logic signed [VALUE_WIDTH:0] subtrahend;
   logic signed [VALUE_WIDTH:0] difference;
 
-  assign normal_wide = value_normal;
-  assign swapped_wide = value_swapped;
-  assign difference = element_decision ? normal_wide - swapped_wide : swapped_wide - normal_wide;
+  assign first_minus_second = element_decision != cal_swapped_first;
+  assign minuend = first_minus_second ? value_first : acc;
+  assign subtrahend = first_minus_second ? acc : value_first;
+  assign difference = minuend - subtrahend;
 
   // sequence on the falling edge
   always_ff @(negedge clk or negedge rst_n) begin
@@ -383,8 +397,6 @@ module sar_controller (
         pair_count <= pairs_done;
         lfsr <= lfsr_advance(lfsr);
       end
-      if (freeze)
-        cal_element <= '0;
       if (rounding)
         cal_element <= last_element ? 5'd0 : cal_element + 5'd1;
     end
@@ -406,57 +418,76 @@ module sar_controller (
     end
   end
 
-  // The freeze rounds one weight a cycle, through the same path as the update. The
-  // frame that follows holds at cycle 0, tracking, until all 31 are done. The sweep
-  // takes over the element counter, which no pair needs once the weights are frozen.
+  // The freeze turns the ring once round, one place a cycle, and rounds the weight at
+  // place 0 each time. The frame that follows holds at cycle 0, tracking, until the
+  // ring is back in place.
+  logic [4:0] rounds_next;
+
+  assign rounds_next = freeze ? 5'(UNARY_ELEMENTS) : rounding ? rounds_left - 5'd1 : 5'd0;
+  assign rounding = rounds_left != 5'd0;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rounding <= 1'b0;
+      rounds_left <= '0;
+      rotate <= 1'b0;
     end else begin
-      if (freeze)
-        rounding <= 1'b1;
-      if (rounding && last_element)
-        rounding <= 1'b0;
+      rounds_left <= rounds_next;
+      rotate <= rounds_next != 5'd0 || (cal_next && cycle_next == 5'd29);
     end
   end
 
-  // Step from the weight under test: the correction in a pair, or its own low ten bits
-  // as a signed number, which rounds to nearest when it is taken off.
-  logic                               weight_write;
+  // Take a step off the weight at place 0: the correction in a pair, or its own low ten
+  // bits as a signed number, which rounds it to nearest.
   logic signed [CORRECTION_WIDTH-1:0] weight_step;
   logic signed [WEIGHT_WIDTH+1:0]     weight_sum;
   logic [WEIGHT_WIDTH-1:0]            updated_weight;
-  logic signed [SUM_WIDTH-1:0]        sum_step;
-  logic [2:0]                         element_sum;
-  logic [SUM_WIDTH-1:0]               updated_sum;
 
-  assign weight_write = rounding || (cal_frame && cycle == 5'd29 && update_enable);
-  assign weight_step = rounding ? CORRECTION_WIDTH'($signed(element_weight[ROUND_BITS-1:0])) : correction;
+  assign weight_step = rounding ? CORRECTION_WIDTH'($signed(element_weight[ROUND_BITS-1:0]))
+                     : update_enable ? correction : '0;
   assign weight_sum = $signed({2'b0, element_weight}) - weight_step;
   assign updated_weight = weight_sum[WEIGHT_WIDTH-1:0];
 
   // The weight wraps at 2^31, so its group sum moves by the step less the wrap.
   assign sum_step = SUM_WIDTH'(weight_step) + (SUM_WIDTH'($signed(weight_sum[WEIGHT_WIDTH+1:WEIGHT_WIDTH])) <<< WEIGHT_WIDTH);
-  assign element_sum = 3'(element_step - 4'd1);
-  assign updated_sum = group_sum[element_sum[1:0]] - sum_step;
 
-  // Write on the rising edge, half a cycle after the falling edge that selects the
-  // element and the step. Every weight reader is a falling-edge register.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Turn the ring at the rising edge in cycle 29 of every pair, half a cycle after the
+  // falling edge that sets up the step. The weight under test goes to the last place,
+  // and the next element comes to place 0. The readers of the ring and of the group sums
+  // are falling-edge registers that take them again only in the next frame.
+  //
+  // Clock the ring only in the cycles where it turns, which spares an enable multiplexer
+  // on each of its registers. The gate is built as the one of comp_clk, from a
+  // falling-edge register that is steady while clk is high.
+  logic       ring_clock;
+  logic [4:0] ring_start;
+
+  assign ring_clock = clk & rotate;
+
+  always_ff @(posedge ring_clock or negedge rst_n) begin
     if (!rst_n) begin
       for (int e = 0; e < UNARY_ELEMENTS; e++)
-        weight[e] <= WEIGHT_NOMINAL;
-      for (int g = 0; g < SUMS; g++)
-        group_sum[g] <= SUM_WIDTH'(WEIGHT_NOMINAL) * (16 >> g);
-    end else if (weight_write) begin
-      for (int e = 0; e < UNARY_ELEMENTS; e++)
-        if (cal_element == 5'(e))
-          weight[e] <= updated_weight;
-      for (int g = 0; g < SUMS; g++)
-        if (element_sum == 3'(g))
-          group_sum[g] <= updated_sum & ((SUM_WIDTH'(1) << (SUM_WIDTH - g)) - 1);
+        ring[e] <= WEIGHT_NOMINAL;
+      for (int g = 0; g < GROUPS; g++)
+        group_sum[g] <= SUM_WIDTH'(WEIGHT_NOMINAL) << (GROUPS - 1 - g);
+      ring_start <= '0;
+    end else begin
+      for (int e = 0; e < UNARY_ELEMENTS - 1; e++)
+        ring[e] <= ring[e + 1];
+      ring[UNARY_ELEMENTS - 1] <= updated_weight;
+      for (int g = 0; g < GROUPS; g++)
+        if (element_group == 3'(g))
+          group_sum[g] <= adjusted_sum[SUM_WIDTH:1] & ((SUM_WIDTH'(1) << (SUM_WIDTH - g)) - 1);
+      ring_start <= ring_start == 5'(UNARY_ELEMENTS - 1) ? 5'd0 : ring_start + 5'd1;
     end
   end
+
+  // Weight of each element, for testbenches. Nothing drives an output from it, so
+  // synthesis removes it with ring_start.
+  logic [WEIGHT_WIDTH-1:0] weight [UNARY_ELEMENTS];
+
+  always_comb
+    for (int e = 0; e < UNARY_ELEMENTS; e++)
+      weight[e] = ring[(e + UNARY_ELEMENTS - ring_start) % UNARY_ELEMENTS];
 
   // Act at the rising edge where the frame asks for it. Each of these flops changes only
   // in cycles where the falling-edge flops they are combined with are steady, so the
