@@ -280,10 +280,6 @@ module sar_controller (
     endcase
   end
 
-  logic signed [VALUE_WIDTH-1:0] acc_next;
-
-  assign acc_next = (decision == 4'd1 ? '0 : acc) + (q ? step_weight : ~step_weight) + VALUE_WIDTH'(!q);
-
   // The first conversion of a pair is held from cycle 15 and the second stays in acc,
   // so both values are at hand in cycles 28 to 31.
   logic signed [VALUE_WIDTH-1:0] value_normal;
@@ -296,16 +292,33 @@ module sar_controller (
   assign reported_value = !cal_frame ? acc : cycle == 5'd30 ? value_swapped : value_normal;
   assign reported_code = code_of(reported_value);
 
-  // scale d_j * (D_normal - D_swapped) to the update, in 2^-22 LSB
-  logic                        first_minus_second;
-  logic signed [VALUE_WIDTH:0] minuend;
-  logic signed [VALUE_WIDTH:0] subtrahend;
-  logic signed [VALUE_WIDTH:0] difference;
+  // The adder of acc also forms d_j * (D_normal - D_swapped) in cycle 28, where no
+  // decision falls. Each operand is inverted as needed, with a carry in of 1.
+  logic                          pair_difference;
+  logic                          first_minus_second;
+  logic                          invert_acc;
+  logic                          invert_addend;
+  logic signed [VALUE_WIDTH:0]   acc_wide;
+  logic signed [VALUE_WIDTH:0]   first_wide;
+  logic signed [VALUE_WIDTH:0]   step_wide;
+  logic signed [VALUE_WIDTH:0]   augend;
+  logic signed [VALUE_WIDTH:0]   addend;
+  logic signed [VALUE_WIDTH:0]   sum;
+  logic signed [VALUE_WIDTH-1:0] acc_next;
+  logic signed [VALUE_WIDTH:0]   difference;
 
+  assign pair_difference = cal_frame && cycle == 5'd28;
   assign first_minus_second = element_decision != cal_swapped_first;
-  assign minuend = first_minus_second ? value_first : acc;
-  assign subtrahend = first_minus_second ? acc : value_first;
-  assign difference = minuend - subtrahend;
+  assign invert_acc = pair_difference && first_minus_second;
+  assign invert_addend = pair_difference ? !first_minus_second : !q;
+  assign acc_wide = acc;
+  assign first_wide = value_first;
+  assign step_wide = step_weight;
+  assign augend = (decision == 4'd1 ? '0 : acc_wide) ^ {(VALUE_WIDTH + 1){invert_acc}};
+  assign addend = (pair_difference ? first_wide : step_wide) ^ {(VALUE_WIDTH + 1){invert_addend}};
+  assign sum = augend + addend + (VALUE_WIDTH + 1)'(invert_acc || invert_addend);
+  assign acc_next = sum[VALUE_WIDTH-1:0];
+  assign difference = sum;
 
   // sequence on the falling edge
   always_ff @(negedge clk or negedge rst_n) begin

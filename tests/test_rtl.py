@@ -7,9 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from dabsarcal import controller
+from dabsarcal import logic_bench as bench
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "rtl"
 TESTBENCH = ROOT / "tests" / "rtl" / "tb_sar_controller.sv"
+RANDOM_TESTBENCH = ROOT / "tests" / "rtl" / "tb_random_decisions.sv"
 SMOKE_DECK = ROOT / "tests" / "rtl" / "cosim_smoke.sp"
 COSIM_IMAGE = BUILD / "sar_cosim.vvp"
 COSIM_SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "sar_controller_cosim.sv"]
@@ -45,6 +49,59 @@ def test_controller_testbench():
     assert result.returncode == 0, result.stderr
     assert "MISMATCH" not in result.stdout
     assert "RESULT: PASS" in result.stdout
+
+
+def replay(records, leading_frames, pair_limit):
+    """Codes and weights that dabsarcal/controller.py gives for the recorded decisions."""
+    model = controller.Controller(pair_limit=pair_limit)
+    codes = []
+    weights = []
+    updates = 0
+    for frame, taken in enumerate(records):
+        pair = model.next_pair() if frame >= leading_frames else None
+        weights.append(list(model.weights))
+        decisions = [1 if bit == "1" else -1 for bit in taken]
+        if pair is None:
+            assert len(decisions) == 10, f"frame {frame} took {len(decisions)} decisions"
+            codes.append((model.convert(decisions), 0, 0))
+            continue
+        assert len(decisions) == 20, f"pair in frame {frame} took {len(decisions)} decisions"
+        first, second = decisions[:10], decisions[10:]
+        normal, swapped = (second, first) if pair.swapped_first else (first, second)
+        code_normal, code_swapped = model.calibrate(pair, normal, swapped)
+        codes += [(code_normal, 0, 1), (code_swapped, 1, 1)]
+        updates += controller.SKIP_MARGIN <= code_normal < 1024 - controller.SKIP_MARGIN
+    weights.append(list(model.weights))
+    return bench.Expected(codes, weights, model.frozen, model.pairs, updates)
+
+
+def test_random_decisions_match_the_model(tmp_path):
+    iverilog = tool("iverilog")
+    vvp = tool("vvp")
+    image = tmp_path / "tb_random_decisions.vvp"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [RANDOM_TESTBENCH]
+    built = run([iverilog, "-g2012", "-o", image, "-s", "tb_random_decisions", *sources], 120)
+    assert built.returncode == 0, built.stderr
+
+    result = run([vvp, "-n", image, "+result=result.txt", "+decisions=decisions.txt"], 300, cwd=tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "ERROR" not in result.stdout
+
+    # replay the decisions of each frame through the model, frame 3 being the first pair
+    records = []
+    for line in (tmp_path / "decisions.txt").read_text().splitlines():
+        words = line.split()
+        assert len(words) == 3 and words[0] == "frame" and int(words[1]) == len(records), line
+        records.append(words[2])
+    want = replay(records, leading_frames=3, pair_limit=70)
+    got = bench.read_result(tmp_path / "result.txt")
+    print(f"{len(records)} frames, {want.pairs} pairs, {want.updates} updates, {len(want.codes)} codes")
+    mismatches = bench.compare(want, got)
+    for line in mismatches:
+        print("mismatch:", line)
+    assert want.frozen and want.updates > 0
+    assert mismatches == []
 
 
 def measurements(text):
