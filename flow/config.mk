@@ -35,6 +35,13 @@ export TNS_END_PERCENT = 100
 # only after the port budgets have been moved onto it.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# The tree of the gated ring clock is built only when the clock tree
+# synthesis is given its net by name, which replaces the flow's own list
+# of arguments.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -clk_nets {clk ring_clock}
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
