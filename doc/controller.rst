@@ -71,13 +71,50 @@ Number formats
    * - Conversion value D
      - signed, 36 bits, 23 fraction bits, in LSB
      - 0
+   * - Group sum, the sum of the pair weights of one unary group (5 registers)
+     - unsigned, 35, 34, 33, 32 and 31 bits for groups 1 to 5, in 2^-22 LSB
+     - 16.0 times the number of elements
    * - Pair count
      - unsigned, 19 bits
      - 0
 
 D is the sum of each decision (+1 or -1) times the weight of its step. In a normal conversion the first five steps weigh the sums of the pair weights of the unary groups (16, 8, 4, 2 and 1 elements), and the next five weigh 8, 4, 2, 1 and 0.5 LSB. In the swapped conversion the group that holds element j weighs W_j/2 + 8 in place of W_j, the sixth step weighs W_j/2, and the next four weigh 4, 2, 1 and 0.5 LSB. Half weights are exact because D carries one more fraction bit than the weights.
 
-The weights of the next step are summed a cycle ahead into a register, because they depend only on the weights and the step. At the falling edge, only the add or subtract of that one register waits for q.
+The weight of the next step is formed a cycle ahead into a register, because it depends only on the weights and the step. At the falling edge, only the add or subtract of that one register waits for q.
+
+Weight storage
+--------------
+
+The pair weights circulate in a ring of 31 registers. The ring turns by one place at the rising edge in cycle 29 of every pair, when the weight at place 0 goes to the last place with its update applied. Place 0 therefore always holds the element under test, which is the only weight that the swapped conversion and the update read, so no weight is selected through a multiplexer. The sum of each unary group is held in a register of its own and moves with every change of one of its weights. A weight that wraps at 2^31 moves its group sum by the wrapped difference, so each sum always equals the sum of its weights.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Register
+     - Width
+     - Clock
+     - Content
+   * - ``ring[0:30]``
+     - 31 x 31 bits
+     - ``ring_clock``
+     - Pair weights. Place 0 holds element ``cal_element``.
+   * - ``group_sum[0:4]``
+     - 35 to 31 bits
+     - ``ring_clock``
+     - Sums of the pair weights of groups 1 to 5
+   * - ``rotate``
+     - 1 bit
+     - clk, falling edge
+     - High in the cycles where the ring turns
+   * - ``rounds_left``
+     - 5 bits
+     - clk, falling edge
+     - Turns of the freeze still to come
+
+One subtractor serves the group sums. In a cycle where the ring turns it moves the sum of the element's group, and in every other cycle it forms the weight of the next decision, including the swapped group's W_j/2 + 8. The adder of the conversion value also forms the pair difference in cycle 28, where no decision falls.
+
+``ring_clock`` is clk gated by ``rotate``, a register clocked on the falling edge, so the gate is glitch-free as the one of ``comp_clk``. Gating the ring instead of giving each register an enable saves a multiplexer on each of its 1126 registers. The array ``weight`` in the RTL is a view of the ring for testbenches. No output depends on it, so synthesis removes it.
 
 Pair-limit register
 -------------------
@@ -106,13 +143,13 @@ Hold ``calibrate`` high from reset. Every frame is then a calibration pair until
 - The swapped conversion comes first when bit 1 of the pass number is set (passes 2, 3, 6, 7 and so on), so the order changes every two passes. A droop of the held sample between the two conversions then cancels over four passes on either side.
 - While the pair tracks, the eight elements 16 to 23 and the 4C pair take bits 0 to 8 of a 23-bit LFSR (taps 23 and 18, seed 0x5A5A5A, advanced 9 steps after each pair). A set bit holds side p at VREF and side n at ground, and a clear bit the opposite. The dither returns to VCM before the first comparison.
 
-After both conversions, if the normal code is at least 16 and below 1008, the weight of the element under test is updated at the falling edge that ends cycle 29:
+After both conversions, if the normal code is at least 16 and below 1008, the weight of the element under test is updated at the rising edge in cycle 29:
 
 W_j <= W_j - floor(d_j * (D_normal - D_swapped) / 2^11)
 
 with D in units of 2^-23 LSB and W_j in units of 2^-22 LSB, so the step size is 2^-10. d_j is the normal conversion's decision at the unary step that holds element j. The result wraps to 31 bits. A pair whose normal code is below 16 or at least 1008 makes no update, but it is counted and advances the LFSR all the same.
 
-The pair count is compared with the limit at every frame end. At the frame end where the count reaches the limit, every weight is rounded at once to 12 fraction bits, W <= floor((W + 2^9) / 2^10) * 2^10 in units of 2^-22 LSB, ``frozen`` goes high, and no further pair starts until reset, whatever ``calibrate`` does. Because the test is made at every frame end, a limit loaded at or below the present count freezes the weights at the next frame end.
+The pair count is compared with the limit at every frame end. At the frame end where the count reaches the limit, ``frozen`` goes high and no further pair starts until reset, whatever ``calibrate`` does. Every weight is then rounded to 12 fraction bits, W <= floor((W + 2^9) / 2^10) * 2^10 in units of 2^-22 LSB, wrapped to 31 bits. The ring turns once round in the next 31 cycles, and each turn takes the low ten bits of the weight at place 0, read as a signed number, off that weight and off its group sum, which is the same rounding. The frame that follows holds at cycle 0 through these 31 cycles, so its tracking phase lasts 31 cycles longer and its code comes 31 cycles late. Because the test is made at every frame end, a limit loaded at or below the present count freezes the weights at the next frame end.
 
 Frame timing
 ------------
@@ -140,6 +177,9 @@ Cycle n of a frame begins at the falling edge that loads it.
    * - frame end (calibrate and the pair limit are tested)
      - falling edge that ends cycle 15
      - falling edge that ends cycle 31
+   * - ring turns, weight of the element under test updated
+     - none
+     - rising edge in cycle 29
 
 A step that follows a decision changes hi and lo at the falling edge that takes the decision. The return to VCM after each conversion and the dither of a pair change them at a rising edge, in cycles where the falling-edge flip-flops they are combined with are steady, so the outputs do not glitch. Every bit of hi and lo comes from a flip-flop through at most an AND with the park flag and an OR with the dither. Your integration must deliver hi and lo to the drivers within 1.6 ns of the falling edge at the slow corner, because the DAC settles in the 14 ns before the next comparison. The converter bench delays them by exactly 1.6 ns.
 
@@ -147,6 +187,8 @@ Verification
 ------------
 
 ``tests/test_rtl.py`` runs ``tests/rtl/tb_sar_controller.sv`` in Icarus. It checks the reset state, the code centres on a nominal array, a pair with four extra units on element 0, the rise of that element's weight after the pair, a fresh dither in the next pair, and a freeze by a limit loaded below the pair count. It also runs the d_cosim wrapper in ngspice.
+
+The same file runs ``tests/rtl/tb_random_decisions.sv``, in which the comparator answers from a fixed-seed random sequence. Three normal frames are followed by 70 pairs and six frames on frozen weights. The test replays the recorded decisions of every frame through ``dabsarcal/controller.py`` and requires the same codes, the same weights at the start of every frame and at the end, the freeze and the pair count. Random decisions make the two conversions of a pair differ widely and often in sign, which the logic bench rarely does, so this test covers the sign of the pair difference.
 
 The logic bench compares the RTL with ``dabsarcal/controller.py`` bit for bit. Run it from the project root:
 

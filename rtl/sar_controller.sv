@@ -311,6 +311,9 @@ module sar_controller (
   assign first_minus_second = element_decision != cal_swapped_first;
   assign invert_acc = pair_difference && first_minus_second;
   assign invert_addend = pair_difference ? !first_minus_second : !q;
+
+  // Widen with the sign here. Inside the expressions below acc would be zero-extended,
+  // which breaks bit 36 of the difference.
   assign acc_wide = acc;
   assign first_wide = value_first;
   assign step_wide = step_weight;
@@ -465,12 +468,12 @@ module sar_controller (
 
   // Turn the ring at the rising edge in cycle 29 of every pair, half a cycle after the
   // falling edge that sets up the step. The weight under test goes to the last place,
-  // and the next element comes to place 0. The readers of the ring and of the group sums
-  // are falling-edge registers that take them again only in the next frame.
+  // and the next element comes to place 0.
   //
-  // Clock the ring only in the cycles where it turns, which spares an enable multiplexer
-  // on each of its registers. The gate is built as the one of comp_clk, from a
-  // falling-edge register that is steady while clk is high.
+  // The ring is clocked only in the cycles where it turns, which spares an enable
+  // multiplexer on each of its registers. As for comp_clk, the gate's enable comes from
+  // a falling-edge register and is steady while clk is high. The flow builds the tree of
+  // ring_clock by name, so keep that name.
   logic       ring_clock;
   logic [4:0] ring_start;
 
