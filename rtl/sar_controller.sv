@@ -477,7 +477,11 @@ module sar_controller (
   logic       ring_clock;
   logic [4:0] ring_start;
 
-  assign ring_clock = clk & rotate;
+  clock_gate ring_gate (
+    .clk(clk),
+    .enable(rotate),
+    .gated(ring_clock)
+  );
 
   always_ff @(posedge ring_clock or negedge rst_n) begin
     if (!rst_n) begin
@@ -545,5 +549,18 @@ module sar_controller (
   assign comp_clk = clk & compare_enable;
   assign hi = (step_hi & ~{70{park}}) | dither_hi;
   assign lo = (step_lo & ~{70{park}}) | dither_lo;
+
+endmodule
+
+// Clock gate of the weight ring. The flow keeps it a module of its own, so that
+// synthesis maps it from clk itself and the gate sits next to the root of the tree.
+(* keep_hierarchy *)
+module clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+  assign gated = clk & enable;
 
 endmodule
