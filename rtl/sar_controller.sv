@@ -44,6 +44,7 @@ module sar_controller (
   localparam int WEIGHT_WIDTH = 31;
   localparam int WEIGHT_FRACTION = 22;
   localparam int FROZEN_FRACTION = 12;
+  localparam int ROUND_BITS = WEIGHT_FRACTION - FROZEN_FRACTION;
   localparam int VALUE_WIDTH = 36;
   localparam int FRACTION = 23;
   localparam logic [WEIGHT_WIDTH-1:0] WEIGHT_NOMINAL = 31'd16 << WEIGHT_FRACTION;
@@ -54,6 +55,11 @@ module sar_controller (
   localparam int CORRECTION_WIDTH = VALUE_WIDTH + 1 - STEP_SHIFT;
   localparam logic [9:0] SKIP_LOW = 10'd16;
   localparam logic [9:0] SKIP_HIGH = 10'd1008;
+
+  // Each unary group keeps the sum of its weights in a register just wide enough for
+  // the sum of 16, 8, 4, 2 or 1 full accumulators.
+  localparam int GROUPS = 5;
+  localparam int SUM_WIDTH = WEIGHT_WIDTH + 4;
 
   localparam int PAIR_BITS = 19;
   localparam logic [PAIR_BITS-1:0] PAIR_LIMIT_RESET = 19'd1 << 18;
@@ -84,7 +90,8 @@ module sar_controller (
   logic [69:0] dither_lo;
 
   // result path
-  logic [WEIGHT_WIDTH-1:0]       weight [UNARY_ELEMENTS];
+  logic [WEIGHT_WIDTH-1:0]       ring [UNARY_ELEMENTS];
+  logic [SUM_WIDTH-1:0]          group_sum [GROUPS];
   logic signed [VALUE_WIDTH-1:0] step_weight;
   logic signed [VALUE_WIDTH-1:0] acc;
   logic signed [VALUE_WIDTH-1:0] value_first;
@@ -138,13 +145,6 @@ module sar_controller (
     return level[9:0];
   endfunction
 
-  // round to nearest at the frozen resolution
-  function automatic logic [WEIGHT_WIDTH-1:0] frozen_weight(input logic [WEIGHT_WIDTH-1:0] value);
-    logic [WEIGHT_WIDTH-1:0] rounded;
-    rounded = value + (WEIGHT_WIDTH'(1) << (WEIGHT_FRACTION - FROZEN_FRACTION - 1));
-    return rounded >> (WEIGHT_FRACTION - FROZEN_FRACTION) << (WEIGHT_FRACTION - FROZEN_FRACTION);
-  endfunction
-
   function automatic logic [22:0] lfsr_advance(input logic [22:0] state);
     logic [22:0] next;
     next = state;
@@ -158,8 +158,11 @@ module sar_controller (
   logic        swap_now;
   logic        frame_end;
   logic [4:0]  cycle_next;
+  logic [4:0]  rounds_left;
+  logic        rounding;
   logic        cal_next;
   logic [34:0] element_one_hot;
+  logic        last_element;
   logic [3:0]  element_step;
   logic        park_cycle;
 
@@ -167,8 +170,9 @@ module sar_controller (
   assign second_conversion = cal_frame && cycle >= 5'd18;
   assign swap_now = cal_frame && (second_conversion ^ cal_swapped_first);
   assign frame_end = cycle == (cal_frame ? CAL_LAST : NORMAL_LAST);
-  assign cycle_next = frame_end ? 5'd0 : cycle + 5'd1;
+  assign cycle_next = frame_end || rounding ? 5'd0 : cycle + 5'd1;
   assign element_one_hot = 35'd1 << cal_element;
+  assign last_element = cal_element == 5'(UNARY_ELEMENTS - 1);
   assign element_step = step_of(cal_element);
   assign park_cycle = cal_frame ? (cycle == 5'd15 || cycle == 5'd28) : cycle == 5'd14;
 
@@ -226,37 +230,47 @@ module sar_controller (
       step_mask = {35'b0, TERMINATION};
   end
 
-  // sum the pair weights of each unary group
-  logic [VALUE_WIDTH-1:0] group_weight [5];
-
-  always_comb begin
-    for (int g = 0; g < 5; g++)
-      group_weight[g] = '0;
-    for (int e = 0; e < UNARY_ELEMENTS; e++)
-      group_weight[step_of(5'(e)) - 4'd1] += VALUE_WIDTH'(weight[e]) << 1;
-  end
-
   // Weigh the next decision a cycle ahead, so that only the final add or subtract
-  // waits for q at the falling edge.
+  // waits for q at the falling edge. The next decision is none at every frame end,
+  // so the frame type of this cycle serves and calibrate stays off the path.
   logic [3:0]                    decision_ahead;
   logic                          swap_ahead;
   logic [WEIGHT_WIDTH-1:0]       element_weight;
   logic signed [VALUE_WIDTH-1:0] step_weight_next;
 
-  assign decision_ahead = decision_of(cycle_next, cal_next);
-  assign swap_ahead = cal_next && ((cycle_next >= 5'd18) ^ cal_swapped_first);
-  assign element_weight = weight[cal_element];
+  assign decision_ahead = decision_of(cycle_next, cal_frame);
+  assign swap_ahead = cal_frame && ((cycle_next >= 5'd18) ^ cal_swapped_first);
+  assign element_weight = ring[0];
+
+  // One subtractor serves the group sums. It weighs the group of the next decision, and
+  // moves the sum of the element's group when the ring turns. The ring never turns in a
+  // cycle before a decision.
+  logic                          rotate;
+  logic [SUM_WIDTH-1:0]          sum_step;
+  logic [2:0]                    element_group;
+  logic [2:0]                    sum_select;
+  logic [VALUE_WIDTH-1:0]        sum_offset;
+  logic [VALUE_WIDTH-1:0]        adjusted_sum;
+
+  assign element_group = 3'(element_step - 4'd1);
+  assign sum_select = rotate ? element_group
+                    : decision_ahead >= 4'd1 && decision_ahead <= 4'd5 ? 3'(decision_ahead - 4'd1) : 3'd0;
+
+  // the lower array stands in for half of the element under test
+  always_comb begin
+    sum_offset = '0;
+    if (rotate)
+      sum_offset = {sum_step, 1'b0};
+    else if (swap_ahead && decision_ahead == element_step)
+      sum_offset = VALUE_WIDTH'(element_weight) - (LSB <<< 3);
+  end
+
+  assign adjusted_sum = {group_sum[sum_select], 1'b0} - sum_offset;
 
   always_comb begin
     step_weight_next = '0;
     case (decision_ahead)
-      4'd1, 4'd2, 4'd3, 4'd4, 4'd5: begin
-        step_weight_next = group_weight[decision_ahead - 4'd1];
-
-        // the lower array stands in for half of the element under test
-        if (swap_ahead && decision_ahead == element_step)
-          step_weight_next += (LSB <<< 3) - VALUE_WIDTH'(element_weight);
-      end
+      4'd1, 4'd2, 4'd3, 4'd4, 4'd5: step_weight_next = adjusted_sum;
       4'd6: step_weight_next = swap_ahead ? VALUE_WIDTH'(element_weight) : LSB <<< 3;
       4'd7: step_weight_next = LSB <<< 2;
       4'd8: step_weight_next = LSB <<< 1;
@@ -265,10 +279,6 @@ module sar_controller (
       default: ;
     endcase
   end
-
-  logic signed [VALUE_WIDTH-1:0] acc_next;
-
-  assign acc_next = (decision == 4'd1 ? '0 : acc) + (q ? step_weight : -step_weight);
 
   // The first conversion of a pair is held from cycle 15 and the second stays in acc,
   // so both values are at hand in cycles 28 to 31.
@@ -282,17 +292,36 @@ module sar_controller (
   assign reported_value = !cal_frame ? acc : cycle == 5'd30 ? value_swapped : value_normal;
   assign reported_code = code_of(reported_value);
 
-  // scale d_j * (D_normal - D_swapped) to the update, in 2^-22 LSB
-  logic signed [VALUE_WIDTH:0] normal_wide;
-  logic signed [VALUE_WIDTH:0] swapped_wide;
-  logic signed [VALUE_WIDTH:0] difference;
-  logic [WEIGHT_WIDTH-1:0]     updated_weight;
+  // The adder of acc also forms d_j * (D_normal - D_swapped) in cycle 28, where no
+  // decision falls. Each operand is inverted as needed, with a carry in of 1.
+  logic                          pair_difference;
+  logic                          first_minus_second;
+  logic                          invert_acc;
+  logic                          invert_addend;
+  logic signed [VALUE_WIDTH:0]   acc_wide;
+  logic signed [VALUE_WIDTH:0]   first_wide;
+  logic signed [VALUE_WIDTH:0]   step_wide;
+  logic signed [VALUE_WIDTH:0]   augend;
+  logic signed [VALUE_WIDTH:0]   addend;
+  logic signed [VALUE_WIDTH:0]   sum;
+  logic signed [VALUE_WIDTH-1:0] acc_next;
+  logic signed [VALUE_WIDTH:0]   difference;
 
-  assign normal_wide = value_normal;
-  assign swapped_wide = value_swapped;
-  assign difference = element_decision ? normal_wide - swapped_wide : swapped_wide - normal_wide;
-  assign updated_weight = element_weight
-      - {{(WEIGHT_WIDTH - CORRECTION_WIDTH){correction[CORRECTION_WIDTH-1]}}, correction};
+  assign pair_difference = cal_frame && cycle == 5'd28;
+  assign first_minus_second = element_decision != cal_swapped_first;
+  assign invert_acc = pair_difference && first_minus_second;
+  assign invert_addend = pair_difference ? !first_minus_second : !q;
+
+  // Widen with the sign here. Inside the expressions below acc would be zero-extended,
+  // which breaks bit 36 of the difference.
+  assign acc_wide = acc;
+  assign first_wide = value_first;
+  assign step_wide = step_weight;
+  assign augend = (decision == 4'd1 ? '0 : acc_wide) ^ {(VALUE_WIDTH + 1){invert_acc}};
+  assign addend = (pair_difference ? first_wide : step_wide) ^ {(VALUE_WIDTH + 1){invert_addend}};
+  assign sum = augend + addend + (VALUE_WIDTH + 1)'(invert_acc || invert_addend);
+  assign acc_next = sum[VALUE_WIDTH-1:0];
+  assign difference = sum;
 
   // sequence on the falling edge
   always_ff @(negedge clk or negedge rst_n) begin
@@ -376,12 +405,16 @@ module sar_controller (
       cal_pass <= '0;
       pair_count <= '0;
       lfsr <= LFSR_SEED;
-    end else if (cal_frame && frame_end) begin
-      cal_element <= cal_element == 5'(UNARY_ELEMENTS - 1) ? 5'd0 : cal_element + 5'd1;
-      if (cal_element == 5'(UNARY_ELEMENTS - 1))
-        cal_pass <= cal_pass + 2'd1;
-      pair_count <= pairs_done;
-      lfsr <= lfsr_advance(lfsr);
+    end else begin
+      if (cal_frame && frame_end) begin
+        cal_element <= last_element ? 5'd0 : cal_element + 5'd1;
+        if (last_element)
+          cal_pass <= cal_pass + 2'd1;
+        pair_count <= pairs_done;
+        lfsr <= lfsr_advance(lfsr);
+      end
+      if (rounding)
+        cal_element <= last_element ? 5'd0 : cal_element + 5'd1;
     end
   end
 
@@ -401,20 +434,80 @@ module sar_controller (
     end
   end
 
-  // update one weight in cycle 29 of a pair, or round them all when they freeze
+  // The freeze turns the ring once round, one place a cycle, and rounds the weight at
+  // place 0 each time. The frame that follows holds at cycle 0, tracking, until the
+  // ring is back in place.
+  logic [4:0] rounds_next;
+
+  assign rounds_next = freeze ? 5'(UNARY_ELEMENTS) : rounding ? rounds_left - 5'd1 : 5'd0;
+  assign rounding = rounds_left != 5'd0;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int e = 0; e < UNARY_ELEMENTS; e++)
-        weight[e] <= WEIGHT_NOMINAL;
-    end else if (freeze) begin
-      for (int e = 0; e < UNARY_ELEMENTS; e++)
-        weight[e] <= frozen_weight(weight[e]);
-    end else if (cal_frame && cycle == 5'd29 && update_enable) begin
-      for (int e = 0; e < UNARY_ELEMENTS; e++)
-        if (cal_element == 5'(e))
-          weight[e] <= updated_weight;
+      rounds_left <= '0;
+      rotate <= 1'b0;
+    end else begin
+      rounds_left <= rounds_next;
+      rotate <= rounds_next != 5'd0 || (cal_next && cycle_next == 5'd29);
     end
   end
+
+  // Take a step off the weight at place 0: the correction in a pair, or its own low ten
+  // bits as a signed number, which rounds it to nearest.
+  logic signed [CORRECTION_WIDTH-1:0] weight_step;
+  logic signed [WEIGHT_WIDTH+1:0]     weight_sum;
+  logic [WEIGHT_WIDTH-1:0]            updated_weight;
+
+  assign weight_step = rounding ? CORRECTION_WIDTH'($signed(element_weight[ROUND_BITS-1:0]))
+                     : update_enable ? correction : '0;
+  assign weight_sum = $signed({2'b0, element_weight}) - weight_step;
+  assign updated_weight = weight_sum[WEIGHT_WIDTH-1:0];
+
+  // The weight wraps at 2^31, so its group sum moves by the step less the wrap.
+  assign sum_step = SUM_WIDTH'(weight_step) + (SUM_WIDTH'($signed(weight_sum[WEIGHT_WIDTH+1:WEIGHT_WIDTH])) <<< WEIGHT_WIDTH);
+
+  // Turn the ring at the rising edge in cycle 29 of every pair, half a cycle after the
+  // falling edge that sets up the step. The weight under test goes to the last place,
+  // and the next element comes to place 0.
+  //
+  // The ring is clocked only in the cycles where it turns, which spares an enable
+  // multiplexer on each of its registers. As for comp_clk, the gate's enable comes from
+  // a falling-edge register and is steady while clk is high. The flow builds the tree of
+  // ring_clock by name, so keep that name.
+  logic       ring_clock;
+  logic [4:0] ring_start;
+
+  clock_gate ring_gate (
+    .clk(clk),
+    .enable(rotate),
+    .gated(ring_clock)
+  );
+
+  always_ff @(posedge ring_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int e = 0; e < UNARY_ELEMENTS; e++)
+        ring[e] <= WEIGHT_NOMINAL;
+      for (int g = 0; g < GROUPS; g++)
+        group_sum[g] <= SUM_WIDTH'(WEIGHT_NOMINAL) << (GROUPS - 1 - g);
+      ring_start <= '0;
+    end else begin
+      for (int e = 0; e < UNARY_ELEMENTS - 1; e++)
+        ring[e] <= ring[e + 1];
+      ring[UNARY_ELEMENTS - 1] <= updated_weight;
+      for (int g = 0; g < GROUPS; g++)
+        if (element_group == 3'(g))
+          group_sum[g] <= adjusted_sum[SUM_WIDTH:1] & ((SUM_WIDTH'(1) << (SUM_WIDTH - g)) - 1);
+      ring_start <= ring_start == 5'(UNARY_ELEMENTS - 1) ? 5'd0 : ring_start + 5'd1;
+    end
+  end
+
+  // Weight of each element, for testbenches. Nothing drives an output from it, so
+  // synthesis removes it with ring_start.
+  logic [WEIGHT_WIDTH-1:0] weight [UNARY_ELEMENTS];
+
+  always_comb
+    for (int e = 0; e < UNARY_ELEMENTS; e++)
+      weight[e] = ring[(e + UNARY_ELEMENTS - ring_start) % UNARY_ELEMENTS];
 
   // Act at the rising edge where the frame asks for it. Each of these flops changes only
   // in cycles where the falling-edge flops they are combined with are steady, so the
@@ -456,5 +549,18 @@ module sar_controller (
   assign comp_clk = clk & compare_enable;
   assign hi = (step_hi & ~{70{park}}) | dither_hi;
   assign lo = (step_lo & ~{70{park}}) | dither_lo;
+
+endmodule
+
+// Clock gate of the weight ring. The flow keeps it a module of its own, so that
+// synthesis maps it from clk itself and the gate sits next to the root of the tree.
+(* keep_hierarchy *)
+module clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+  assign gated = clk & enable;
 
 endmodule
