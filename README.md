@@ -12,7 +12,7 @@ dabsarcal is a 10-bit, 2 MS/s differential SAR ADC, hard IP for the 1.2 V core o
                                   ^ dac_driver x35 <------ hi/lo per element and side -+
 ```
 
-Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circuits/`), and the controller is synthesisable SystemVerilog (`rtl/`). The comparator is drawn (`tools/draw_comparator.py`, `doc/comparator_layout.rst`), and every bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. In the benches the controller runs in Icarus under ngspice's d_cosim.
+Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circuits/`), and the controller is synthesisable SystemVerilog (`rtl/`). The comparator is drawn (`tools/draw_comparator.py`, `doc/comparator_layout.rst`), and every bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. In the benches the controller runs in Icarus under ngspice's d_cosim. A Python model of the converter and its calibration (`dabsarcal/model.py`, `doc/model.rst`) takes its parameters from the block benches at each corner and gives the figures that need long records, and the controller goes through the kit's OpenROAD flow (`flow/`, `doc/flow.rst`). The integrator's document is `doc/datasheet.rst`.
 
 ## Results
 
@@ -143,7 +143,7 @@ Drive each input from at most 5 kohm, any filter resistor included. On the switc
 
 ## Building and checking
 
-You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout with its Python module (`$PYTHON_EXE`), Python 3.11 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that this project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with its Python module (`$PYTHON_EXE`), Python 3.11 with the packages of `requirements.txt` (numpy and pytest), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that this project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -153,6 +153,8 @@ You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout with its Python
 | `make layout-png` | redraws `doc/comparator_layout.png` from that layout |
 | `make crossings` | runs each block's shortest bench once at the crossings outside the sign-off corners, and the converter at ff, 85 C and 1.05 V (`doc/crossings.rst`, not part of CI) |
 | `make edges` | converts the eight ramp levels moved 0.4 LSB off their code centres, at tt and ss_cold (not part of CI) |
+| `make flow` | runs the controller through the OpenROAD flow into `build/flow` and prints its routing and timing figures |
+| `make plots` | redraws the datasheet's curves from the model benches of the last `signoff run` (needs matplotlib, `requirements-doc.txt`) |
 
 `signoff sim signoff/dabsarcal.toml BENCH --corner CORNER` runs one bench at one corner while you work. Give `--out build/signoff/NAME` to run two at once.
 
@@ -189,9 +191,10 @@ The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 an
 |---|---|
 | circuits | the blocks: bootstrap_switch, cap_array, dac_driver, comparator, and the analog top sar_analog |
 | rtl | the controller |
+| flow | the controller's OpenROAD flow: configuration, constraints, hooks and the script that prints its figures |
 | benches | ngspice decks, the comparator's fixture, the controller's d_cosim wrapper, the generated design constants and the crossings configuration |
-| dabsarcal | design constants, the conversion model, the converter bench with its block runs, and the code figures |
-| tools | the comparator's layout and plot scripts, netlist generators, and the gm/ID and on-resistance table scripts |
+| dabsarcal | design constants, the controller's arithmetic, the converter model, the converter, model and logic benches with their block runs, and the code figures |
+| tools | the comparator's layout and plot scripts, the datasheet's plot script, netlist generators, and the gm/ID and on-resistance table scripts |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | Python and RTL tests, and the planted faults |
-| doc | the controller, design review, design failures, block results, crossings, simulator options, comparator layout and the device tables |
+| doc | the datasheet, the model, the controller, the flow, design review, design failures, block results, crossings, simulator options, comparator layout and the device tables |
