@@ -114,7 +114,7 @@ The pair weights circulate in a ring of 31 registers. The ring turns by one plac
 
 One subtractor serves the group sums. In a cycle where the ring turns it moves the sum of the element's group, and in every other cycle it forms the weight of the next decision, including the swapped group's W_j/2 + 8. The adder of the conversion value also forms the pair difference in cycle 28, where no decision falls.
 
-``ring_clock`` is clk gated by ``rotate``, a register clocked on the falling edge, so the gate is glitch-free as the one of ``comp_clk``. Gating the ring instead of giving each register an enable saves a multiplexer on each of its 1126 registers. The array ``weight`` in the RTL is a view of the ring for testbenches. No output depends on it, so synthesis removes it.
+``ring_clock`` is clk gated by ``rotate``, a register clocked on the falling edge, so the gate is glitch-free as the one of ``comp_clk``. Gating the ring instead of giving each register an enable saves a multiplexer on each of its 1126 registers. The gate is the module ``clock_gate``, which synthesis keeps whole, so that it is mapped to an AND of clk itself and placed at the root of the clock tree. Flattened, it would be mapped from the inverted clock of the falling-edge registers and hang below their tree, about 1 ns later. The flow builds the tree of ``ring_clock`` by that name (see ``doc/flow.rst``). The array ``weight`` in the RTL is a view of the ring for testbenches. No output depends on it, so synthesis removes it.
 
 Pair-limit register
 -------------------
@@ -200,7 +200,7 @@ Its files go to ``$SIGNOFF_DIR`` (``build/logic`` if unset). It draws both array
 
 The testbench's comparator decides from ``hi``, ``lo`` and the drawn capacitors, as the charge on the two arrays. The Python side converts each sample with the same integer charge model and the drive plan of ``dabsarcal/sar.py``, and computes the codes and weights with ``dabsarcal/controller.py``. The bench prints each mismatch and then ``failures``, the number of mismatching codes, of elements whose weight differs in any frame (the weights are compared at the start of every frame and at the end), of a wrong freeze flag or pair count, and one more for a missing or unreadable result. A second testbench, ``benches/logic_reset_tb.sv``, drives every input during reset, releases it, resets again in the middle of a pair, and prints as ``unknown_outputs`` the number of output bits that were X or Z at any check, from 1 ns into each reset to 1 ns after the fourth clock edge after its release. The bench exits non-zero if Icarus or any other step fails to run.
 
-The last run of the bench, on commit b653459, printed:
+The last run of the bench, on commit ea0ecd7, printed:
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ The last run of the bench, on commit b653459, printed:
    * - final weights
      - 15.9990 to 16.0029 LSB
    * - CPU time
-     - 2.6 s
+     - 2.7 s
 
 The update step of 2^-10 moves each weight by a few thousandths of an LSB in four passes, so the run checks the arithmetic, not the settling of the calibration. The planted fault ``tests/faults/controller_order_bit.patch`` takes the order from bit 0 of the pass number. Applied to a copy of the same commit, the bench printed ``failures = 56`` (39 codes and 17 weights) and ``unknown_outputs = 0``.
 
-``yosys -p "read_slang rtl/sar_controller.sv; synth -top sar_controller; stat"`` maps the controller to 13,155 generic cells, 1,347 of them flip-flops. Most of the logic is the adder tree of the group weights and the 31 weight registers. The kit's OpenROAD flow and its timing analysis have not been run on this RTL, so 32 MHz and the 1.6 ns output delay are not yet shown.
+``yosys -p "read_slang rtl/sar_controller.sv; synth -top sar_controller; stat"`` maps the controller to 4,212 generic cells on commit ea0ecd7, 1,518 of them flip-flops. The 961 weight registers and the 165 of the group sums are most of those. Before the group sums were held in registers and the weights put in a ring, the same command gave 13,155 cells (1,347 flip-flops), most of them the adder tree that summed the groups every cycle and the multiplexers that selected the element under test. ``doc/flow.rst`` gives the routed figures and the timing at 32 MHz.
