@@ -272,7 +272,7 @@ Calibration on a DC input leaves whole groups off
 
 The model (``dabsarcal/model_bench.py`` with the ss_hot figures of ``doc/block_results.rst``, draw 1) calibrated on a DC input of 100.3 LSB left every single weight within 0.11 LSB of its true value, but the 16 weights of the first group were all off the same way and their sum by 1.34 LSB. The sine then converted at 49.5 dB, against 57.7 dB after calibration on 0.3 LSB and 58.4 dB with the reset weights. With a DC input the residue's fraction of an LSB is the same in every pair, because the dither moves the sample by whole LSB (16 LSB a unary element, 8 LSB the 4C pair). The difference between the normal and the swapped conversion's lower bits is then the same small number in every pair, and the first group's decision is the same too, so the update folds it into every weight of the group alike. The same run with a 1 kHz sine of 4 LSB peak on the 100.3 LSB level gave 57.2 dB and group errors below 0.05 LSB. No fix has been taken in the circuit, because no capacitor of the array moves the sample by a fraction of an LSB. The integration notes require the input to move by at least 4 LSB peak during calibration, and the model bench prints the SNDR after each DC calibration (``dc_sndr_db``).
 
-Calibration gains little at 3 % unit mismatch
----------------------------------------------
+Calibration can lose SNDR on a well-matched draw
+------------------------------------------------
 
-With 3 % sigma on each unit capacitor, each element of 8 units is off by about 1 %, and the reset weights already give 55 to 59 dB in the model. After calibration the weights are within 0.02 LSB of their true values, but they are no longer whole numbers, so the value ``D`` falls anywhere within a code and ``floor(D)`` quantises a second time. This adds about as much error as the analog quantisation, which is up to 3 dB for a converter whose weights were already right to a fraction of an LSB, and shows as single missing codes in the DNL after calibration. The model gave 55.1 dB with reset weights and 57.9 dB after calibration for one draw, and 58.2 against 56.8 dB for another. The code rule ``floor(D) + 512`` is kept, because the output is a 10-bit code. The worst draw after calibration is what the SNDR row holds.
+With 3 % sigma on each unit capacitor each element of 8 units is off by about 1 %, and the reset weights give anywhere from 50 to 58.5 dB in the model. After calibration the weights are within 0.02 LSB of their true values, but they are no longer whole numbers, so the value ``D`` falls anywhere within a code and ``floor(D)`` quantises a second time. This adds up to 3 dB of error to a draw whose reset weights were already right to a fraction of an LSB, and shows as single missing codes in the DNL after calibration. In the CI run of commit 14009aa at ss_hot, draw 1 went from 58.3 to 57.2 dB, while draw 5 went from 49.9 to 57.4 dB. The code rule ``floor(D) + 512`` is kept, because the output is a 10-bit code, and the SNDR row holds the worst draw after calibration.
