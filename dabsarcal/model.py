@@ -25,8 +25,14 @@ PAIR_FIRST_DECISIONS = (5, 18)
 SAMPLE_NS = 3.5 * CLOCK_NS
 READ_AFTER_CLOCK_NS = CLOCK_NS / 2
 
-# 1.7 um square cap_cmim at 1.5 fF/um2 and 40 aF/um of edge
-UNIT_FARAD = 1.5e-15 * 1.7 * 1.7 + 40e-18 * 4 * 1.7
+
+
+def unit_farad(width_um, length_um):
+    """A cap_cmim at the kit's typical 1.5 fF/um2 and 40 aF/um of edge."""
+    return 1.5e-15 * width_um * length_um + 40e-18 * 2 * (width_um + length_um)
+
+
+UNIT_FARAD = unit_farad(1.7, 1.7)
 UNITS_PER_SIDE = 256
 UNIT_MISMATCH = 0.03
 SEEDS = tuple(range(1, 9))
@@ -65,7 +71,6 @@ class Parameters:
             except KeyError:
                 raise KeyError(f"the {bench} bench gave no {name}") from None
 
-        dac, driver, switch = blocks["dac"], blocks["driver"], blocks["switch"]
         values = dict(
             temperature=temperature,
             vdd=vdd,
@@ -78,14 +83,12 @@ class Parameters:
             ron_ohm=tuple(figure("switch", f"ron_at_{step}") for step in range(11)),
             offset_mv=figure("comparator_offset", "offset_mv"),
         )
-        del dac, driver
 
         # Take the subthreshold slope of the off switch from its droop with the top plate
         # 0.12 V below ground against at ground, both with the input at 1 V.
         below, at_ground = figure("switch", "droop_lsb_case0"), figure("switch", "droop_lsb_case4")
         if below > at_ground > 0:
             values["droop_slope_v"] = 0.12 / math.log(below / at_ground)
-        del switch
 
         if "comparator_noise" in blocks:
             values["noise_mv"] = figure("comparator_noise", "noise_mv")
@@ -103,10 +106,6 @@ class Parameters:
     def top_to_lsb(self, millivolts):
         """A top-plate difference in mV as an input-referred number of LSB."""
         return millivolts * 1e-3 / (self.sampling_gain * self.lsb_volts)
-
-
-def unit_farad(width_um, length_um):
-    return 1.5e-15 * width_um * length_um + 40e-18 * 2 * (width_um + length_um)
 
 
 def array_capacitors(netlist):
@@ -197,16 +196,16 @@ class Converter:
         }
         self.plate_farad = {side: (units.sum() + parasitic) * UNIT_FARAD for side, units in self.units.items()}
         self.rng = np.random.default_rng(seed) if seed is not None else None
-        self._plans = {}
+        self._step_sizes = {}
 
     # drive plans
 
     def step_sizes(self, swap):
         """Residue moved by each of the ten decisions, for a normal (None) or swapped plan."""
-        if swap not in self._plans:
+        if swap not in self._step_sizes:
             sizes = [sum(self.step[side][element] for side, element in drives) for drives in sar._steps(swap)]
-            self._plans[swap] = np.array(sizes + [0.0])
-        return self._plans[swap]
+            self._step_sizes[swap] = np.array(sizes + [0.0])
+        return self._step_sizes[swap]
 
     def true_weights(self):
         """Weights the calibration should reach: each half against its own side's reference."""
@@ -543,8 +542,12 @@ def compare_with_transistors(parameters, ramp_codes, pair_codes, array=NOMINAL_A
     units_p, units_n = nominal_units(array)
     state = controller.Controller()
     converter = Converter(parameters, units_p, units_n)
+    # Each level is held through its own frame, so the switches leak towards it.
     levels = np.array([code - 511.5 + level_shift_lsb for code in k.RAMP_CODES])
-    model_ramp = codes_of(state, converter.convert_normal(levels, dc(0), np.zeros(len(levels))))
+    times = normal_times_ns(len(levels))
+    frame_ns = NORMAL_CYCLES * CLOCK_NS
+    held_level = lambda t_ns: levels[np.clip(((np.asarray(t_ns) - SAMPLE_NS) // frame_ns).astype(int), 0, len(levels) - 1)]
+    model_ramp = codes_of(state, converter.convert_normal(levels, held_level, times))
 
     # the pair level is held through both conversions
     units_p = units_p.copy()
