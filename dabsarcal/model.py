@@ -523,11 +523,16 @@ def with_offset(parameters, seed, sigma_mv):
 
 # Model against the transistors
 
-def agreement(blocks, ramp_codes, pair_codes):
-    """Agreement figures inside a command bench, whose environment gives the corner."""
+def corner_inputs(blocks):
+    """Parameters and array of the corner that a command bench's environment gives."""
     parameters = Parameters.from_blocks(blocks, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
-        array = array_capacitors(netlist.read())
+        return parameters, array_capacitors(netlist.read())
+
+
+def agreement(blocks, ramp_codes, pair_codes):
+    """Agreement figures inside a command bench, whose environment gives the corner."""
+    parameters, array = corner_inputs(blocks)
     shift = float(os.environ.get("SIGNOFF_LEVEL_SHIFT_LSB", 0))
     return compare_with_transistors(parameters, ramp_codes, pair_codes, array, shift)
 

@@ -28,9 +28,7 @@ def corner_parameters(folder):
     from .blocks import run_blocks
 
     blocks = run_blocks(BLOCKS, folder)
-    parameters = model.Parameters.from_blocks(blocks, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
-        capacitors = model.array_capacitors(netlist.read())
+    parameters, capacitors = model.corner_inputs(blocks)
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "blocks": blocks,
               "parameters": dataclasses.asdict(parameters), "capacitors": capacitors}
     (folder / PARAMETERS_FILE).write_text(json.dumps(record, indent=1))
