@@ -276,3 +276,18 @@ Calibration can lose SNDR on a well-matched draw
 ------------------------------------------------
 
 With 3 % sigma on each unit capacitor each element of 8 units is off by about 1 %, and the reset weights give anywhere from 50 to 58.5 dB in the model. After calibration the weights are within 0.02 LSB of their true values, but they are no longer whole numbers, so the value ``D`` falls anywhere within a code and ``floor(D)`` quantises a second time. This adds up to 3 dB of error to a draw whose reset weights were already right to a fraction of an LSB, and shows as single missing codes in the DNL after calibration. In the CI run of commit 14009aa at ss_hot, draw 1 went from 58.3 to 57.2 dB, while draw 5 went from 49.9 to 57.4 dB. The code rule ``floor(D) + 512`` is kept, because the output is a 10-bit code, and the SNDR row holds the worst draw after calibration.
+
+Trip-point history on the model's first decision only
+-----------------------------------------------------
+
+The first cut of the model took the history bench's two trip points as absolute thresholds for every decision after the first, while the first decision used the offset with its random draw. A draw with a few mV of random offset then had its later decisions on another threshold than its first, which gave a DNL of +2.3 LSB and two missing codes at mid-scale in a scratch run. The model now moves the threshold about the draw's own offset by half the measured spread either way.
+
+The grown controller through the flow
+-------------------------------------
+
+With the calibration logic the controller grew to 13,155 yosys cells, and ``make flow`` took 4,256 CPU-seconds (42 minutes on 2 threads), most of it in detailed routing, against about 10 CPU-minutes in CI's budget. The group sums became registers updated by the weight's change, the weights a ring that turns once a pair so that one place holds the element under test, and the freeze rounds one weight a cycle. With cell padding and a freer Metal2 in global routing the controller is 4,212 cells and the flow took 574 CPU-seconds on commit ea0ecd7 (``doc/flow.rst``).
+
+Pending rows left after they were met
+-------------------------------------
+
+The clean-clone run of commit 55055ef ended its spec check with FAIL, because the rows for the model's SNDR, its agreement and the flow's figures were met but still stood in ``signoff/pending``, and signoff fails a pending row under which nothing fails. The rows were removed in commit 14009aa, whose clean-clone run passed.

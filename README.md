@@ -59,7 +59,7 @@ The eight ramp levels sit at the centres of codes 64, 192, 258, 509, 514, 765, 8
 
 The ss_cold codes are exact since the converter deck's step pacer holds the time step near 90 ps while the comparator's latch regenerates (`doc/simulator_options.rst`). Before it, `make edges` on commit b1b4c9a converted 6 of 16 levels placed 0.1 LSB inside a code edge one code off at ss_cold, and all 16 right at tt. `make edges` has not been run with the new options.
 
-One conversion at tt (code 765) from the same run, with the top plates converging, the comparator clock and decisions, and the bottom plates of two elements:
+One conversion at tt (code 765) from the transient of the same run (schematic, drawn by `tools/plot_conversion.py` from its converter.raw), with the top plates converging, the comparator clock and decisions, and the bottom plates of two elements:
 
 ![One conversion at tt, code 765](doc/conversion_tt.png)
 
