@@ -4,7 +4,7 @@
 module logic_reset_tb;
 
   localparam real PERIOD = 31.25;
-  localparam int OUTPUT_BITS = 156;
+  localparam int OUTPUT_BITS = 172;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -14,9 +14,10 @@ module logic_reset_tb;
   logic        q = 1'b1;
   wire         sample;
   wire         comp_clk;
-  wire [69:0]  hi;
-  wire [69:0]  lo;
+  wire [71:0]  hi;
+  wire [71:0]  lo;
   wire [9:0]   code;
+  wire [11:0]  code_fine;
   wire         valid;
   wire         swapped;
   wire         calibrating;
@@ -34,6 +35,7 @@ module logic_reset_tb;
     .hi(hi),
     .lo(lo),
     .code(code),
+    .code_fine(code_fine),
     .valid(valid),
     .swapped(swapped),
     .calibrating(calibrating),
@@ -62,12 +64,14 @@ module logic_reset_tb;
     bit_index = 0;
     now[bit_index++] = !known(sample);
     now[bit_index++] = !known(comp_clk);
-    for (int b = 0; b < 70; b++)
+    for (int b = 0; b < 72; b++)
       now[bit_index++] = !known(hi[b]);
-    for (int b = 0; b < 70; b++)
+    for (int b = 0; b < 72; b++)
       now[bit_index++] = !known(lo[b]);
     for (int b = 0; b < 10; b++)
       now[bit_index++] = !known(code[b]);
+    for (int b = 0; b < 12; b++)
+      now[bit_index++] = !known(code_fine[b]);
     now[bit_index++] = !known(valid);
     now[bit_index++] = !known(swapped);
     now[bit_index++] = !known(calibrating);

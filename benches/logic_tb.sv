@@ -4,11 +4,9 @@
 module logic_tb;
 
   localparam real PERIOD = 31.25;
-  localparam int ELEMENTS = 70;
+  localparam int SIDE = 36;
+  localparam int ELEMENTS = 2 * SIDE;
   localparam int DECISIONS = 10;
-
-  // one unit moved by one level is 256 LSB over the side's total, inputs in 1/1000 LSB
-  localparam longint LEVEL_SCALE = 256 * 1000;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -18,9 +16,10 @@ module logic_tb;
   logic        q = 1'b0;
   wire         sample;
   wire         comp_clk;
-  wire [69:0]  hi;
-  wire [69:0]  lo;
+  wire [71:0]  hi;
+  wire [71:0]  lo;
   wire [9:0]   code;
+  wire [11:0]  code_fine;
   wire         valid;
   wire         swapped;
   wire         calibrating;
@@ -38,6 +37,7 @@ module logic_tb;
     .hi(hi),
     .lo(lo),
     .code(code),
+    .code_fine(code_fine),
     .valid(valid),
     .swapped(swapped),
     .calibrating(calibrating),
@@ -50,6 +50,7 @@ module logic_tb;
   longint caps [ELEMENTS];
   longint total_p;
   longint total_n;
+  longint level_scale;
   longint droop;
   int     pair_limit;
   int     frames;
@@ -70,14 +71,15 @@ module logic_tb;
       $display("ERROR: cannot open %s", path);
       $finish;
     end
+    void'($fscanf(case_file, "%s %d", label, level_scale));
     void'($fscanf(case_file, "%s %d", label, droop));
     void'($fscanf(case_file, "%s %d", label, pair_limit));
     void'($fscanf(case_file, "%s %d", label, frames));
     for (int side = 0; side < 2; side++) begin
       void'($fscanf(case_file, "%s", label));
-      for (int e = 0; e < 35; e++) begin
+      for (int e = 0; e < SIDE; e++) begin
         void'($fscanf(case_file, "%d", value));
-        caps[35 * side + e] = value;
+        caps[SIDE * side + e] = value;
       end
     end
     for (int f = 0; f < frames; f++) begin
@@ -92,9 +94,9 @@ module logic_tb;
 
     total_p = 0;
     total_n = 0;
-    for (int e = 0; e < 35; e++) begin
+    for (int e = 0; e < SIDE; e++) begin
       total_p += caps[e];
-      total_n += caps[35 + e];
+      total_n += caps[SIDE + e];
     end
   endtask
 
@@ -110,9 +112,9 @@ module logic_tb;
   endfunction
 
   // Decide from the charge on the two arrays. The top-plate difference is
-  // vin + 256 * shift_p / total_p - 256 * shift_n / total_n, compared here multiplied by
-  // 1000 * total_p * total_n, so that the bench and the Python model decide exactly alike.
-  // The later conversion of a pair sees the held input less the droop.
+  // vin + S * shift_p / total_p - S * shift_n / total_n, with S the nominal total, compared
+  // here multiplied by 1000 * total_p * total_n, so that the bench and the Python model
+  // decide exactly alike. The later conversion of a pair sees the held input less the droop.
   longint vin;
   int     frame = -1;
   int     decisions_taken;
@@ -123,15 +125,22 @@ module logic_tb;
     longint held_input;
     shift_p = 0;
     shift_n = 0;
-    for (int e = 0; e < 35; e++) begin
+    for (int e = 0; e < SIDE; e++) begin
       shift_p += caps[e] * (level(e) - held[e]);
-      shift_n += caps[35 + e] * (level(35 + e) - held[35 + e]);
+      shift_n += caps[SIDE + e] * (level(SIDE + e) - held[SIDE + e]);
     end
     held_input = decisions_taken >= DECISIONS ? vin - droop : vin;
-    return held_input * total_p * total_n + LEVEL_SCALE * (shift_p * total_n - shift_n * total_p) > 0;
+    return held_input * total_p * total_n + level_scale * (shift_p * total_n - shift_n * total_p) > 0;
   endfunction
 
+  // Every element must be back at VCM for the first comparison of each conversion.
+  int off_vcm = 0;
+
   always @(posedge comp_clk) begin
+    if (decisions_taken % DECISIONS == 0 && (hi !== '0 || lo !== '0)) begin
+      $display("  frame %0d: elements off VCM at comparison %0d", frame, decisions_taken + 1);
+      off_vcm++;
+    end
     q <= #2 top_plate_positive();
     decisions_taken++;
   end
@@ -143,6 +152,12 @@ module logic_tb;
       held[e] = level(e);
     decisions_taken = 0;
     frame++;
+
+    // levels held at the end of tracking, the dither of a pair
+    $fwrite(result, "held %0d", frame);
+    for (int e = 0; e < ELEMENTS; e++)
+      $fwrite(result, " %0d", held[e]);
+    $fwrite(result, "\n");
 
     // weights that this frame converts with
     $fwrite(result, "weights %0d", frame);
@@ -169,7 +184,7 @@ module logic_tb;
   // record each code
   always @(posedge valid) begin
     #1;
-    $fwrite(result, "code %0d %0d %0d\n", code, swapped, calibrating);
+    $fwrite(result, "code %0d %0d %0d %0d\n", code, swapped, calibrating, code_fine);
   end
 
   string case_path;
@@ -195,6 +210,7 @@ module logic_tb;
     wait (frame == frames);
     $fwrite(result, "frozen %0d\n", frozen);
     $fwrite(result, "pairs %0d\n", dut.pair_count);
+    $fwrite(result, "off_vcm %0d\n", off_vcm);
     $fwrite(result, "end\n");
     $fclose(result);
     $display("logic bench: done at %0.1f us", $realtime / 1000.0);

@@ -21,20 +21,67 @@ STEP_SHIFT = 10 + VALUE_FRACTION - WEIGHT_FRACTION
 RESET_PAIR_LIMIT = 1 << 18
 SKIP_MARGIN = 16
 
-LFSR_SEED = 0x5A5A5A
-LFSR_BITS = 23
-LFSR_STEPS = 9
-DITHER_ELEMENTS = tuple(k.UNARY_GROUPS[1]) + (k.UNARY_ELEMENTS,)
+# Each side holds the 31 unary elements, the lower array (31 to 34) and a fraction
+# element that only the dither moves.
+ELEMENTS_PER_SIDE = 36
+FRACTION_ELEMENT = 35
+FINE_FRACTION = 2
+FINE_CODES = k.CODES << FINE_FRACTION
+
+# The LFSR steps at every falling edge of a calibration pair, 32 times a pair.
+LFSR_SEED = 0x5A5A5A5A
+LFSR_BITS = 31
+LFSR_TAPS = (30, 27)
+LFSR_STEPS = 32
+COMPLEMENTARY_ELEMENTS = tuple(k.UNARY_GROUPS[1])
+INDEPENDENT_ELEMENTS = tuple(range(k.UNARY_ELEMENTS, ELEMENTS_PER_SIDE))
+INDEPENDENT_FIRST_BIT = {"p": len(COMPLEMENTARY_ELEMENTS), "n": len(COMPLEMENTARY_ELEMENTS) + 2 * len(INDEPENDENT_ELEMENTS)}
+
+
+def lfsr_shift(state, steps):
+    """Up to 28 shifts of the LFSR at once.
+
+    After j shifts the taps still hold old bits 30 - j and 27 - j as long as j <= 27,
+    so each of the first 28 feedback bits is an XOR of two bits of the old state.
+    """
+    if not 0 <= steps <= LFSR_TAPS[1] + 1:
+        raise ValueError(f"at most {LFSR_TAPS[1] + 1} shifts at once, not {steps}")
+    high, low = LFSR_TAPS
+    feedback = ((state >> (high + 1 - steps)) ^ (state >> (low + 1 - steps))) & ((1 << steps) - 1)
+    return ((state << steps) | feedback) & ((1 << LFSR_BITS) - 1)
 
 
 def lfsr_advance(state):
-    """Nine shifts of the LFSR with taps 22 and 17 at once.
+    """The 32 shifts of one pair, in two halves of 16."""
+    return lfsr_shift(lfsr_shift(state, LFSR_STEPS // 2), LFSR_STEPS // 2)
 
-    Each of the nine feedback bits comes from bits of the old state only, because the
-    taps lie at least nine places above the bits that come in.
-    """
-    feedback = ((state >> (LFSR_BITS - 1 - 8)) ^ (state >> (17 - 8))) & ((1 << LFSR_STEPS) - 1)
-    return ((state << LFSR_STEPS) | feedback) & ((1 << LFSR_BITS) - 1)
+
+def _complementary_levels(sign):
+    """Levels of elements 16 to 23 of one side for each byte of the LFSR."""
+    return [tuple(sign if bits >> i & 1 else -sign for i in range(len(COMPLEMENTARY_ELEMENTS))) for bits in range(256)]
+
+
+def _independent_levels():
+    """Levels of elements 31 to 35 for each ten LFSR bits: a pair (a, b) gives a - b."""
+    count = len(INDEPENDENT_ELEMENTS)
+    return [tuple((bits >> 2 * i & 1) - (bits >> 2 * i + 1 & 1) for i in range(count)) for bits in range(1 << 2 * count)]
+
+
+_LEVELS_COMPLEMENTARY = {"p": _complementary_levels(1), "n": _complementary_levels(-1)}
+_LEVELS_INDEPENDENT = _independent_levels()
+_LEVELS_LEADING = (0,) * COMPLEMENTARY_ELEMENTS[0]
+_LEVELS_BETWEEN = (0,) * (INDEPENDENT_ELEMENTS[0] - COMPLEMENTARY_ELEMENTS[-1] - 1)
+
+
+def dither_levels(lfsr):
+    """Levels (+1 VREF, 0 VCM, -1 ground) of the 36 elements of sides p and n while a pair tracks."""
+    byte = lfsr & 0xFF
+    mask = (1 << 2 * len(INDEPENDENT_ELEMENTS)) - 1
+    return tuple(
+        _LEVELS_LEADING + _LEVELS_COMPLEMENTARY[side][byte] + _LEVELS_BETWEEN
+        + _LEVELS_INDEPENDENT[lfsr >> INDEPENDENT_FIRST_BIT[side] & mask]
+        for side in "pn"
+    )
 
 
 def code_of(value):
@@ -42,15 +89,23 @@ def code_of(value):
     return min(max((value >> VALUE_FRACTION) + k.CODES // 2, 0), k.CODES - 1)
 
 
+def code_fine_of(value):
+    """Fine code from a conversion value in 2^-23 LSB: floor(4 D) + 2048, clipped."""
+    return min(max((value >> (VALUE_FRACTION - FINE_FRACTION)) + FINE_CODES // 2, 0), FINE_CODES - 1)
+
+
 @dataclasses.dataclass(frozen=True)
 class Pair:
-    """What one calibration pair does: element under test, calibrated side, order, dither."""
+    """What one calibration pair does: element under test, calibrated side, order, dither.
+
+    dither holds the levels of sides p and n while the pair tracks, 36 each.
+    """
 
     index: int
     element: int
     side: str
     swapped_first: bool
-    dither: dict
+    dither: tuple
 
     @property
     def swap(self):
@@ -61,8 +116,7 @@ def pair_plan(index, lfsr):
     """Plan of pair number index (from reset), whose dither comes from the LFSR state lfsr."""
     element = index % k.UNARY_ELEMENTS
     passes = index // k.UNARY_ELEMENTS
-    dither = {element_: (lfsr >> bit) & 1 for bit, element_ in enumerate(DITHER_ELEMENTS)}
-    return Pair(index, element, "n" if passes & 1 else "p", bool(passes >> 1 & 1), dither)
+    return Pair(index, element, "n" if passes & 1 else "p", bool(passes >> 1 & 1), dither_levels(lfsr))
 
 
 def pair_plans(count):
@@ -128,8 +182,14 @@ class Controller:
     def convert(self, decisions):
         return code_of(self.value(decisions))
 
+    def convert_fine(self, decisions):
+        return code_fine_of(self.value(decisions))
+
     def calibrate(self, pair, normal, swapped):
-        """Codes of one pair from the decisions of its normal and swapped conversions; updates."""
+        """Codes and fine codes of one pair from the decisions of its two conversions; updates.
+
+        Returns (code_normal, code_swapped, fine_normal, fine_swapped).
+        """
         if self.frozen or pair.index != self.pairs:
             raise ValueError(f"pair {pair.index} is not the controller's next pair")
         value_normal = self.value(normal)
@@ -150,7 +210,7 @@ class Controller:
         self.lfsr = lfsr_advance(self.lfsr)
         if self.pairs >= self.pair_limit:
             self.freeze()
-        return code_normal, code_of(value_swapped)
+        return code_normal, code_of(value_swapped), code_fine_of(value_normal), code_fine_of(value_swapped)
 
     def freeze(self):
         """Round every weight to 9.12 and stop calibrating."""

@@ -22,9 +22,14 @@ CASE_FILE = "logic_case.txt"
 RESULT_FILE = "logic_result.txt"
 
 # Capacitances are integers in thousandths of a unit, inputs in thousandths of an LSB.
+# One unit moved by one level is one LSB on the nominal array, whose total is the
+# level scale in thousandths.
 CAP_SCALE = 1000
 INPUT_SCALE = 1000
-LEVEL_SCALE = 256 * INPUT_SCALE
+FRACTION_UNITS = 0.61
+ELEMENTS = controller.ELEMENTS_PER_SIDE
+NOMINAL_UNITS = [k.UNARY_UNITS] * k.UNARY_ELEMENTS + list(k.LOWER_UNITS) + [FRACTION_UNITS]
+LEVEL_SCALE = round(CAP_SCALE * sum(NOMINAL_UNITS)) * INPUT_SCALE // CAP_SCALE
 
 SEED = 1021
 MISMATCH = 0.03
@@ -61,8 +66,7 @@ class Case:
 
 
 def nominal_caps():
-    units = [k.UNARY_UNITS] * k.UNARY_ELEMENTS + list(k.LOWER_UNITS)
-    return {side: [CAP_SCALE * u for u in units] for side in "pn"}
+    return {side: [round(CAP_SCALE * u) for u in NOMINAL_UNITS] for side in "pn"}
 
 
 def draw_case(seed=SEED):
@@ -72,6 +76,8 @@ def draw_case(seed=SEED):
     caps = {}
     for side in "pn":
         caps[side] = [sum(round(CAP_SCALE * (1 + MISMATCH * rng.gauss(0, 1))) for _ in range(n)) for n in units]
+    for side in "pn":
+        caps[side].append(round(CAP_SCALE * FRACTION_UNITS * (1 + MISMATCH * rng.gauss(0, 1))))
 
     frames = LEADING_FRAMES + PAIRS + TRAILING_FRAMES
     inputs = [round(INPUT_SCALE * AMPLITUDE_LSB * math.sin(2 * math.pi * CYCLES_PER_FRAME * i + PHASE)) for i in range(frames)]
@@ -112,7 +118,8 @@ def edge_input(case, model, pair, target):
     """
     held = held_levels(pair.dither)
     total = {side: sum(case.caps[side]) for side in "pn"}
-    shift = {side: sum(c * h for c, h in zip(case.caps[side], held[side])) * 256 / total[side] for side in "pn"}
+    shift = {side: sum(c * h for c, h in zip(case.caps[side], held[side])) * LEVEL_SCALE / INPUT_SCALE / total[side]
+             for side in "pn"}
     start = round(INPUT_SCALE * (target + 0.5 - k.CODES // 2 + shift["p"] - shift["n"]))
     hits = []
     for step in range(-150, 151):
@@ -125,7 +132,7 @@ def edge_input(case, model, pair, target):
 
 
 def write_case(case, path):
-    lines = [f"droop {case.droop}", f"limit {case.pair_limit}", f"frames {len(case.inputs)}"]
+    lines = [f"scale {LEVEL_SCALE}", f"droop {case.droop}", f"limit {case.pair_limit}", f"frames {len(case.inputs)}"]
     for side in "pn":
         lines.append(f"caps_{side} " + " ".join(str(c) for c in case.caps[side]))
     for index, (value, request) in enumerate(zip(case.inputs, case.requests)):
@@ -134,20 +141,18 @@ def write_case(case, path):
 
 
 def held_levels(dither):
-    """Bottom-plate levels at the end of tracking: a set bit holds p at VREF and n at ground."""
-    held = {side: [0] * sar.ELEMENTS for side in "pn"}
-    for element, bit in (dither or {}).items():
-        held["p"][element] = 1 if bit else -1
-        held["n"][element] = -1 if bit else 1
-    return held
+    """Bottom-plate levels at the end of tracking, from a pair's dither or none."""
+    if dither is None:
+        return {side: [0] * ELEMENTS for side in "pn"}
+    return {side: list(levels) for side, levels in zip("pn", dither)}
 
 
 def decisions(x, caps, held, swap=None):
     """Ten decisions of +1 or -1 for input x (1/1000 LSB) on arrays caps (1/1000 unit).
 
-    The top-plate difference is x + 256 * shift_p / total_p - 256 * shift_n / total_n,
-    with shift the sum of C * (level - held level) over a side. It is compared multiplied
-    by 1000 * total_p * total_n, in integers, as the testbench does.
+    The top-plate difference is x + S * shift_p / total_p - S * shift_n / total_n, with S
+    the nominal total and shift the sum of C * (level - held level) over a side. It is
+    compared multiplied by 1000 * total_p * total_n, in integers, as the testbench does.
     """
     total = {side: sum(caps[side]) for side in "pn"}
     shift = {side: -sum(c * h for c, h in zip(caps[side], held[side])) for side in "pn"}
@@ -185,6 +190,7 @@ class Expected:
     frozen: bool
     pairs: int
     updates: int
+    held: list = None
 
 
 def run_model(case, adjust=None):
@@ -195,11 +201,13 @@ def run_model(case, adjust=None):
     model = controller.Controller(pair_limit=case.pair_limit)
     codes = []
     weights = []
+    held = []
     updates = 0
     request = False
     for frame, next_request in enumerate(case.requests):
         pair = model.next_pair() if request else None
         weights.append(list(model.weights))
+        held.append(held_levels(pair and pair.dither))
         if pair is not None and adjust is not None:
             moved = adjust(case, model, pair)
             if moved is not None:
@@ -207,22 +215,28 @@ def run_model(case, adjust=None):
 
         normal, swapped = convert_frame(case.inputs[frame], case.caps, pair, case.droop)
         if pair is None:
-            codes.append((model.convert(normal), 0, 0))
+            codes.append((model.convert(normal), 0, 0, model.convert_fine(normal)))
         else:
-            code_normal, code_swapped = model.calibrate(pair, normal, swapped)
-            codes += [(code_normal, 0, 1), (code_swapped, 1, 1)]
+            code_normal, code_swapped, fine_normal, fine_swapped = model.calibrate(pair, normal, swapped)
+            codes += [(code_normal, 0, 1, fine_normal), (code_swapped, 1, 1, fine_swapped)]
             updates += controller.SKIP_MARGIN <= code_normal < k.CODES - controller.SKIP_MARGIN
         request = next_request
+
+    # the frame after the last one
+    pair = model.next_pair() if request else None
     weights.append(list(model.weights))
-    return Expected(codes, weights, model.frozen, model.pairs, updates)
+    held.append(held_levels(pair and pair.dither))
+    return Expected(codes, weights, model.frozen, model.pairs, updates, held)
 
 
 @dataclasses.dataclass
 class Result:
     codes: list = dataclasses.field(default_factory=list)
     weights: list = dataclasses.field(default_factory=list)
+    held: list = dataclasses.field(default_factory=list)
     frozen: int = None
     pairs: int = None
+    off_vcm: int = None
     complete: bool = False
     unreadable: list = dataclasses.field(default_factory=list)
 
@@ -234,14 +248,21 @@ def read_result(path):
     for line in path.read_text().splitlines():
         words = line.split()
         try:
-            if words[0] == "code" and len(words) == 4:
+            if words[0] == "code" and len(words) == 5:
                 result.codes.append(tuple(int(w) for w in words[1:]))
             elif words[0] == "weights" and len(words) == 2 + k.UNARY_ELEMENTS and int(words[1]) == len(result.weights):
                 result.weights.append([int(w) for w in words[2:]])
+            elif words[0] == "held" and len(words) == 2 + 2 * ELEMENTS and int(words[1]) == len(result.held):
+                levels = [int(w) for w in words[2:]]
+                if not set(levels) <= {-1, 0, 1}:
+                    raise ValueError
+                result.held.append({"p": levels[:ELEMENTS], "n": levels[ELEMENTS:]})
             elif words[0] == "frozen" and len(words) == 2:
                 result.frozen = int(words[1])
             elif words[0] == "pairs" and len(words) == 2:
                 result.pairs = int(words[1])
+            elif words[0] == "off_vcm" and len(words) == 2:
+                result.off_vcm = int(words[1])
             elif words == ["end"]:
                 result.complete = True
             else:
@@ -252,9 +273,13 @@ def read_result(path):
 
 
 def describe(codes, index):
-    code, swapped, calibrating = codes[index]
+    code, swapped, calibrating, fine = codes[index]
     kind = "swapped" if swapped else "normal" if calibrating else "plain"
-    return f"{code} ({kind})"
+    return f"{code}, fine {fine} ({kind})"
+
+
+def describe_levels(levels):
+    return " ".join(f"{side}:" + "".join("+-"[level < 0] if level else "0" for level in levels[side][16:]) for side in "pn")
 
 
 def compare(want, got):
@@ -284,6 +309,17 @@ def compare(want, got):
             frame, rtl, model = differ[0]
             mismatches.append(f"weight {element}: differs in {len(differ)} of {len(want.weights)} frames, "
                               f"first in frame {frame}: RTL {rtl}, model {model}")
+    # Levels at the end of tracking, from element 16 on, in every frame. The random-decision
+    # test has no analog side and expects none.
+    if want.held is not None:
+        differ = [frame for frame, levels in enumerate(want.held) if frame >= len(got.held) or got.held[frame] != levels]
+        if differ:
+            frame = differ[0]
+            rtl = describe_levels(got.held[frame]) if frame < len(got.held) else "none"
+            mismatches.append(f"held levels: differ in {len(differ)} of {len(want.held)} frames, "
+                              f"first in frame {frame}: RTL {rtl}, model {describe_levels(want.held[frame])}")
+        if got.off_vcm != 0:
+            mismatches.append(f"conversions starting with elements off VCM: {got.off_vcm}")
     if got.frozen != int(want.frozen):
         mismatches.append(f"frozen: RTL {got.frozen}, model {int(want.frozen)}")
     if got.pairs != want.pairs:
@@ -335,7 +371,8 @@ def logic_test(folder):
     simulate(TESTBENCH, "logic_tb", folder, f"+case={CASE_FILE}", f"+result={RESULT_FILE}")
     got = read_result(folder / RESULT_FILE)
 
-    print(f"comparing {len(want.codes)} codes, the weights of {len(want.weights)} frames, the freeze and the pair count", flush=True)
+    print(f"comparing {len(want.codes)} codes and fine codes, the weights and held levels of {len(want.weights)} frames, "
+          "the freeze and the pair count", flush=True)
     mismatches = compare(want, got)
     for line in mismatches:
         print("  mismatch:", line)

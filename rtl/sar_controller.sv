@@ -10,9 +10,10 @@ module sar_controller (
   input  logic        q,
   output logic        sample,
   output logic        comp_clk,
-  output logic [69:0] hi,
-  output logic [69:0] lo,
+  output logic [71:0] hi,
+  output logic [71:0] lo,
   output logic [9:0]  code,
+  output logic [11:0] code_fine,
   output logic        valid,
   output logic        swapped,
   output logic        calibrating,
@@ -21,19 +22,20 @@ module sar_controller (
 
   // array layout
   localparam int UNARY_ELEMENTS = 31;
-  localparam logic [34:0] GROUP_1 = 35'h0_0000_FFFF;
-  localparam logic [34:0] GROUP_2 = 35'h0_00FF_0000;
-  localparam logic [34:0] GROUP_3 = 35'h0_0F00_0000;
-  localparam logic [34:0] GROUP_4 = 35'h0_3000_0000;
-  localparam logic [34:0] GROUP_5 = 35'h0_4000_0000;
-  localparam logic [34:0] CAP_4C = 35'h0_8000_0000;
-  localparam logic [34:0] CAP_2C = 35'h1_0000_0000;
-  localparam logic [34:0] CAP_1C = 35'h2_0000_0000;
-  localparam logic [34:0] TERMINATION = 35'h4_0000_0000;
-  localparam logic [34:0] LOWER_CAPS = CAP_4C | CAP_2C | CAP_1C | TERMINATION;
-  localparam logic [34:0] DITHER_CAPS = GROUP_2 | CAP_4C;
-  localparam logic [69:0] SIDE_P = {35'b0, {35{1'b1}}};
-  localparam logic [69:0] SIDE_N = ~SIDE_P;
+  localparam logic [35:0] GROUP_1 = 36'h0_0000_FFFF;
+  localparam logic [35:0] GROUP_2 = 36'h0_00FF_0000;
+  localparam logic [35:0] GROUP_3 = 36'h0_0F00_0000;
+  localparam logic [35:0] GROUP_4 = 36'h0_3000_0000;
+  localparam logic [35:0] GROUP_5 = 36'h0_4000_0000;
+  localparam logic [35:0] CAP_4C = 36'h0_8000_0000;
+  localparam logic [35:0] CAP_2C = 36'h1_0000_0000;
+  localparam logic [35:0] CAP_1C = 36'h2_0000_0000;
+  localparam logic [35:0] TERMINATION = 36'h4_0000_0000;
+  localparam logic [35:0] FRACTION_CAP = 36'h8_0000_0000;
+  localparam logic [35:0] LOWER_CAPS = CAP_4C | CAP_2C | CAP_1C | TERMINATION;
+  localparam logic [35:0] STEP_CAPS = ~FRACTION_CAP;
+  localparam logic [71:0] SIDE_P = {36'b0, {36{1'b1}}};
+  localparam logic [71:0] SIDE_N = ~SIDE_P;
 
   // frame timing
   localparam logic [4:0] NORMAL_LAST = 5'd15;
@@ -64,7 +66,9 @@ module sar_controller (
   localparam int PAIR_BITS = 19;
   localparam logic [PAIR_BITS-1:0] PAIR_LIMIT_RESET = 19'd1 << 18;
 
-  localparam logic [22:0] LFSR_SEED = 23'h5A5A5A;
+  // x^31 + x^28 + 1, stepped at every falling edge of a pair
+  localparam int LFSR_BITS = 31;
+  localparam logic [LFSR_BITS-1:0] LFSR_SEED = 31'h5A5A_5A5A;
 
   // frame state
   logic [4:0] cycle;
@@ -79,15 +83,15 @@ module sar_controller (
   logic [1:0]           cal_pass;
   logic                 cal_side;
   logic                 cal_swapped_first;
-  logic [22:0]          lfsr;
+  logic [LFSR_BITS-1:0] lfsr;
   logic [PAIR_BITS-1:0] pair_count;
   logic [PAIR_BITS-1:0] pair_limit;
 
   // plate drive
-  logic [69:0] step_hi;
-  logic [69:0] step_lo;
-  logic [69:0] dither_hi;
-  logic [69:0] dither_lo;
+  logic [71:0] step_hi;
+  logic [71:0] step_lo;
+  logic [71:0] dither_hi;
+  logic [71:0] dither_lo;
 
   // result path
   logic [WEIGHT_WIDTH-1:0]       ring [UNARY_ELEMENTS];
@@ -112,7 +116,7 @@ module sar_controller (
     return 4'd0;
   endfunction
 
-  function automatic logic [34:0] group_mask(input logic [3:0] step);
+  function automatic logic [35:0] group_mask(input logic [3:0] step);
     case (step)
       4'd1: return GROUP_1;
       4'd2: return GROUP_2;
@@ -135,22 +139,15 @@ module sar_controller (
     return 4'd5;
   endfunction
 
-  function automatic logic [9:0] code_of(input logic signed [VALUE_WIDTH-1:0] value);
+  // The code is the fine code without its two fraction bits, at both clips too.
+  function automatic logic [11:0] code_fine_of(input logic signed [VALUE_WIDTH-1:0] value);
     logic signed [VALUE_WIDTH-1:0] level;
-    level = (value >>> FRACTION) + 512;
+    level = (value >>> (FRACTION - 2)) + 2048;
     if (level < 0)
-      return 10'd0;
-    if (level > 1023)
-      return 10'd1023;
-    return level[9:0];
-  endfunction
-
-  function automatic logic [22:0] lfsr_advance(input logic [22:0] state);
-    logic [22:0] next;
-    next = state;
-    for (int i = 0; i < 9; i++)
-      next = {next[21:0], next[22] ^ next[17]};
-    return next;
+      return 12'd0;
+    if (level > 4095)
+      return 12'd4095;
+    return level[11:0];
   endfunction
 
   logic [3:0]  decision;
@@ -161,7 +158,7 @@ module sar_controller (
   logic [4:0]  rounds_left;
   logic        rounding;
   logic        cal_next;
-  logic [34:0] element_one_hot;
+  logic [35:0] element_one_hot;
   logic        last_element;
   logic [3:0]  element_step;
   logic        park_cycle;
@@ -171,7 +168,7 @@ module sar_controller (
   assign swap_now = cal_frame && (second_conversion ^ cal_swapped_first);
   assign frame_end = cycle == (cal_frame ? CAL_LAST : NORMAL_LAST);
   assign cycle_next = frame_end || rounding ? 5'd0 : cycle + 5'd1;
-  assign element_one_hot = 35'd1 << cal_element;
+  assign element_one_hot = 36'd1 << cal_element;
   assign last_element = cal_element == 5'(UNARY_ELEMENTS - 1);
   assign element_step = step_of(cal_element);
   assign park_cycle = cal_frame ? (cycle == 5'd15 || cycle == 5'd28) : cycle == 5'd14;
@@ -188,11 +185,11 @@ module sar_controller (
   assign cal_next = frame_end ? calibrate && !frozen && !limit_reached : cal_frame;
 
   // select the capacitors of this step
-  logic [34:0] group;
+  logic [35:0] group;
   logic        swap_here;
-  logic [34:0] own_mask;
-  logic [34:0] other_mask;
-  logic [69:0] step_mask;
+  logic [35:0] own_mask;
+  logic [35:0] other_mask;
+  logic [71:0] step_mask;
 
   always_comb begin
     group = group_mask(decision);
@@ -227,7 +224,7 @@ module sar_controller (
     // map the calibrated side, the termination step is always on side p
     step_mask = cal_side ? {own_mask, other_mask} : {other_mask, own_mask};
     if (decision == 4'd9 && !swap_now)
-      step_mask = {35'b0, TERMINATION};
+      step_mask = {36'b0, TERMINATION};
   end
 
   // Weigh the next decision a cycle ahead, so that only the final add or subtract
@@ -285,12 +282,14 @@ module sar_controller (
   logic signed [VALUE_WIDTH-1:0] value_normal;
   logic signed [VALUE_WIDTH-1:0] value_swapped;
   logic signed [VALUE_WIDTH-1:0] reported_value;
+  logic [11:0]                   reported_fine;
   logic [9:0]                    reported_code;
 
   assign value_normal = cal_swapped_first ? acc : value_first;
   assign value_swapped = cal_swapped_first ? value_first : acc;
   assign reported_value = !cal_frame ? acc : cycle == 5'd30 ? value_swapped : value_normal;
-  assign reported_code = code_of(reported_value);
+  assign reported_fine = code_fine_of(reported_value);
+  assign reported_code = reported_fine[11:2];
 
   // The adder of acc also forms d_j * (D_normal - D_swapped) in cycle 28, where no
   // decision falls. Each operand is inverted as needed, with a carry in of 1.
@@ -339,7 +338,7 @@ module sar_controller (
       element_decision <= 1'b0;
       update_enable <= 1'b0;
       correction <= '0;
-      code <= '0;
+      code_fine <= '0;
       valid <= 1'b0;
       swapped <= 1'b0;
     end else begin
@@ -382,15 +381,15 @@ module sar_controller (
       valid <= 1'b0;
       swapped <= 1'b0;
       if (!cal_frame && cycle == 5'd14) begin
-        code <= reported_code;
+        code_fine <= reported_fine;
         valid <= 1'b1;
       end
       if (cal_frame && cycle == 5'd28) begin
-        code <= reported_code;
+        code_fine <= reported_fine;
         valid <= 1'b1;
       end
       if (cal_frame && cycle == 5'd30) begin
-        code <= reported_code;
+        code_fine <= reported_fine;
         valid <= 1'b1;
         swapped <= 1'b1;
       end
@@ -406,12 +405,13 @@ module sar_controller (
       pair_count <= '0;
       lfsr <= LFSR_SEED;
     end else begin
+      if (cal_frame)
+        lfsr <= {lfsr[LFSR_BITS-2:0], lfsr[30] ^ lfsr[27]};
       if (cal_frame && frame_end) begin
         cal_element <= last_element ? 5'd0 : cal_element + 5'd1;
         if (last_element)
           cal_pass <= cal_pass + 2'd1;
         pair_count <= pairs_done;
-        lfsr <= lfsr_advance(lfsr);
       end
       if (rounding)
         cal_element <= last_element ? 5'd0 : cal_element + 5'd1;
@@ -509,13 +509,35 @@ module sar_controller (
     for (int e = 0; e < UNARY_ELEMENTS; e++)
       weight[e] = ring[(e + UNARY_ELEMENTS - ring_start) % UNARY_ELEMENTS];
 
+  // Elements 16 to 23 take complementary levels on the two sides from lfsr[7:0]. The
+  // lower elements and the fraction element of each side take one of three levels each
+  // from a pair of bits (a, b), VREF for 10 and ground for 01.
+  logic [35:0] group_2_bits;
+  logic [35:0] lower_a [2];
+  logic [35:0] lower_b [2];
+  logic [71:0] next_dither_hi;
+  logic [71:0] next_dither_lo;
+
+  assign group_2_bits = {12'b0, lfsr[7:0], 16'b0};
+
+  always_comb
+    for (int side = 0; side < 2; side++) begin
+      lower_a[side] = '0;
+      lower_b[side] = '0;
+      for (int i = 0; i < 5; i++) begin
+        lower_a[side][31 + i] = lfsr[8 + 10 * side + 2 * i];
+        lower_b[side][31 + i] = lfsr[9 + 10 * side + 2 * i];
+      end
+    end
+
+  assign next_dither_hi = {~group_2_bits & GROUP_2 | lower_a[1] & ~lower_b[1],
+                           group_2_bits | lower_a[0] & ~lower_b[0]};
+  assign next_dither_lo = {group_2_bits | lower_b[1] & ~lower_a[1],
+                           ~group_2_bits & GROUP_2 | lower_b[0] & ~lower_a[0]};
+
   // Act at the rising edge where the frame asks for it. Each of these flops changes only
   // in cycles where the falling-edge flops they are combined with are steady, so the
   // outputs below do not glitch.
-  logic [34:0] dither_bits;
-
-  assign dither_bits = {3'b0, lfsr[8], 7'b0, lfsr[7:0], 16'b0};
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track_start <= 1'b1;
@@ -529,8 +551,8 @@ module sar_controller (
         track_start <= 1'b0;
 
       if (cal_frame && cycle == 5'd0) begin
-        dither_hi <= {~dither_bits & DITHER_CAPS, dither_bits};
-        dither_lo <= {dither_bits, ~dither_bits & DITHER_CAPS};
+        dither_hi <= next_dither_hi;
+        dither_lo <= next_dither_lo;
       end
       if (cycle == 5'd4) begin
         dither_hi <= '0;
@@ -547,8 +569,9 @@ module sar_controller (
   // drive the outputs
   assign sample = track_start & track_hold;
   assign comp_clk = clk & compare_enable;
-  assign hi = (step_hi & ~{70{park}}) | dither_hi;
-  assign lo = (step_lo & ~{70{park}}) | dither_lo;
+  assign hi = (step_hi & {2{STEP_CAPS}} & ~{72{park}}) | dither_hi;
+  assign lo = (step_lo & {2{STEP_CAPS}} & ~{72{park}}) | dither_lo;
+  assign code = code_fine[11:2];
 
 endmodule
 

@@ -1,5 +1,7 @@
 """Logic bench charge model and result reading."""
 
+import math
+
 import pytest
 
 from dabsarcal import constants as k
@@ -15,6 +17,69 @@ def milli(x):
     return round(bench.INPUT_SCALE * x)
 
 
+def float_decisions(x, caps, held, swap=None):
+    """Decisions from the residue in LSB, in floating point, one unit of the nominal array an LSB."""
+    scale = {side: bench.LEVEL_SCALE / bench.INPUT_SCALE / sum(caps[side]) for side in "pn"}
+    residue = x
+    for side, sign in (("p", -1), ("n", 1)):
+        residue += sign * scale[side] * sum(c * h for c, h in zip(caps[side], held[side]))
+    taken = []
+    for drives in sar._steps(swap):
+        d = 1 if residue > 0 else -1
+        taken.append(d)
+        for side, element in drives:
+            residue -= d * scale[side] * caps[side][element]
+    taken.append(1 if residue > 0 else -1)
+    return taken
+
+
+def dither_shift(dither):
+    """Residue moved by a dither on the nominal array, in LSB."""
+    units = [c / bench.CAP_SCALE for c in bench.nominal_caps()["p"]]
+    levels_p, levels_n = dither
+    return sum(u * (n - p) for u, p, n in zip(units, levels_p, levels_n))
+
+
+def test_seed_dithers_the_lower_elements_of_both_sides_in_the_first_pair():
+    levels_p, levels_n = controller.pair_plans(1)[0].dither
+    lower = slice(k.UNARY_ELEMENTS, controller.ELEMENTS_PER_SIDE)
+    print("first pair, elements 31 to 35:", levels_p[lower], levels_n[lower])
+    assert sum(map(abs, levels_p[lower])) >= 2 and sum(map(abs, levels_n[lower])) >= 2
+    assert levels_p[lower] != levels_n[lower]
+
+
+@pytest.mark.parametrize("index", [0, 1, 77])
+def test_dither_takes_the_lfsr_bits_of_each_element(index):
+    state = controller.LFSR_SEED
+    for _ in range(32 * index):
+        state = ((state << 1) | ((state >> 30 ^ state >> 27) & 1)) & ((1 << 31) - 1)
+    bit = lambda n: state >> n & 1
+    levels_p, levels_n = controller.pair_plans(index + 1)[index].dither
+    for element in range(controller.ELEMENTS_PER_SIDE):
+        if 16 <= element < 24:
+            want_p = 1 if bit(element - 16) else -1
+            want_n = -want_p
+        elif element >= 31:
+            i = element - 31
+            want_p = bit(8 + 2 * i) - bit(9 + 2 * i)
+            want_n = bit(18 + 2 * i) - bit(19 + 2 * i)
+        else:
+            want_p = want_n = 0
+        assert (levels_p[element], levels_n[element]) == (want_p, want_n), element
+
+
+def test_fine_code_holds_the_code_in_its_upper_bits():
+    model = controller.Controller()
+    values = [v << 19 for v in range(-4200, 4200)] + [-(1 << 35), (1 << 35) - 1, -1, 0, 1]
+    for value in values:
+        fine = controller.code_fine_of(value)
+        assert 0 <= fine < 4096 and fine >> 2 == controller.code_of(value), value
+    # On the nominal array D lies half an LSB above floor(x), up to the ends of the range.
+    for x in INPUTS:
+        decisions = bench.decisions(milli(x), bench.nominal_caps(), bench.held_levels(None))
+        assert model.convert_fine(decisions) == 4 * min(max(math.floor(x), -512), 511) + 2050, x
+
+
 def test_integer_model_decides_as_the_conversion_model():
     caps = bench.nominal_caps()
     held = bench.held_levels(None)
@@ -27,19 +92,19 @@ def test_swapped_and_dithered_decisions_follow_the_conversion_model(index):
     pair = controller.pair_plans(index + 1)[index]
     caps = bench.nominal_caps()
     held = bench.held_levels(pair.dither)
+    shift = dither_shift(pair.dither)
     for x in INPUTS:
-        assert bench.decisions(milli(x), caps, held) == sar.convert(x, dither=pair.dither)[2], x
-        swapped = sar.convert(x, swap=pair.swap, dither=pair.dither)[2]
+        assert bench.decisions(milli(x), caps, held) == sar.convert(x + shift)[2], x
+        swapped = sar.convert(x + shift, swap=pair.swap)[2]
         assert bench.decisions(milli(x), caps, held, pair.swap) == swapped, x
 
 
 def test_mismatched_arrays_decide_as_the_conversion_model():
     case = bench.draw_case()
-    units = {side: [c / bench.CAP_SCALE for c in case.caps[side]] for side in "pn"}
     pair = controller.pair_plans(45)[44]
     held = bench.held_levels(pair.dither)
     for x in INPUTS:
-        model = sar.convert(x, units["p"], units["n"], swap=pair.swap, dither=pair.dither)[2]
+        model = float_decisions(x, case.caps, held, pair.swap)
         assert bench.decisions(milli(x), case.caps, held, pair.swap) == model, x
 
 
@@ -75,7 +140,7 @@ def test_case_covers_both_sides_both_orders_and_the_skip_limits():
     assert {(plan.side, plan.swapped_first) for plan in plans} == {("p", False), ("n", False), ("p", True), ("n", True)}
 
     want = bench.run_model(case)
-    normal = [code for code, swapped, calibrating in want.codes if calibrating and not swapped]
+    normal = [code for code, swapped, calibrating, _ in want.codes if calibrating and not swapped]
     assert len(normal) == case.pair_limit
     assert {15, 16, 1007, 1008} <= set(normal)
     assert want.frozen
@@ -83,10 +148,11 @@ def test_case_covers_both_sides_both_orders_and_the_skip_limits():
     assert want.codes[-1][2] == 0
 
 
-def write_result(path, want, lines=None):
-    rows = [f"code {c} {s} {k_}" for c, s, k_ in want.codes]
+def write_result(path, want, lines=None, off_vcm=0):
+    rows = [f"code {c} {s} {k_} {f}" for c, s, k_, f in want.codes]
     rows += [f"weights {frame} " + " ".join(map(str, weights)) for frame, weights in enumerate(want.weights)]
-    rows += [f"frozen {int(want.frozen)}", f"pairs {want.pairs}", "end"]
+    rows += [f"held {frame} " + " ".join(map(str, held["p"] + held["n"])) for frame, held in enumerate(want.held)]
+    rows += [f"frozen {int(want.frozen)}", f"pairs {want.pairs}", f"off_vcm {off_vcm}", "end"]
     path.write_text("\n".join(lines if lines is not None else rows) + "\n")
     return rows
 
@@ -103,7 +169,9 @@ def test_exact_result_has_no_mismatch(tmp_path, want):
 
 def test_each_wrong_code_and_weight_counts(tmp_path, want):
     rows = write_result(tmp_path / "result.txt", want)
-    rows[3] = "code 1 0 0" if not rows[3].startswith("code 1 ") else "code 2 0 0"
+    words = rows[3].split()
+    words[4] = str(int(words[4]) ^ 1)
+    rows[3] = " ".join(words)
     frame = len(want.codes) + 5
     words = rows[frame].split()
     words[2] = str(int(words[2]) + 1)
@@ -111,6 +179,21 @@ def test_each_wrong_code_and_weight_counts(tmp_path, want):
     rows[frame] = " ".join(words)
     write_result(tmp_path / "result.txt", want, rows)
     assert len(bench.compare(want, bench.read_result(tmp_path / "result.txt"))) == 3
+
+
+def test_wrong_held_level_and_a_plate_off_vcm_count(tmp_path, want):
+    rows = write_result(tmp_path / "result.txt", want, off_vcm=2)
+    first_pair = next(frame for frame, held in enumerate(want.held) if any(held["p"]))
+    line = len(want.codes) + len(want.weights) + first_pair
+    words = rows[line].split()
+    assert words[:2] == ["held", str(first_pair)]
+    fraction = 2 + controller.FRACTION_ELEMENT
+    words[fraction] = "0" if words[fraction] != "0" else "1"
+    rows[line] = " ".join(words)
+    write_result(tmp_path / "result.txt", want, rows)
+    mismatches = bench.compare(want, bench.read_result(tmp_path / "result.txt"))
+    print(mismatches)
+    assert len(mismatches) == 2
 
 
 def test_truncated_result_fails(tmp_path, want):
@@ -124,6 +207,12 @@ def test_garbled_line_fails(tmp_path, want):
     rows = write_result(tmp_path / "result.txt", want)
     write_result(tmp_path / "result.txt", want, rows[:-1] + ["pairs one", "end"])
     assert len(bench.compare(want, bench.read_result(tmp_path / "result.txt"))) >= 1
+
+
+def test_missing_plate_check_fails(tmp_path, want):
+    rows = write_result(tmp_path / "result.txt", want)
+    write_result(tmp_path / "result.txt", want, [row for row in rows if not row.startswith("off_vcm")])
+    assert len(bench.compare(want, bench.read_result(tmp_path / "result.txt"))) == 1
 
 
 def test_missing_result_is_an_error(tmp_path):

@@ -63,13 +63,13 @@ def replay(records, leading_frames, pair_limit):
         decisions = [1 if bit == "1" else -1 for bit in taken]
         if pair is None:
             assert len(decisions) == 10, f"frame {frame} took {len(decisions)} decisions"
-            codes.append((model.convert(decisions), 0, 0))
+            codes.append((model.convert(decisions), 0, 0, model.convert_fine(decisions)))
             continue
         assert len(decisions) == 20, f"pair in frame {frame} took {len(decisions)} decisions"
         first, second = decisions[:10], decisions[10:]
         normal, swapped = (second, first) if pair.swapped_first else (first, second)
-        code_normal, code_swapped = model.calibrate(pair, normal, swapped)
-        codes += [(code_normal, 0, 1), (code_swapped, 1, 1)]
+        code_normal, code_swapped, fine_normal, fine_swapped = model.calibrate(pair, normal, swapped)
+        codes += [(code_normal, 0, 1, fine_normal), (code_swapped, 1, 1, fine_swapped)]
         updates += controller.SKIP_MARGIN <= code_normal < 1024 - controller.SKIP_MARGIN
     weights.append(list(model.weights))
     return bench.Expected(codes, weights, model.frozen, model.pairs, updates)
@@ -130,8 +130,9 @@ def test_cosim_smoke(tmp_path):
     values = measurements(result.stdout)
     print("measured", values)
 
-    # one conversion with decisions 1010101010
+    # one conversion with decisions 1010101010, D = 170.5
     assert values.get("code") == pytest.approx(682, abs=0.01)
+    assert values.get("code_fine") == pytest.approx(2730, abs=0.01)
 
     # routed delays plus 10 ps input bridges and half of a 100 ps output edge
     assert 0.2e-9 < values["sample_delay"] < 0.35e-9

@@ -17,9 +17,10 @@ module tb_random_decisions;
   logic        q = 1'b0;
   wire         sample;
   wire         comp_clk;
-  wire [69:0]  hi;
-  wire [69:0]  lo;
+  wire [71:0]  hi;
+  wire [71:0]  lo;
   wire [9:0]   code;
+  wire [11:0]  code_fine;
   wire         valid;
   wire         swapped;
   wire         calibrating;
@@ -37,6 +38,7 @@ module tb_random_decisions;
     .hi(hi),
     .lo(lo),
     .code(code),
+    .code_fine(code_fine),
     .valid(valid),
     .swapped(swapped),
     .calibrating(calibrating),
@@ -82,7 +84,7 @@ module tb_random_decisions;
 
   always @(posedge valid) begin
     #1;
-    $fwrite(result, "code %0d %0d %0d\n", code, swapped, calibrating);
+    $fwrite(result, "code %0d %0d %0d %0d\n", code, swapped, calibrating, code_fine);
   end
 
   string result_path;

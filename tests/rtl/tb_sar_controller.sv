@@ -4,7 +4,8 @@
 module tb_sar_controller;
 
   localparam real PERIOD = 31.25;
-  localparam int ELEMENTS = 70;
+  localparam int ELEMENTS = 72;
+  localparam int SIDE = 36;
   localparam logic [30:0] NOMINAL_WEIGHT = 31'd16 << 22;
 
   logic       clk = 1'b0;
@@ -15,9 +16,10 @@ module tb_sar_controller;
   logic       q = 1'b0;
   wire        sample;
   wire        comp_clk;
-  wire [69:0] hi;
-  wire [69:0] lo;
+  wire [71:0] hi;
+  wire [71:0] lo;
   wire [9:0]  code;
+  wire [11:0] code_fine;
   wire        valid;
   wire        swapped;
   wire        calibrating;
@@ -35,6 +37,7 @@ module tb_sar_controller;
     .hi(hi),
     .lo(lo),
     .code(code),
+    .code_fine(code_fine),
     .valid(valid),
     .swapped(swapped),
     .calibrating(calibrating),
@@ -50,9 +53,11 @@ module tb_sar_controller;
     errors++;
   endtask
 
-  // Analog side. The input and every voltage are differential and in LSB (VREF/512). A
-  // bottom plate moved by one level (VCM to VREF or VCM to ground) shifts its top plate by
-  // 256 * C / C_T LSB, with C_T the whole array of that side.
+  // Analog side. The input and every voltage are differential and in LSB. A bottom plate
+  // moved by one level (VCM to VREF or VCM to ground) shifts its top plate by
+  // NOMINAL_TOTAL * C / C_T LSB, with C_T the whole array of that side, so that one unit
+  // of the nominal array is one LSB. The fraction element adds 0.61 unit to the 256.
+  localparam real NOMINAL_TOTAL = 256.61;
   real vin = 0.0;
   real units [ELEMENTS];
   int  held [ELEMENTS];
@@ -71,23 +76,24 @@ module tb_sar_controller;
     total_n = 0.0;
     shift_p = 0.0;
     shift_n = 0.0;
-    for (int e = 0; e < 35; e++) begin
+    for (int e = 0; e < SIDE; e++) begin
       total_p += units[e];
-      total_n += units[35 + e];
+      total_n += units[SIDE + e];
       shift_p += units[e] * (level(e) - held[e]);
-      shift_n += units[35 + e] * (level(35 + e) - held[35 + e]);
+      shift_n += units[SIDE + e] * (level(SIDE + e) - held[SIDE + e]);
     end
-    return vin + 256.0 * shift_p / total_p - 256.0 * shift_n / total_n;
+    return vin + NOMINAL_TOTAL * shift_p / total_p - NOMINAL_TOTAL * shift_n / total_n;
   endfunction
 
   task automatic set_nominal_array();
     for (int side = 0; side < 2; side++) begin
       for (int e = 0; e < 31; e++)
-        units[35 * side + e] = 8.0;
-      units[35 * side + 31] = 4.0;
-      units[35 * side + 32] = 2.0;
-      units[35 * side + 33] = 1.0;
-      units[35 * side + 34] = 1.0;
+        units[SIDE * side + e] = 8.0;
+      units[SIDE * side + 31] = 4.0;
+      units[SIDE * side + 32] = 2.0;
+      units[SIDE * side + 33] = 1.0;
+      units[SIDE * side + 34] = 1.0;
+      units[SIDE * side + 35] = 0.61;
     end
   endtask
 
@@ -104,7 +110,7 @@ module tb_sar_controller;
   // reports unknowns that none of its parts hold in this Icarus version.
   function automatic logic outputs_known();
     return (^sample !== 1'bx) && (^comp_clk !== 1'bx) && (^hi !== 1'bx) && (^lo !== 1'bx)
-        && (^code !== 1'bx) && (^valid !== 1'bx) && (^swapped !== 1'bx) && (^calibrating !== 1'bx)
+        && (^code !== 1'bx) && (^code_fine !== 1'bx) && (^valid !== 1'bx) && (^swapped !== 1'bx) && (^calibrating !== 1'bx)
         && (^frozen !== 1'bx);
   endfunction
 
@@ -120,8 +126,10 @@ module tb_sar_controller;
         fail($sformatf("hi and lo both set on elements %h", hi & lo));
       if (sample && comp_clk)
         fail("comparator clocked while tracking");
-      if (!calibrating && (hi[69] || lo[69]))
+      if (!calibrating && (hi[70] || lo[70]))
         fail("side n termination switched in a normal frame");
+      if (!calibrating && (hi[35] || lo[35] || hi[71] || lo[71]))
+        fail("fraction element switched in a normal frame");
     end
   end
 
@@ -228,14 +236,14 @@ module tb_sar_controller;
     end
 
     // Element 0 of side p carries 4 extra units (12 in all), so a side p unit is worth
-    // 256/260 LSB. In the normal conversion the element 0 pair moves 19.82 LSB in decision 1
-    // where the code counts 16, and the 4C pair moves 7.94 LSB where it counts 8. In the
-    // swapped conversion the lower capacitors and side n's half of element 0 move 15.88 LSB
+    // 256.61/260.61 LSB. In the normal conversion the element 0 pair moves 19.82 LSB in
+    // decision 1 where the code counts 16, and the 4C pair moves 7.94 LSB where it counts 8.
+    // In the swapped conversion the lower capacitors and side n's half of element 0 move 15.88 LSB
     // where the code counts 16, and element 0 alone moves 11.82 LSB in decision 6 where it
     // counts 8. With d1 = +1 and d6 = -1 the normal code reads 3.88 LSB low and the swapped
     // code 3.94 LSB high, so the swapped code should lie about 7.8 LSB above the normal one.
-    // The model gives 547 and 555 (difference +8) for an input of 31.5 LSB, which the first
-    // dither pattern raises by 8 LSB. The check accepts a difference of 7 to 9.
+    // The model gives 541 and 549 (difference +8) for an input of 31.5 LSB, which the first
+    // dither pattern raises by 1.9 LSB. The check accepts a difference of 7 to 9.
     $display("mismatch pair test");
     @(negedge clk);
     rst_n = 1'b0;
