@@ -65,13 +65,14 @@ for file in "$results/6_final.odb" "$results/6_final.sdc" "$results/6_final.spef
 done
 
 # Take the count after the last pass of the detailed router, and compare it
-# with the violations listed in its report.
+# with the violations listed in its report. The report is empty when the
+# routing is clean, but it must exist.
 violations=$(sed -n 's/.*Number of violations = \([0-9][0-9]*\).*/\1/p' "$logs/5_2_route.log" | tail -n 1)
 [[ $violations =~ ^[0-9]+$ ]] || fail "no violation count in $logs/5_2_route.log"
-if [ -f "$reports/5_route_drc.rpt" ]; then
-  listed=$(grep -c "violation type" "$reports/5_route_drc.rpt")
-  [ "$listed" -eq "$violations" ] || fail "the route log gives $violations violations, $reports/5_route_drc.rpt lists $listed"
-fi
+route_report=$reports/5_route_drc.rpt
+[ -f "$route_report" ] || fail "missing $route_report, so the $violations violations of the route log can't be checked"
+listed=$(grep -c "violation type" "$route_report")
+[ "$listed" -eq "$violations" ] || fail "the route log gives $violations violations, $route_report lists $listed"
 
 # time each corner in a session of its own
 declare -A slack
