@@ -28,19 +28,19 @@ class Linearity(NamedTuple):
     inl: np.ndarray
 
 
-def _problem(value):
+def _problem(value, levels):
     if not math.isfinite(value):
         return f"{value} is not finite"
     if value != math.floor(value):
         return f"{value} is not an integer"
-    if not 0 <= value < k.CODES:
-        return f"code {value:.0f} is outside 0..{k.CODES - 1}"
+    if not 0 <= value < levels:
+        return f"code {value:.0f} is outside 0..{levels - 1}"
     return None
 
 
-def _validated(values, places, length, record):
+def _validated(values, places, length, record, levels=k.CODES):
     for value, place in zip(values, places):
-        problem = _problem(value)
+        problem = _problem(value, levels)
         if problem:
             raise RecordError(f"{place}: {problem}")
     if len(values) < length:
@@ -67,14 +67,14 @@ def read_codes(path, length):
     return _validated(values, places, length, path)
 
 
-def check_codes(codes, length):
-    """The first length codes of an in-memory record, checked as read_codes does."""
+def check_codes(codes, length, levels=k.CODES):
+    """The first length codes of an in-memory record of levels codes, checked as read_codes does."""
     try:
         values = [float(code) for code in codes]
     except (TypeError, ValueError) as error:
         raise RecordError(f"codes are not numbers: {error}") from None
     places = (f"sample {index}" for index in range(len(values)))
-    return _validated(values, places, length, "the code record")
+    return _validated(values, places, length, "the code record", levels)
 
 
 def coherent_bin(length, fraction):

@@ -20,11 +20,14 @@ ELECTRON = 1.602176634e-19
 CLOCK_NS = 31.25
 NORMAL_FIRST_DECISION = 4
 PAIR_FIRST_DECISIONS = (5, 18)
-# The switches open on the falling edge of cycle 3, the comparator clock rises at the start
-# of each decision cycle, and the controller reads the latch on the falling edge.
+# The switches open on the falling edge of cycle 3, and the comparator clock rises at the
+# start of each decision cycle.
 SAMPLE_NS = 3.5 * CLOCK_NS
-READ_AFTER_CLOCK_NS = CLOCK_NS / 2
 
+# The controller registers q on the falling edge, but the flow times q only for a decision
+# that is ready 5 ns after comp_clk rises. A later decision is taken as missed, and the SR
+# latch then still holds the decision before it.
+CAPTURE_AFTER_CLOCK_NS = 5.0
 
 
 def unit_farad(width_um, length_um):
@@ -37,26 +40,47 @@ UNITS_PER_SIDE = 256
 UNIT_MISMATCH = 0.03
 SEEDS = tuple(range(1, 9))
 
+# Each seed has its own random streams, so that kT/C and comparator noise, the unit
+# draws and the comparator offset are independent of one another.
+UNIT_STREAM = 0
+NOISE_STREAM = 1
+OFFSET_STREAM = 2
+
 # Decisions of every conversion, in order: five unary groups, 4C, 2C, C, termination, last.
 STEPS = 10
+ELEMENTS = controller.ELEMENTS_PER_SIDE
+LOWER = range(k.UNARY_ELEMENTS, k.UNARY_ELEMENTS + len(k.LOWER_UNITS))
+FRACTION = controller.FRACTION_ELEMENT
+FRACTION_UNITS = unit_farad(1.32, 1.32) / UNIT_FARAD
+
+# units of side p that each unary decision moves, for the comparator's trip point
+GROUP_UNITS = np.array([k.UNARY_UNITS * len(group) for group in k.UNARY_GROUPS], dtype=float)
+
+
+def stream(seed, kind, *more):
+    return np.random.default_rng((seed, kind, *more))
 
 
 @dataclasses.dataclass(frozen=True)
 class Parameters:
-    """Block figures at one corner, in the converter's own terms."""
+    """Block figures at one corner, in the converter's own terms.
+
+    history holds the comparator's trip point at states of the array, as (units of side p
+    on VREF, units of side p on ground, trip point in mV) with side n mirrored.
+    """
 
     temperature: float = 27.0
     alpha: float = k.ALPHA_TT
     full_scale_ratio: float = 1.0
     sampling_gain: float = 1.0
+    fraction_units: float = FRACTION_UNITS
     settle_fraction: float = 0.0
     return_fraction: float = 0.0
     droop_lsb: float = 0.0
     droop_slope_v: float = 0.04
     ron_ohm: tuple = ()
     offset_mv: float = 0.0
-    trip_after_high_mv: float = None
-    trip_after_low_mv: float = None
+    history: tuple = ()
     noise_mv: float = 0.0
     decision_ns: float = 0.0
     vdd: float = 1.2
@@ -77,6 +101,7 @@ class Parameters:
             alpha=figure("dac", "alpha"),
             full_scale_ratio=figure("dac", "full_scale_ratio"),
             sampling_gain=figure("dac", "sampling_gain"),
+            fraction_units=figure("dac", "fraction_units"),
             settle_fraction=figure("driver", "settle_error_lsb") / UNITS_PER_SIDE,
             return_fraction=figure("driver", "residue_driver_ratio"),
             droop_lsb=figure("switch", "droop_in_range_lsb"),
@@ -87,16 +112,21 @@ class Parameters:
         # Take the subthreshold slope of the off switch from its droop with the top plate
         # 0.12 V below ground against at ground, both with the input at 1 V.
         below, at_ground = figure("switch", "droop_lsb_case0"), figure("switch", "droop_lsb_case4")
-        if below > at_ground > 0:
-            values["droop_slope_v"] = 0.12 / math.log(below / at_ground)
+        if not below > at_ground > 0:
+            raise ValueError(f"the switch bench's droops of {below} and {at_ground} LSB give no subthreshold slope")
+        values["droop_slope_v"] = 0.12 / math.log(below / at_ground)
 
         if "comparator_noise" in blocks:
             values["noise_mv"] = figure("comparator_noise", "noise_mv")
         if "comparator_delay" in blocks:
             values["decision_ns"] = figure("comparator_delay", "decision_ns")
         if "comparator_history" in blocks:
-            values["trip_after_high_mv"] = figure("comparator_history", "trip_after_high_mv")
-            values["trip_after_low_mv"] = figure("comparator_history", "trip_after_low_mv")
+            count = int(figure("comparator_history", "history_points"))
+            values["history"] = tuple(
+                tuple(figure("comparator_history", f"history_{name}{point}{unit}")
+                      for name, unit in (("vref_units", ""), ("ground_units", ""), ("trip", "_mv")))
+                for point in range(count))
+            history_axes(values["history"])
         return cls(**values)
 
     @property
@@ -108,6 +138,15 @@ class Parameters:
         return millivolts * 1e-3 / (self.sampling_gain * self.lsb_volts)
 
 
+def history_axes(points):
+    """The trip points along each axis of the array's state, both starting at (0, 0)."""
+    on_vref = sorted((a, trip) for a, b, trip in points if b == 0)
+    on_ground = sorted((b, trip) for a, b, trip in points if a == 0)
+    if len(on_vref) < 2 or len(on_ground) < 2 or on_vref[0][0] != 0 or on_ground[0][0] != 0:
+        raise ValueError(f"the history points {points} do not span both axes from (0, 0)")
+    return np.array(on_vref).T, np.array(on_ground).T
+
+
 def array_capacitors(netlist):
     """Capacitors of each element of cap_array in a netlist, in units, from their drawn sizes."""
     match = re.search(r"(?ims)^\.subckt\s+cap_array\s+(\S+)\s+(.*?)$(.*?)^\.ends", netlist)
@@ -115,7 +154,6 @@ def array_capacitors(netlist):
         raise ValueError("the netlist holds no cap_array")
     top, ports, body = match[1].lower(), match[2].lower().split(), match[3]
     elements = [[] for _ in ports]
-    unit = unit_farad(1.7, 1.7)
     for line in body.splitlines():
         words = line.lower().split()
         if len(words) < 4 or words[0][0] != "x" or words[3] != "cap_cmim":
@@ -124,18 +162,23 @@ def array_capacitors(netlist):
         width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
         if words[1] != top or words[2] not in ports:
             raise ValueError(f"cap_array: {line.strip()} does not join the top plate to an element")
-        elements[ports.index(words[2])].append(unit_farad(width, length) / unit)
-    if len(elements) != k.UNARY_ELEMENTS + len(k.LOWER_UNITS) or not all(elements):
+        elements[ports.index(words[2])].append(unit_farad(width, length) / UNIT_FARAD)
+    if len(elements) != ELEMENTS or not all(elements):
         raise ValueError(f"cap_array has {len(elements)} elements, some of them empty")
     return elements
 
 
-NOMINAL_ARRAY = [[1.0] * size for size in [k.UNARY_UNITS] * k.UNARY_ELEMENTS + list(k.LOWER_UNITS)]
+NOMINAL_ARRAY = [[1.0] * size for size in [k.UNARY_UNITS] * k.UNARY_ELEMENTS + list(k.LOWER_UNITS)] + [[FRACTION_UNITS]]
+
+
+def with_fraction(array, fraction_units):
+    """The array with the fraction element's capacitor as the dac bench gives it at the corner."""
+    return [list(element) for element in array[:FRACTION]] + [[fraction_units]]
 
 
 def draw_units(seed, array=NOMINAL_ARRAY, sigma=UNIT_MISMATCH):
     """Units of each element on sides p and n, each capacitor its own draw."""
-    rng = np.random.default_rng(seed)
+    rng = stream(seed, UNIT_STREAM)
 
     def side():
         return np.array([sum(size * (1 + sigma / math.sqrt(size) * rng.standard_normal()) for size in element)
@@ -151,12 +194,17 @@ def nominal_units(array=NOMINAL_ARRAY):
 
 @dataclasses.dataclass(frozen=True)
 class PlanTable:
-    """Pair plans as arrays: swaps[0] is the normal plan, swap_of indexes the swapped one."""
+    """Pair plans as arrays: swaps[0] is the normal plan, swap_of indexes the swapped one.
+
+    dither_p and dither_n hold the tracking levels of the elements in dithered, a row a pair.
+    """
 
     swaps: tuple
     swap_of: np.ndarray
     swapped_first: np.ndarray
-    dither_levels: np.ndarray
+    dithered: np.ndarray
+    dither_p: np.ndarray
+    dither_n: np.ndarray
 
 
 _TABLES = {}
@@ -169,11 +217,15 @@ def plan_table(plans):
         return known[1]
     swaps = (None,) + tuple(dict.fromkeys(plan.swap for plan in plans))
     number = {swap: index for index, swap in enumerate(swaps)}
+    levels = np.array([plan.dither for plan in plans], dtype=np.int8).reshape(len(plans), 2, ELEMENTS)
+    dithered = np.flatnonzero(np.any(levels != 0, axis=(0, 1)))
     table = PlanTable(
         swaps,
         np.array([number[plan.swap] for plan in plans]),
         np.array([plan.swapped_first for plan in plans]),
-        2.0 * np.array([[plan.dither[e] for e in controller.DITHER_ELEMENTS] for plan in plans]) - 1,
+        dithered,
+        levels[:, 0, dithered].astype(float),
+        levels[:, 1, dithered].astype(float),
     )
     if len(_TABLES) > 3:
         _TABLES.clear()
@@ -187,16 +239,22 @@ class Converter:
     def __init__(self, parameters, units_p, units_n, seed=None):
         self.parameters = parameters
         self.units = {"p": np.asarray(units_p, float), "n": np.asarray(units_n, float)}
-        parasitic = UNITS_PER_SIDE * (1 / parameters.alpha - 1)
+        if any(len(units) != ELEMENTS for units in self.units.values()):
+            raise ValueError(f"each side needs {ELEMENTS} elements")
+
+        # The dac bench's alpha counts the fraction capacitor with the parasitic.
+        nominal = UNITS_PER_SIDE + parameters.fraction_units
+        parasitic = UNITS_PER_SIDE / parameters.alpha - nominal
 
         # one element moved by one level shifts the residue by its share of the plate
         self.step = {
-            side: parameters.full_scale_ratio * units * (UNITS_PER_SIDE + parasitic) / (units.sum() + parasitic)
+            side: parameters.full_scale_ratio * units * (nominal + parasitic) / (units.sum() + parasitic)
             for side, units in self.units.items()
         }
         self.plate_farad = {side: (units.sum() + parasitic) * UNIT_FARAD for side, units in self.units.items()}
         self.rng = np.random.default_rng(seed) if seed is not None else None
         self._step_sizes = {}
+        self._history = history_axes(parameters.history) if parameters.history else None
 
     # drive plans
 
@@ -209,7 +267,7 @@ class Converter:
 
     def true_weights(self):
         """Weights the calibration should reach: each half against its own side's reference."""
-        reference = {side: self.step[side][k.UNARY_ELEMENTS:].sum() for side in "pn"}
+        reference = {side: self.step[side][LOWER].sum() for side in "pn"}
         return np.array([8 * (self.step["p"][e] / reference["p"] + self.step["n"][e] / reference["n"])
                          for e in range(k.UNARY_ELEMENTS)])
 
@@ -249,6 +307,19 @@ class Converter:
             change += sign * np.sign(across) * rate * elapsed_ns
         return change
 
+    def trip_shift_lsb(self, on_vref, on_ground):
+        """Move of the comparator's trip point with the units of side p on VREF and on ground.
+
+        Each axis is interpolated on its own and the two moves add, which the history
+        bench's mixed states support.
+        """
+        if self._history is None:
+            return 0.0
+        (vref_units, vref_trips), (ground_units, ground_trips) = self._history
+        origin = vref_trips[0]
+        shift = np.interp(on_vref, vref_units, vref_trips) + np.interp(on_ground, ground_units, ground_trips) - 2 * origin
+        return self.parameters.top_to_lsb(shift)
+
     def convert(self, held, swaps, first_decision, signal=None, sample_times_ns=None, noisy=False, start=None, since_ns=0.0,
                 plan_of=None):
         """Decisions (samples x 10, +1 or -1) of one conversion of each held value.
@@ -268,12 +339,9 @@ class Converter:
         moved_total = np.zeros(count)
         previous = np.zeros(count)
         offset = p.top_to_lsb(p.offset_mv)
-        history = None
-        if p.trip_after_high_mv is not None:
-            # the trip point moves about the offset by half the spread either way
-            half_spread = p.top_to_lsb(p.trip_after_high_mv - p.trip_after_low_mv) / 2
-            history = (offset + half_spread, offset - half_spread)
         noise = p.top_to_lsb(p.noise_mv)
+        on_vref = np.zeros(count)
+        on_ground = np.zeros(count)
         elapsed = since_ns
         for step in range(STEPS):
             # let the plates droop until this decision
@@ -286,16 +354,23 @@ class Converter:
 
             # compare what the plates hold, with the last step still settling
             seen = residue + p.settle_fraction * previous
-            threshold = offset if step == 0 or history is None else np.where(decisions[:, 0] > 0, *history)
+            threshold = offset + self.trip_shift_lsb(on_vref, on_ground)
             if noisy and self.rng is not None and noise:
                 seen = seen + noise * self.rng.standard_normal(count)
             decision = np.where(seen > threshold, 1, -1)
 
-            # A decision that is not ready at the falling edge is read wrong.
+            # A decision not ready at the capture leaves the latch's last one, which for the
+            # first decision belongs to another frame and is taken as wrong.
             if p.decision_ns:
-                late = self.decision_time_ns(np.abs(seen - threshold)) > READ_AFTER_CLOCK_NS
-                decision = np.where(late, -decision, decision)
+                late = self.decision_time_ns(np.abs(seen - threshold)) > CAPTURE_AFTER_CLOCK_NS
+                held_over = decisions[:, step - 1] if step else -decision
+                decision = np.where(late, held_over, decision)
             decisions[:, step] = decision
+
+            # A positive unary decision takes side p's elements to ground, a negative one to VREF.
+            if step < len(GROUP_UNITS):
+                on_ground += (decision > 0) * GROUP_UNITS[step]
+                on_vref += (decision < 0) * GROUP_UNITS[step]
 
             moved = decision * sizes[:, step]
             residue = residue - moved
@@ -310,10 +385,14 @@ class Converter:
         tau = p.decision_ns / math.log(p.vdd / 2 / 1e-3)
         return p.decision_ns + tau * np.log(1.0 / millivolts)
 
-    def dither_shift(self, levels):
-        """Residue moved when the dither elements return to VCM after sampling, from their levels."""
-        elements = list(controller.DITHER_ELEMENTS)
-        return levels @ (self.step["p"][elements] + self.step["n"][elements])
+    def dither_shift(self, table):
+        """Residue moved when the dither elements return to VCM after sampling, from their levels.
+
+        An element of side p held at VREF lowers the p plate when it returns, and one of side
+        n raises the difference.
+        """
+        columns = table.dithered
+        return table.dither_p @ self.step["p"][columns] - table.dither_n @ self.step["n"][columns]
 
     def convert_normal(self, held, signal=None, sample_times_ns=None, noisy=False):
         decisions, _, _ = self.convert(held, [None], NORMAL_FIRST_DECISION, signal, sample_times_ns, noisy)
@@ -326,7 +405,7 @@ class Converter:
         the order's alternation.
         """
         table = plan_table(plans)
-        held = held - self.dither_shift(table.dither_levels)
+        held = held - self.dither_shift(table)
         swapped_first = table.swapped_first
         first, second = PAIR_FIRST_DECISIONS
 
@@ -344,9 +423,11 @@ class Converter:
 
 # Calibration and figures
 
-SETTLE_LSB = 0.25
 PAIR_CYCLES = 32
 NORMAL_CYCLES = 16
+# Weights are frozen every 2^12 pairs to find where the calibration has settled.
+SNAPSHOT_PAIRS = 1 << 12
+SETTLE_DB = 0.5
 
 
 @functools.lru_cache(maxsize=2)
@@ -358,95 +439,87 @@ def pair_times_ns(count):
     return np.arange(count) * PAIR_CYCLES * CLOCK_NS + SAMPLE_NS
 
 
+def frozen(weights, pairs):
+    """A controller frozen at pairs with these accumulator weights, rounded as the freeze does."""
+    drop = controller.WEIGHT_FRACTION - controller.FROZEN_FRACTION
+    wrap = (1 << controller.ACCUMULATOR_BITS) - 1
+    state = controller.Controller(pair_limit=pairs)
+    state.weights = [(((int(w) + (1 << (drop - 1))) >> drop) << drop) & wrap for w in weights]
+    state.pairs = pairs
+    state.frozen = True
+    return state
+
+
 def calibrate(converter, signal, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shift=0.0):
-    """Run the start-up calibration on signal(t_ns); return the frozen controller and settle_pairs."""
-    (state, settle), = calibrate_many([converter], [signal], pairs, noisy, [later_shift])
-    return state, settle
+    """Run the start-up calibration on signal(t_ns); return the frozen controller and its snapshots."""
+    (state, snapshots), = calibrate_many([converter], [signal], pairs, noisy, [later_shift])
+    return state, snapshots
 
 
-def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shifts=None, trace=None,
-                   trace_every=1024):
+def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shifts=None,
+                   snapshot_pairs=SNAPSHOT_PAIRS):
     """Calibrate several converters at once, each on its own signal.
 
     The arithmetic is the controller's (dabsarcal/controller.py), done on every converter
-    together with 64-bit integers. settle_pairs is the number of pairs after which every
-    weight stays within 0.25 LSB of its true value to the freeze, and pairs + 1 when the
-    weights never get there. A list given as trace receives, for each converter, its
-    weight errors in LSB every trace_every pairs.
+    together with 64-bit integers, a converter a column. Returns, for each converter, the
+    frozen controller and its snapshots: (pairs, controller frozen there) every
+    snapshot_pairs pairs from reset, the last one at the freeze.
     """
     plans = _plans(pairs)
     times = pair_times_ns(pairs)
     lanes = len(converters)
     later_shifts = later_shifts or [0.0] * lanes
-    normal = np.empty((pairs, lanes, STEPS), dtype=np.int64)
-    swapped = np.empty((pairs, lanes, STEPS), dtype=np.int64)
-    for lane, (converter, signal) in enumerate(zip(converters, signals)):
-        held = converter.sample(signal, times, noisy)
-        normal[:, lane], swapped[:, lane] = converter.convert_pairs(plans, held, signal, times, noisy, later_shifts[lane])
 
+    # the parts of both values that no weight bears on, for every pair at once
     one = controller.ONE
     lower = np.array([8 * one, 4 * one, 2 * one, one, one // 2], dtype=np.int64)
-    unit = 1 << controller.WEIGHT_FRACTION
-    bound = SETTLE_LSB * unit
+    unary_normal = np.empty((pairs, 5, lanes), dtype=np.int8)
+    unary_swapped = np.empty((pairs, 5, lanes), dtype=np.int8)
+    sixth_swapped = np.empty((pairs, lanes), dtype=np.int64)
+    fixed_normal = np.empty((pairs, lanes), dtype=np.int64)
+    fixed_swapped = np.empty((pairs, lanes), dtype=np.int64)
+    for lane, (converter, signal) in enumerate(zip(converters, signals)):
+        held = converter.sample(signal, times, noisy)
+        normal, swapped = converter.convert_pairs(plans, held, signal, times, noisy, later_shifts[lane])
+        unary_normal[:, :, lane] = normal[:, :5]
+        unary_swapped[:, :, lane] = swapped[:, :5]
+        sixth_swapped[:, lane] = swapped[:, 5]
+        fixed_normal[:, lane] = normal[:, 5:] @ lower
+        fixed_swapped[:, lane] = swapped[:, 6:] @ lower[1:]
+
     wrap = (1 << controller.ACCUMULATOR_BITS) - 1
-    drop = controller.WEIGHT_FRACTION - controller.FROZEN_FRACTION
-    elements = [plan.element for plan in plans]
-    groups = [controller.group_of(element) for element in elements]
+    reference = 8 * one
     low_margin = controller.SKIP_MARGIN - k.CODES // 2
     high_margin = k.CODES // 2 - controller.SKIP_MARGIN
+    weights = np.full((k.UNARY_ELEMENTS, lanes), controller.NOMINAL, dtype=np.int64)
+    sums = np.array([[2 * controller.NOMINAL * len(group)] * lanes for group in k.UNARY_GROUPS], dtype=np.int64)
+    snapshots = [(0, weights.copy())]
+
+    for index, plan in enumerate(plans):
+        element = plan.element
+        group = controller.group_of(element)
+        n, s = unary_normal[index], unary_swapped[index]
+        own = weights[element]
+
+        # both values, the swapped one with the reference for half the element
+        value_normal = (n * sums).sum(axis=0) + fixed_normal[index]
+        value_swapped = ((s * sums).sum(axis=0) + s[group] * (reference - own) + sixth_swapped[index] * own
+                         + fixed_swapped[index])
+
+        # update unless the normal code lies within the margin of either end
+        level = value_normal >> controller.VALUE_FRACTION
+        update = (level >= low_margin) & (level < high_margin)
+        difference = (value_normal - value_swapped) * n[group]
+        changed = np.where(update, (own - (difference >> controller.STEP_SHIFT)) & wrap, own)
+        sums[group] += 2 * (changed - own)
+        weights[element] = changed
+        if (index + 1) % snapshot_pairs == 0 or index + 1 == pairs:
+            snapshots.append((index + 1, weights.copy()))
 
     results = []
-    for lane, converter in enumerate(converters):
-        # the parts of both values that no weight bears on, for every pair at once
-        fixed_normal = (normal[:, lane, 5:] @ lower).tolist()
-        fixed_swapped = (swapped[:, lane, 6:] @ lower[1:]).tolist()
-        unary_normal = normal[:, lane, :5].tolist()
-        unary_swapped = swapped[:, lane, :5].tolist()
-        sixth_swapped = swapped[:, lane, 5].tolist()
-
-        weights = [controller.NOMINAL] * k.UNARY_ELEMENTS
-        sums = [sum(2 * weights[e] for e in group) for group in k.UNARY_GROUPS]
-        target = [round(weight * unit) for weight in converter.true_weights()]
-        outside = {e for e in range(k.UNARY_ELEMENTS) if abs(weights[e] - target[e]) > bound}
-        last_outside = 0 if outside else -1
-        errors = []
-
-        for index in range(pairs):
-            element, group = elements[index], groups[index]
-            n, s = unary_normal[index], unary_swapped[index]
-            own = weights[element]
-
-            # both values, the swapped one with the reference for half the element
-            value_normal = n[0] * sums[0] + n[1] * sums[1] + n[2] * sums[2] + n[3] * sums[3] + n[4] * sums[4] + fixed_normal[index]
-            value_swapped = (s[0] * sums[0] + s[1] * sums[1] + s[2] * sums[2] + s[3] * sums[3] + s[4] * sums[4]
-                             + s[group] * (8 * one - own) + sixth_swapped[index] * own + fixed_swapped[index])
-
-            # update unless the normal code lies within the margin of either end
-            level = value_normal >> controller.VALUE_FRACTION
-            if low_margin <= level < high_margin:
-                difference = value_normal - value_swapped
-                if n[group] < 0:
-                    difference = -difference
-                changed = (own - (difference >> controller.STEP_SHIFT)) & wrap
-                sums[group] += 2 * (changed - own)
-                weights[element] = changed
-                if abs(changed - target[element]) > bound:
-                    outside.add(element)
-                else:
-                    outside.discard(element)
-            if outside:
-                last_outside = index + 1
-            if trace is not None and index % trace_every == 0:
-                errors.append([(w - t) / unit for w, t in zip(weights, target)])
-
-        state = controller.Controller(pair_limit=pairs)
-        state.weights = [(((w + (1 << (drop - 1))) >> drop) << drop) & wrap for w in weights]
-        state.pairs = pairs
-        state.frozen = True
-        never = any(abs(w - t) > bound for w, t in zip(state.weights, target))
-        if trace is not None:
-            trace.append(np.array(errors))
-        results.append((state, pairs + 1 if never else max(last_outside, 0)))
+    for lane in range(lanes):
+        taken = [(count, frozen(every[:, lane], count)) for count, every in snapshots]
+        results.append((taken[-1][1], taken))
     return results
 
 
@@ -459,11 +532,20 @@ def group_errors(state, converter):
     return np.array([errors[list(group)].sum() for group in k.UNARY_GROUPS])
 
 
+def values_of(state, decisions):
+    """Conversion values D in 2^-23 LSB of normal conversions with the controller's weights."""
+    weights = np.array(state.step_weights(), dtype=object)
+    return decisions.astype(object) @ weights
+
+
 def codes_of(state, decisions):
     """Codes of normal conversions with the controller's present weights."""
-    weights = np.array(state.step_weights(), dtype=object)
-    values = decisions.astype(object) @ weights
-    return np.array([controller.code_of(int(value)) for value in values])
+    return np.array([controller.code_of(int(value)) for value in values_of(state, decisions)])
+
+
+def fine_codes_of(state, decisions):
+    """Fine codes, floor(4 D) + 2048, of normal conversions."""
+    return np.array([controller.code_fine_of(int(value)) for value in values_of(state, decisions)])
 
 
 def sine(amplitude_lsb, frequency_hz, phase=0.0):
@@ -479,7 +561,9 @@ SAMPLE_RATE_HZ = 1e9 / (NORMAL_CYCLES * CLOCK_NS)
 RECORD = 4096
 NYQUIST_SHARE = 0.49
 AMPLITUDE_DBFS = -0.5
-DC_LEVELS_LSB = (0.3, 100.3, 400.3, 310.0, -310.0)
+
+# DC levels for calibration, spread over the range and over the place inside an LSB
+DC_LEVELS_LSB = (-440.95, -327.35, -205.75, -96.55, 0.3, 100.3, 163.85, 221.15, 345.55, 452.75)
 
 
 def normal_times_ns(count):
@@ -494,15 +578,39 @@ def test_sine(record=RECORD, share=NYQUIST_SHARE):
 
 
 def convert_record(converter, state, signal, count, noisy=True):
+    """Codes and fine codes of count normal conversions of signal."""
     times = normal_times_ns(count)
     held = converter.sample(signal, times, noisy)
-    return codes_of(state, converter.convert_normal(held, signal, times, noisy))
+    values = values_of(state, converter.convert_normal(held, signal, times, noisy))
+    codes = np.array([controller.code_of(int(value)) for value in values])
+    fine = np.array([controller.code_fine_of(int(value)) for value in values])
+    return codes, fine
 
 
-def sine_figures(converter, state, record=RECORD, share=NYQUIST_SHARE, noisy=True):
+def sine_figures(converter, state, record=RECORD, share=NYQUIST_SHARE, noisy=True, noise_seed=None):
+    """Figures of the test sine on the fine code and on the code: (fine, code).
+
+    noise_seed gives the conversion its own noise, the same for every call with that seed.
+    """
+    if noise_seed is not None:
+        converter.rng = np.random.default_rng(noise_seed)
     signal, signal_bin = test_sine(record, share)
-    codes = measure.check_codes(convert_record(converter, state, signal, record, noisy), record)
-    return measure.sine_figures(codes, signal_bin)
+    codes, fine = convert_record(converter, state, signal, record, noisy)
+    codes = measure.check_codes(codes, record)
+    fine = measure.check_codes(fine, record, controller.FINE_CODES)
+    return measure.sine_figures(fine, signal_bin), measure.sine_figures(codes, signal_bin)
+
+
+def settle_pairs(converter, snapshots, noise_seed, within_db=SETTLE_DB):
+    """Pairs after which weights frozen at any later snapshot convert the sine within within_db
+    of the SNDR at the freeze. Returns the count and the SNDR at each snapshot."""
+    sndr = [sine_figures(converter, state, noise_seed=noise_seed)[0].sndr_db for _, state in snapshots]
+    settled = snapshots[-1][0]
+    for (count, _), value in reversed(list(zip(snapshots, sndr))):
+        if abs(value - sndr[-1]) > within_db:
+            break
+        settled = count
+    return settled, sndr
 
 
 def ramp_linearity(converter, state, per_code=32, noisy=False):
@@ -517,7 +625,7 @@ def ramp_linearity(converter, state, per_code=32, noisy=False):
 
 def with_offset(parameters, seed, sigma_mv):
     """The corner's parameters with a random comparator offset of one mismatch draw."""
-    draw = np.random.default_rng(1000 + seed).standard_normal()
+    draw = stream(seed, OFFSET_STREAM).standard_normal()
     return dataclasses.replace(parameters, offset_mv=parameters.offset_mv + sigma_mv * draw)
 
 
@@ -527,13 +635,14 @@ def corner_inputs(blocks):
     """Parameters and array of the corner that a command bench's environment gives."""
     parameters = Parameters.from_blocks(blocks, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
-        return parameters, array_capacitors(netlist.read())
+        array = array_capacitors(netlist.read())
+    return parameters, with_fraction(array, parameters.fraction_units)
 
 
 def agreement(blocks, ramp_codes, pair_codes):
     """Agreement figures inside a command bench, whose environment gives the corner."""
     parameters, array = corner_inputs(blocks)
-    shift = float(os.environ.get("SIGNOFF_LEVEL_SHIFT_LSB", 0))
+    shift = float(os.environ.get("DABSARCAL_LEVEL_SHIFT_LSB", 0))
     return compare_with_transistors(parameters, ramp_codes, pair_codes, array, shift)
 
 

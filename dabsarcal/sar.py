@@ -4,12 +4,13 @@ import math
 
 from . import constants as k
 
-ELEMENTS = k.UNARY_ELEMENTS + len(k.LOWER_UNITS)
-REFERENCE = range(k.UNARY_ELEMENTS, ELEMENTS)
+REFERENCE = range(k.UNARY_ELEMENTS, k.UNARY_ELEMENTS + len(k.LOWER_UNITS))
+# The fraction element, after the reference, takes part only in the dither.
+FRACTION_UNITS = 0.613
 
 
 def nominal_units():
-    return [float(k.UNARY_UNITS)] * k.UNARY_ELEMENTS + [float(u) for u in k.LOWER_UNITS]
+    return [float(k.UNARY_UNITS)] * k.UNARY_ELEMENTS + [float(u) for u in k.LOWER_UNITS] + [FRACTION_UNITS]
 
 
 def nominal_weights():
@@ -49,22 +50,25 @@ def convert(x, units_p=None, units_n=None, weights=None, swap=None, dither=None,
 
     units_p, units_n: units of each element on each side; weights: the 31 unary pair
     weights the code is computed with; swap: (element, side) for the swapped
-    conversion; dither: {element: bit} held during tracking; offset: comparator
+    conversion; dither: the levels of sides p and n held during tracking (+1 VREF,
+    -1 ground, 0 VCM), 36 each; offset: comparator
     offset in LSB, referred to the input.
     """
     units_p = units_p or nominal_units()
     units_n = units_n or nominal_units()
     weights = weights or nominal_weights()
-    # one unit moved by VREF/2 on one side is one LSB when the side holds 256 units
-    scale = {side: 256.0 / sum(units) for side, units in (("p", units_p), ("n", units_n))}
+    # one unit moved by VREF/2 on one side is one LSB when the side holds its nominal units
+    nominal = sum(nominal_units())
+    scale = {side: nominal / sum(units) for side, units in (("p", units_p), ("n", units_n))}
     units = {"p": units_p, "n": units_n}
 
     # dither returns to VCM after sampling
     residue = x
-    for element, bit in (dither or {}).items():
-        # a set bit holds side p at VREF and side n at ground while tracking
-        level = 1 if bit else -1
-        residue -= level * (units_p[element] * scale["p"] + units_n[element] * scale["n"])
+    if dither is not None:
+        # an element held at VREF on side p lowers the difference when it returns, on side n raises it
+        levels_p, levels_n = dither
+        for element, (level_p, level_n) in enumerate(zip(levels_p, levels_n)):
+            residue -= level_p * units_p[element] * scale["p"] - level_n * units_n[element] * scale["n"]
 
     # successive approximation
     decisions = []

@@ -9,15 +9,15 @@ from dabsarcal import model
 from dabsarcal import sar
 
 
-def lfsr_by_shifts(state):
-    for _ in range(controller.LFSR_STEPS):
-        feedback = ((state >> 22) ^ (state >> 17)) & 1
+def lfsr_by_shifts(state, shifts=controller.LFSR_STEPS):
+    for _ in range(shifts):
+        feedback = ((state >> 30) ^ (state >> 27)) & 1
         state = ((state << 1) | feedback) & ((1 << controller.LFSR_BITS) - 1)
     return state
 
 
 def test_lfsr_matches_one_shift_at_a_time():
-    print("comparing the nine-shift LFSR step with single shifts")
+    print("comparing the pair's LFSR step with 32 single shifts")
     state = controller.LFSR_SEED
     for _ in range(5000):
         assert controller.lfsr_advance(state) == lfsr_by_shifts(state)
@@ -31,7 +31,44 @@ def test_pair_plan_alternates_side_every_pass_and_order_every_two():
     assert [plan.side for plan in firsts] == ["p", "n", "p", "n", "p"]
     assert [plan.swapped_first for plan in firsts] == [False, False, True, True, False]
     assert [plan.element for plan in plans[:33]] == list(range(31)) + [0, 1]
-    assert plans[0].dither == {16: 0, 17: 1, 18: 0, 19: 1, 20: 1, 21: 0, 22: 1, 23: 0, 31: 0}
+
+
+def test_dither_moves_the_sample_over_the_lower_window_and_inside_the_lsb():
+    print("reading the dither of 4096 pairs")
+    converter = model.Converter(model.Parameters(alpha=1.0, fraction_units=0.613), *model.nominal_units())
+    plans = controller.pair_plans(4096)
+    levels_p = np.array([plan.dither[0] for plan in plans])
+    levels_n = np.array([plan.dither[1] for plan in plans])
+    unary = list(k.UNARY_GROUPS[1])
+    assert np.all(levels_p[:, unary] == -levels_n[:, unary])
+    assert set(np.unique(levels_p[:, 31:])) == {-1, 0, 1}
+    assert not np.array_equal(levels_p[:, 31:], levels_n[:, 31:])
+    lower = levels_p[:, 31:35] @ [4, 2, 1, 1] - levels_n[:, 31:35] @ [4, 2, 1, 1]
+    print("lower array shifts", np.unique(lower))
+    assert np.ptp(lower) >= 24 and len(np.unique(lower)) >= 25
+    shift = -converter.dither_shift(model.plan_table(plans))
+    print("shift range", shift.min(), shift.max())
+    assert shift.max() > 100 and shift.min() < -100
+    fractions = np.unique(np.round(shift % 1, 3) % 1)
+    print("places inside an LSB", fractions)
+    assert len(fractions) == 5
+
+
+def test_first_pair_dithers_the_lower_elements_on_both_sides():
+    plan = controller.pair_plans(1)[0]
+    for levels in plan.dither:
+        assert sum(level != 0 for level in levels[31:]) >= 2
+    assert plan.dither[0][31:] != plan.dither[1][31:]
+
+
+def test_fine_code_holds_the_code_in_its_upper_bits():
+    print("comparing fine codes with codes over and beyond the range")
+    one = 1 << controller.VALUE_FRACTION
+    for value in range(-520 * one, 520 * one, one // 8 + 12345):
+        assert controller.code_fine_of(value) >> 2 == controller.code_of(value)
+    assert controller.code_fine_of(0) == 2048
+    assert controller.code_fine_of(one // 4) == 2049
+    assert controller.code_fine_of(-1) == 2047
 
 
 def test_code_centre_gives_its_own_code():
@@ -49,7 +86,7 @@ def test_model_decides_as_the_charge_equations(swap):
     units_p, units_n = model.draw_units(3)
     converter = model.Converter(model.Parameters(alpha=1.0), units_p, units_n)
     levels = np.linspace(-500.3, 500.7, 41)
-    dither = {16: 1, 17: 0, 18: 1, 19: 1, 20: 0, 21: 0, 22: 1, 23: 0, 31: 1}
+    dither = controller.pair_plans(3)[2].dither
     if swap is None:
         decisions = converter.convert_normal(levels)
         expected = [sar.convert(x, list(units_p), list(units_n))[2] for x in levels]
@@ -80,7 +117,7 @@ def test_freeze_rounds_to_twelve_fraction_bits():
 
 
 def test_pairs_near_the_ends_make_no_update():
-    # The first pair's dither adds 8 LSB to the held value.
+    # The first pair's dither adds 2 LSB to the held value.
     print("calibrating element 0 on pairs that end near either end")
     for level, moves in ((-505.0, False), (-490.0, True), (480.0, True), (500.0, False)):
         units_p, units_n = model.nominal_units()
@@ -89,18 +126,21 @@ def test_pairs_near_the_ends_make_no_update():
         state = controller.Controller()
         plan = state.next_pair()
         normal, swapped = converter.convert_pairs([plan], np.array([level]))
-        code, _ = state.calibrate(plan, normal[0].tolist(), swapped[0].tolist())
+        code, *_ = state.calibrate(plan, normal[0].tolist(), swapped[0].tolist())
         assert (state.weights[0] != controller.NOMINAL) == moves, (level, code)
 
 
 def test_agreement_with_the_model_itself_is_exact():
     print("feeding the model's own codes back as transistor codes")
     parameters = model.Parameters()
-    figures = model.compare_with_transistors(parameters, [64, 192, 258, 509, 514, 765, 832, 960], (609, 617))
+    first = model.compare_with_transistors(parameters, [64, 192, 258, 509, 514, 765, 832, 960], (0, 0))
+    pair = (first["model_pair_normal_code"], first["model_pair_swapped_code"])
+    print("model pair codes", pair)
+    figures = model.compare_with_transistors(parameters, [64, 192, 258, 509, 514, 765, 832, 960], pair)
     assert figures["model_ramp_difference_lsb"] == 0
     assert figures["model_pair_difference_lsb"] == 0
     assert figures["model_pair_normal_code"] - figures["model_pair_swapped_code"] == -8
-    shifted = model.compare_with_transistors(parameters, [64, 192, 258, 511, 514, 765, 832, 960], (609, 619))
+    shifted = model.compare_with_transistors(parameters, [64, 192, 258, 511, 514, 765, 832, 960], (pair[0], pair[1] + 2))
     assert shifted["model_ramp_difference_lsb"] == 2
     assert shifted["model_pair_difference_lsb"] == 2
 
@@ -134,8 +174,9 @@ def test_array_is_read_from_the_netlist():
     with open("circuits/cap_array.spice") as netlist:
         text = netlist.read()
     array = model.array_capacitors(text)
-    assert [len(element) for element in array] == [8] * 31 + [4, 2, 1, 1]
-    assert all(size == pytest.approx(1.0) for element in array for size in element)
+    assert [len(element) for element in array] == [8] * 31 + [4, 2, 1, 1, 1]
+    assert all(size == pytest.approx(1.0) for element in array[:35] for size in element)
+    assert array[35][0] == pytest.approx(model.FRACTION_UNITS)
     slipped = text.replace("xe32u1 top b32", "xe32u1 top b33")
     assert [len(element) for element in model.array_capacitors(slipped)][31:] == [4, 1, 2, 1]
     with pytest.raises(ValueError, match="no cap_array"):
