@@ -33,9 +33,13 @@ LFSR_SEED = 0x5A5A5A5A
 LFSR_BITS = 31
 LFSR_TAPS = (30, 27)
 LFSR_STEPS = 32
+
+# Elements 16 to 23 take lfsr[7:0], complementary on the two sides. Elements 31 to 35
+# take two bits each, lfsr[17:8] on side p and lfsr[27:18] on side n.
 COMPLEMENTARY_ELEMENTS = tuple(k.UNARY_GROUPS[1])
 INDEPENDENT_ELEMENTS = tuple(range(k.UNARY_ELEMENTS, ELEMENTS_PER_SIDE))
-INDEPENDENT_FIRST_BIT = {"p": len(COMPLEMENTARY_ELEMENTS), "n": len(COMPLEMENTARY_ELEMENTS) + 2 * len(INDEPENDENT_ELEMENTS)}
+INDEPENDENT_BITS = 2 * len(INDEPENDENT_ELEMENTS)
+INDEPENDENT_FIRST_BIT = {"p": len(COMPLEMENTARY_ELEMENTS), "n": len(COMPLEMENTARY_ELEMENTS) + INDEPENDENT_BITS}
 
 
 def lfsr_shift(state, steps):
@@ -52,7 +56,11 @@ def lfsr_shift(state, steps):
 
 
 def lfsr_advance(state):
-    """The 32 shifts of one pair, in two halves of 16."""
+    """The 32 shifts of one pair, in two blocks of 16.
+
+    A calibration of 2^18 pairs takes 2^23 shifts, which one at a time would take
+    longer than the rest of pair_plans.
+    """
     return lfsr_shift(lfsr_shift(state, LFSR_STEPS // 2), LFSR_STEPS // 2)
 
 
@@ -64,9 +72,10 @@ def _complementary_levels(sign):
 def _independent_levels():
     """Levels of elements 31 to 35 for each ten LFSR bits: a pair (a, b) gives a - b."""
     count = len(INDEPENDENT_ELEMENTS)
-    return [tuple((bits >> 2 * i & 1) - (bits >> 2 * i + 1 & 1) for i in range(count)) for bits in range(1 << 2 * count)]
+    return [tuple((bits >> 2 * i & 1) - (bits >> 2 * i + 1 & 1) for i in range(count)) for bits in range(1 << INDEPENDENT_BITS)]
 
 
+# Look the levels up in tables, so that the plans of a whole calibration take seconds.
 _LEVELS_COMPLEMENTARY = {"p": _complementary_levels(1), "n": _complementary_levels(-1)}
 _LEVELS_INDEPENDENT = _independent_levels()
 _LEVELS_LEADING = (0,) * COMPLEMENTARY_ELEMENTS[0]
@@ -76,7 +85,7 @@ _LEVELS_BETWEEN = (0,) * (INDEPENDENT_ELEMENTS[0] - COMPLEMENTARY_ELEMENTS[-1] -
 def dither_levels(lfsr):
     """Levels (+1 VREF, 0 VCM, -1 ground) of the 36 elements of sides p and n while a pair tracks."""
     byte = lfsr & 0xFF
-    mask = (1 << 2 * len(INDEPENDENT_ELEMENTS)) - 1
+    mask = (1 << INDEPENDENT_BITS) - 1
     return tuple(
         _LEVELS_LEADING + _LEVELS_COMPLEMENTARY[side][byte] + _LEVELS_BETWEEN
         + _LEVELS_INDEPENDENT[lfsr >> INDEPENDENT_FIRST_BIT[side] & mask]

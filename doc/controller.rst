@@ -3,6 +3,8 @@ SAR controller
 
 The controller (``rtl/sar_controller.sv``) runs from one 32 MHz clock. A normal frame of 16 cycles samples the input and converts it with ten comparisons. A calibration pair of 32 cycles converts the same sample twice, once normally and once with one unary element exchanged for the lower array, and then moves that element's weight so that the two conversions agree. Every code is computed from 31 pair weights that the controller holds. ``dabsarcal/controller.py`` computes the same arithmetic bit for bit and is the reference for the RTL.
 
+Each side of the array has 36 elements, each with its own three-level driver. Elements 0 to 30 are the unary elements of 8 units, 31 is the 4C, 32 the 2C, 33 the C and 34 the termination C. Element 35 is a fraction element of about 0.61 unit. It never takes part in a conversion and is moved only by the dither while a calibration pair tracks.
+
 Ports
 -----
 
@@ -37,15 +39,18 @@ Ports
    * - comp_clk
      - out
      - The comparator evaluates while it is high. It is clk gated by a falling-edge flip-flop.
-   * - hi[69:0], lo[69:0]
+   * - hi[71:0], lo[71:0]
      - out
-     - Element drives, 0 to 34 on side p and 35 to 69 on side n. hi selects VREF, lo selects ground, neither selects VCM.
+     - Element drives. Bits 0 to 35 drive elements 0 to 35 of side p, and bits 36 to 71 elements 0 to 35 of side n. hi selects VREF, lo selects ground, neither selects VCM.
    * - code[9:0]
      - out
      - Conversion result, floor(D) + 512 clipped to 0 and 1023.
+   * - code_fine[11:0]
+     - out
+     - Fine result, floor(4 D) + 2048 clipped to 0 and 4095. It changes with ``code`` in every frame, and its upper ten bits always equal ``code``, at both clips too.
    * - valid
      - out
-     - High for one cycle with each new code.
+     - High for one cycle with each new code and fine code.
    * - swapped
      - out
      - High with the swapped code of a calibration pair.
@@ -77,8 +82,11 @@ Number formats
    * - Pair count
      - unsigned, 19 bits
      - 0
+   * - Dither LFSR
+     - 31 bits
+     - 0x5A5A5A5A
 
-D is the sum of each decision (+1 or -1) times the weight of its step. In a normal conversion the first five steps weigh the sums of the pair weights of the unary groups (16, 8, 4, 2 and 1 elements), and the next five weigh 8, 4, 2, 1 and 0.5 LSB. In the swapped conversion the group that holds element j weighs W_j/2 + 8 in place of W_j, the sixth step weighs W_j/2, and the next four weigh 4, 2, 1 and 0.5 LSB. Half weights are exact because D carries one more fraction bit than the weights.
+D is the sum of each decision (+1 or -1) times the weight of its step. In the units of D, ``code_fine`` is (D >>> 21) + 2048 and ``code`` is (D >>> 23) + 512, each clipped, so the controller registers only the fine code and takes ``code`` from its upper ten bits. In a normal conversion the first five steps weigh the sums of the pair weights of the unary groups (16, 8, 4, 2 and 1 elements), and the next five weigh 8, 4, 2, 1 and 0.5 LSB. In the swapped conversion the group that holds element j weighs W_j/2 + 8 in place of W_j, the sixth step weighs W_j/2, and the next four weigh 4, 2, 1 and 0.5 LSB. Half weights are exact because D carries one more fraction bit than the weights.
 
 The weight of the next step is formed a cycle ahead into a register, because it depends only on the weights and the step. At the falling edge, only the add or subtract of that one register waits for q.
 
@@ -141,15 +149,54 @@ Hold ``calibrate`` high from reset. Every frame is then a calibration pair until
 - The element under test is n mod 31, and the pass number is n div 31.
 - The element is exchanged on side p in even passes and on side n in odd passes.
 - The swapped conversion comes first when bit 1 of the pass number is set (passes 2, 3, 6, 7 and so on), so the order changes every two passes. A droop of the held sample between the two conversions then cancels over four passes on either side.
-- While the pair tracks, the eight elements 16 to 23 and the 4C pair take bits 0 to 8 of a 23-bit LFSR (taps 23 and 18, seed 0x5A5A5A, advanced 9 steps after each pair). A set bit holds side p at VREF and side n at ground, and a clear bit the opposite. The dither returns to VCM before the first comparison.
+- While the pair tracks, some elements are held off VCM by the dither (see below). They return to VCM before the first comparison.
 
 After both conversions, if the normal code is at least 16 and below 1008, the weight of the element under test is updated at the rising edge in cycle 29:
 
 W_j <= W_j - floor(d_j * (D_normal - D_swapped) / 2^11)
 
-with D in units of 2^-23 LSB and W_j in units of 2^-22 LSB, so the step size is 2^-10. d_j is the normal conversion's decision at the unary step that holds element j. The result wraps to 31 bits. A pair whose normal code is below 16 or at least 1008 makes no update, but it is counted and advances the LFSR all the same.
+with D in units of 2^-23 LSB and W_j in units of 2^-22 LSB, so the step size is 2^-10. d_j is the normal conversion's decision at the unary step that holds element j. The result wraps to 31 bits. A pair whose normal code is below 16 or at least 1008 makes no update, but it is counted all the same.
 
 The pair count is compared with the limit at every frame end. At the frame end where the count reaches the limit, ``frozen`` goes high and no further pair starts until reset, whatever ``calibrate`` does. Every weight is then rounded to 12 fraction bits, W <= floor((W + 2^9) / 2^10) * 2^10 in units of 2^-22 LSB, wrapped to 31 bits. The ring turns once round in the next 31 cycles, and each turn takes the low ten bits of the weight at place 0, read as a signed number, off that weight and off its group sum, which is the same rounding. The frame that follows holds at cycle 0 through these 31 cycles, so its tracking phase lasts 31 cycles longer and its code comes 31 cycles late. Because the test is made at every frame end, a limit loaded at or below the present count freezes the weights at the next frame end.
+
+Dither
+------
+
+The dither moves the sampled charge from pair to pair, so that the same input gives different decisions in different pairs. It is applied at the rising edge in cycle 0 of a pair and removed at the rising edge in cycle 4, before the first comparison. Both conversions of the pair therefore see the same shift of the held input, and nothing else in the calibration changes.
+
+The levels come from a 31-bit LFSR ``s`` with the polynomial x^31 + x^28 + 1, which is maximal. At each step it shifts up by one place, and s[30] XOR s[27] enters at bit 0. It steps at every falling edge of a calibration frame, 32 times a pair, and never in normal frames or while the weights are rounded at the freeze. At the rising edge in cycle 0 of pair n after reset, it holds the seed 0x5A5A5A5A stepped 32n times.
+
+Elements 16 to 23 are set complementary on the two sides, as the bits of ``s[7:0]``. The lower elements 31 to 34 and the fraction element 35 are set independently on each side, each to one of three levels from two bits a and b: VREF when only a is set, ground when only b is set, and VCM when both or neither are set (hi = a AND NOT b, lo = b AND NOT a). Every other element stays at VCM. The dither uses 28 bits of the LFSR:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Element
+     - Side p
+     - Side n
+   * - 16 + i, i = 0 to 7
+     - VREF if s[i] is set, else ground
+     - ground if s[i] is set, else VREF
+   * - 31 (4C)
+     - a = s[8], b = s[9]
+     - a = s[18], b = s[19]
+   * - 32 (2C)
+     - a = s[10], b = s[11]
+     - a = s[20], b = s[21]
+   * - 33 (C)
+     - a = s[12], b = s[13]
+     - a = s[22], b = s[23]
+   * - 34 (termination)
+     - a = s[14], b = s[15]
+     - a = s[24], b = s[25]
+   * - 35 (fraction)
+     - a = s[16], b = s[17]
+     - a = s[26], b = s[27]
+
+Because the lower elements move independently on the two sides and the fraction element is 0.61 unit, the shift of the held input is no multiple of a unit. With the seed, the first pair after reset holds elements 31 to 35 of side p at ground, ground, VREF, VREF and ground, and those of side n at ground, VREF, VREF, ground and ground. Its elements 16 to 23 hold side p at VREF on 17, 19, 20 and 22.
+
+In ``dabsarcal/controller.py`` the dither of a pair is ``Pair.dither``, two tuples (sides p and n) of the 36 levels held while the pair tracks, each +1 (VREF), 0 (VCM) or -1 (ground). ``lfsr_advance`` takes the 32 steps of one pair in two blocks of 16, because after j steps the taps still hold bits of the old state as long as j is at most 27.
 
 Frame timing
 ------------
@@ -168,10 +215,13 @@ Cycle n of a frame begins at the falling edge that loads it.
    * - dither applied
      - none
      - from the rising edge in cycle 0 to the rising edge in cycle 4
+   * - LFSR steps
+     - none
+     - at every falling edge, 32 a pair
    * - comparisons (comp_clk high)
      - second half of cycles 4 to 13
      - second half of cycles 5 to 14 and 18 to 27
-   * - code and valid
+   * - code, code_fine and valid
      - from the falling edge that starts cycle 15
      - normal code from the start of cycle 29, swapped code from the start of cycle 31
    * - frame end (calibrate and the pair limit are tested)
@@ -186,9 +236,9 @@ A step that follows a decision changes hi and lo at the falling edge that takes 
 Verification
 ------------
 
-``tests/test_rtl.py`` runs ``tests/rtl/tb_sar_controller.sv`` in Icarus. It checks the reset state, the code centres on a nominal array, a pair with four extra units on element 0, the rise of that element's weight after the pair, a fresh dither in the next pair, and a freeze by a limit loaded below the pair count. It also runs the d_cosim wrapper in ngspice.
+``tests/test_rtl.py`` runs ``tests/rtl/tb_sar_controller.sv`` in Icarus. It checks the reset state, the code centres and fine codes on a nominal array, a pair with four extra units on element 0, the rise of that element's weight after the pair, a fresh dither in the next pair, a freeze by a limit loaded below the pair count, and both clips of ``code`` and ``code_fine`` with every weight raised to 20 LSB. At every code it requires the upper ten bits of ``code_fine`` to equal ``code``. It also runs the d_cosim wrapper in ngspice, where one conversion must give code 682 and fine code 2730.
 
-The same file runs ``tests/rtl/tb_random_decisions.sv``, in which the comparator answers from a fixed-seed random sequence. Three normal frames are followed by 70 pairs and six frames on frozen weights. The test replays the recorded decisions of every frame through ``dabsarcal/controller.py`` and requires the same codes, the same weights at the start of every frame and at the end, the freeze and the pair count. Random decisions make the two conversions of a pair differ widely and often in sign, which the logic bench rarely does, so this test covers the sign of the pair difference.
+The same file runs ``tests/rtl/tb_random_decisions.sv``, in which the comparator answers from a fixed-seed random sequence. Three normal frames are followed by 70 pairs and six frames on frozen weights. The test replays the recorded decisions of every frame through ``dabsarcal/controller.py`` and requires the same codes and fine codes, the same weights at the start of every frame and at the end, the freeze and the pair count. Random decisions make the two conversions of a pair differ widely and often in sign, which the logic bench rarely does, so this test covers the sign of the pair difference.
 
 The logic bench compares the RTL with ``dabsarcal/controller.py`` bit for bit. Run it from the project root:
 
@@ -196,9 +246,9 @@ The logic bench compares the RTL with ``dabsarcal/controller.py`` bit for bit. R
 
    SIGNOFF_DIR=build/logic python3 -m dabsarcal.logic_bench
 
-Its files go to ``$SIGNOFF_DIR`` (``build/logic`` if unset). It draws both arrays with 3 % random mismatch on every unit capacitor (seed 1021) and writes them, in thousandths of a unit, with the inputs, in thousandths of an LSB, for ``benches/logic_tb.sv``. The input is a sine of 505 LSB amplitude, one sample a frame. Six normal frames at the reset weights are followed by 124 pairs (four passes, so that both sides and both orders occur) with the pair limit loaded to 124 in the first frame, and then by 40 normal frames on frozen weights with ``calibrate`` still high. The later conversion of each pair sees the held input 0.25 LSB lower, so that a wrong order changes the codes. Eight pairs have their input placed so that the normal code is 15, 16, 1007 or 1008 while the two conversions differ, which tests both skip limits.
+Its files go to ``$SIGNOFF_DIR`` (``build/logic`` if unset). It draws both arrays with 3 % random mismatch on every unit capacitor and on the fraction element of 0.61 unit (seed 1021) and writes them, in thousandths of a unit, with the inputs, in thousandths of an LSB, for ``benches/logic_tb.sv``. The input is a sine of 505 LSB amplitude, one sample a frame. Six normal frames at the reset weights are followed by 124 pairs (four passes, so that both sides and both orders occur) with the pair limit loaded to 124 in the first frame, and then by 40 normal frames on frozen weights with ``calibrate`` still high. The later conversion of each pair sees the held input 0.25 LSB lower, so that a wrong order changes the codes. Eight pairs have their input placed so that the normal code is 15, 16, 1007 or 1008 while the two conversions differ, which tests both skip limits.
 
-The testbench's comparator decides from ``hi``, ``lo`` and the drawn capacitors, as the charge on the two arrays. The Python side converts each sample with the same integer charge model and the drive plan of ``dabsarcal/sar.py``, and computes the codes and weights with ``dabsarcal/controller.py``. The bench prints each mismatch and then ``failures``, the number of mismatching codes, of elements whose weight differs in any frame (the weights are compared at the start of every frame and at the end), of a wrong freeze flag or pair count, and one more for a missing or unreadable result. A second testbench, ``benches/logic_reset_tb.sv``, drives every input during reset, releases it, resets again in the middle of a pair, and prints as ``unknown_outputs`` the number of output bits that were X or Z at any check, from 1 ns into each reset to 1 ns after the fourth clock edge after its release. The bench exits non-zero if Icarus or any other step fails to run.
+The testbench's comparator decides from ``hi``, ``lo`` and the drawn capacitors, as the charge on the two arrays, with one unit of the nominal array (256.61 units a side) worth one LSB. The Python side converts each sample with the same integer charge model and the drive plan of ``dabsarcal/sar.py``, and computes the codes, fine codes and weights with ``dabsarcal/controller.py``. At the end of tracking in every frame the testbench records the level of each of the 72 elements, which must equal ``Pair.dither`` in a pair and VCM otherwise, and at the first comparison of every conversion it requires every element at VCM. The bench prints each mismatch and then ``failures``, the number of mismatching codes (a code and its fine code count once), of elements whose weight differs in any frame (the weights are compared at the start of every frame and at the end), one for held levels that differ in any frame, one for any conversion that starts with an element off VCM, one for a wrong freeze flag or pair count, and one more for a missing or unreadable result. A second testbench, ``benches/logic_reset_tb.sv``, drives every input during reset, releases it, resets again in the middle of a pair, and prints as ``unknown_outputs`` the number of output bits that were X or Z at any check, from 1 ns into each reset to 1 ns after the fourth clock edge after its release. The bench exits non-zero if Icarus or any other step fails to run.
 
 The last run of the bench, on commit ea0ecd7, printed:
 

@@ -1,14 +1,14 @@
 Controller flow
 ===============
 
-The SAR controller (``rtl/sar_controller.sv``) is taken from SystemVerilog to a routed layout by the OpenROAD-flow-scripts flow that comes with the PDK (``$FLOW_HOME``, platform ihp-sg13g2, library sg13g2_stdcell). The flow itself is used as installed. Everything that belongs to the controller lies in ``flow/``: the design configuration ``config.mk``, the constraints ``sar_controller.sdc``, four small Tcl hooks, the timing script ``final_timing.tcl`` and the driver ``run.sh``.
+The SAR controller (``rtl/sar_controller.sv``) is taken from SystemVerilog to a routed layout by the OpenROAD-flow-scripts flow that comes with the PDK (``$FLOW_HOME``, platform ihp-sg13g2, library sg13g2_stdcell). The flow itself is used as installed. Everything that belongs to the controller lies in ``flow/``: the design configuration ``config.mk``, the constraints ``sar_controller.sdc``, four small Tcl hooks, the timing scripts ``final_timing.tcl`` and ``worst_paths.tcl``, and the driver ``run.sh``.
 
 Running the flow
 ----------------
 
 ``make flow`` runs the whole flow into ``build/flow``. You can also call ``flow/run.sh BUILD`` with a folder of your own. Without an argument the script uses ``$SIGNOFF_DIR`` when it is set, and ``build/flow`` otherwise. The script empties the flow's folders in the build folder (``logs``, ``objects``, ``reports``, ``results``), because the flow does not notice a change to ``config.mk``. It then runs ``$FLOW_HOME/Makefile`` with ``DESIGN_CONFIG=flow/config.mk`` and ``WORK_HOME`` in the build folder on ``NUM_CORES`` threads (2 unless you set it), and prints each stage as it starts. The flow's output goes to ``flow.log``, and the run time measured by ``/usr/bin/time -v`` to ``time.txt``.
 
-When the flow has finished, the script prints the figures below, each as ``name = number``. It stops with status 1 and an error, and prints no figure, when a step fails, a result is missing or a figure can't be read.
+When the flow has finished, the script prints the figures below, each as ``name = number``. It stops with status 1 and an error, and prints no figure, when a step fails, a result or the router's report is missing, or a figure can't be read.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ When the flow has finished, the script prints the figures below, each as ``name 
    * - Figure
      - Source
    * - route_violations
-     - Violations after the last pass of the detailed router, from ``5_2_route.log``. The count must equal the number of violations listed in ``5_route_drc.rpt``.
+     - Violations after the last pass of the detailed router, from ``5_2_route.log``. The count must equal the number of violations listed in ``5_route_drc.rpt``, which the router writes empty when the routing is clean.
    * - setup_slack_slow_ns
      - Worst setup slack (``report_worst_slack -max``) at the slow corner
    * - hold_slack_slow_ns
@@ -109,7 +109,7 @@ Port budgets count from the mean arrival of ``clk`` at the registers once the tr
    * - ``q``
      - 0 to 5 ns after ``comp_clk`` rises at its port
      - The comparator decides within 3 ns for a 1 mV input. The rest covers its clock buffer and smaller inputs. The delay of ``comp_clk`` thus comes out of the budget of ``q``. The comparator's SR latch holds ``q`` while ``comp_clk`` is low.
-   * - ``hi[69:0]``, ``lo[69:0]``
+   * - ``hi[71:0]``, ``lo[71:0]``
      - 1.6 ns after the edge that launches them, at least 0
      - Each output delay is the period less 1.6 ns, once against the falling edge and once against the rising edge. A path from the falling edge that takes longer than 1.6 ns therefore fails setup. The rising-edge registers (``park``, dither) are held to the same budget after the rising edge. Two false paths keep a path from one edge off the budget of the other edge, which lies half a period later.
    * - ``sample``
@@ -118,18 +118,18 @@ Port budgets count from the mean arrival of ``clk`` at the registers once the tr
    * - ``comp_clk``
      - Clock gating checks at the port
      - ``comp_clk`` is ``clk`` gated by ``compare_enable``. The gate drives no register in the block, so OpenSTA infers no gating check for it. Output delays of 0 against ``clk`` as it arrives at ``comp_clk`` make these checks. They require the enable to settle before the rising edge and to hold until after the falling edge. A false path from the ``clk`` port to ``comp_clk`` keeps the clock itself out of them.
-   * - ``code[9:0]``, ``valid``, ``swapped``, ``calibrating`` and every other output
+   * - ``code[9:0]``, ``code_fine[11:0]``, ``valid``, ``swapped``, ``calibrating`` and every other output
      - 0 to 6.25 ns before the next rising edge
      - The SoC side is taken to capture on the rising edge.
 
 Because ``q`` and ``comp_clk`` refer to the ``comp_clk`` port, which the clock reaches only through the tree, the SDC names that reference pin only once the tree is built. OpenSTA can crash after a delay with a reference pin has been replaced, so the SDC never replaces one.
 
-At the slow corner ``comp_clk`` rises at its port 0.66 ns after the clock edge, and the registers' mean clock arrival is 1.43 ns (0.70 ns before the calibration logic, whose 1,126 ring registers now make up three quarters of the registers and set the mean). The converter bench delays ``comp_clk`` by 0.2 ns and ``hi`` and ``lo`` by 1.6 ns. Within their budget the drivers could therefore get up to about 0.96 ns less time to settle than in that bench. In the layout below the latest ``hi`` or ``lo`` launched by a falling edge arrives 2.30 ns after the edge, 0.24 ns less than in the bench, as before the calibration logic.
+In the layout below, at the slow corner, ``comp_clk`` rises at its port 0.62 ns after the clock edge, and the registers' mean clock arrival is 1.41 ns (0.70 ns before the calibration logic, whose 1,126 ring registers make up three quarters of the registers and set the mean). The converter bench delays ``comp_clk`` by 0.2 ns and ``hi`` and ``lo`` by 1.6 ns. Within their budget the drivers could therefore get up to about 0.99 ns less time to settle than in that bench. The latest ``hi`` or ``lo`` launched by a falling edge arrives 2.29 ns after the edge, which leaves the drivers 0.27 ns less than in the bench.
 
 Results
 -------
 
-The figures below come from ``make flow`` on commit ea0ecd7.
+The figures below come from ``make flow`` on commit e6970a6, the controller with 36 elements a side, ``code_fine`` and the dither of the 31-bit LFSR.
 
 .. list-table::
    :header-rows: 1
@@ -139,15 +139,24 @@ The figures below come from ``make flow`` on commit ea0ecd7.
    * - route_violations
      - 0
    * - setup_slack_slow_ns
-     - 0.0934
+     - 0.0846
    * - hold_slack_slow_ns
-     - 0.2222
+     - 0.2264
    * - setup_slack_fast_ns
-     - 0.9728
+     - 0.9675
    * - hold_slack_fast_ns
-     - 0.0935
+     - 0.0953
 
-The worst setup path at both corners runs from ``park`` (a rising-edge register) through its buffer tree to ``lo[33]``, within the 1.6 ns budget. The worst hold path at both corners is a shift between two registers of the weight ring. The worst path of each kind at either corner is listed below.
+The worst setup path at both corners runs from ``park`` (a rising-edge register) through its buffer tree to ``hi[49]``, within the 1.6 ns budget, as before the fraction element and the new dither. The worst hold path at both corners is a shift between two registers of the weight ring. The new logic is on neither. The LFSR reaches ``hi`` and ``lo`` only through the dither registers, which are clocked on the rising edge half a cycle after the LFSR steps, and ``code_fine`` is a register on an output with the SoC budget.
+
+The worst path of each kind at either corner is listed below. ``flow/worst_paths.tcl`` prints them from the same files and settings as ``final_timing.tcl``:
+
+.. code-block:: sh
+
+   base=build/flow/results/ihp-sg13g2/sar_controller/base
+   TIMING_LIB=$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+   TIMING_ODB=$base/6_final.odb TIMING_SDC=$base/6_final.sdc TIMING_SPEF=$base/6_final.spef \
+     openroad -no_init -no_splash -exit flow/worst_paths.tcl
 
 .. list-table::
    :header-rows: 1
@@ -156,38 +165,43 @@ The worst setup path at both corners runs from ``park`` (a rising-edge register)
      - Slow (ns)
      - Fast (ns)
    * - ``hi``, ``lo`` from the falling edge, setup
-     - 0.728
-     - 1.236
+     - 0.723
+     - 1.238
    * - ``hi``, ``lo`` from the rising edge, setup
-     - 0.093
-     - 0.973
+     - 0.085
+     - 0.967
    * - ``hi``, ``lo``, hold
-     - 0.501
-     - 0.212
+     - 0.459
+     - 0.197
    * - ``q``, setup
-     - 4.278
-     - 8.041
+     - 4.842
+     - 8.282
    * - ``comp_clk`` gate, setup
-     - 14.195
-     - 14.997
+     - 14.176
+     - 14.982
    * - ``comp_clk`` gate, hold
-     - 1.292
-     - 0.568
+     - 1.309
+     - 0.581
    * - register to register, setup
-     - 6.439
-     - 11.845
+     - 5.592
+     - 11.456
    * - register to register, hold
-     - 0.222
-     - 0.094
+     - 0.226
+     - 0.095
+   * - ``code``, ``code_fine``, setup
+     - 8.688
+     - 9.077
 
-The register-to-register setup paths that remain are the half-cycle paths between the falling-edge registers and the ring, which is clocked on the rising edge. The clock reaches the registers between 1.15 ns and 1.44 ns after the edge at the slow corner, and between 0.52 ns and 0.64 ns at the fast corner, the ring's tree included.
+The least hold slack of ``hi`` and ``lo`` is on the fraction element (``lo[35]`` at the slow corner, ``hi[35]`` at the fast one), whose outputs come straight from a dither register through the port buffer. The register-to-register setup paths that remain are the half-cycle paths between the falling-edge registers and the ring, which is clocked on the rising edge. The clock reaches the registers between 1.15 ns and 1.42 ns after the edge at the slow corner, and between 0.51 ns and 0.64 ns at the fast corner, the ring's tree included.
 
-The routed block has 7055 cells: 1518 registers, 372 clock inverters, 363 cells of the clock trees, 178 port buffers, 1101 buffers from synthesis and timing repair, 38 hold delay cells and 3485 logic gates. They take 138546 um2 on a die of 605.7 um by 605.7 um. Every falling-edge register has a clock inverter of its own, because the library has no register clocked on the falling edge.
+The routed block has 7370 cells, fill excluded: 1546 registers, 477 clock inverters, 392 clock buffers, 631 buffers, 782 buffers from timing repair, 161 inverters, 3379 other logic gates and 2 antenna diodes, by the cell type report in ``6_report.log``. They take 142242 um2 on a die of 610.7 um by 610.7 um. Every falling-edge register has a clock inverter of its own, because the library has no register clocked on the falling edge. On commit ea0ecd7, before the fraction element and the new dither, the block had 1518 registers on a die of 605.7 um by 605.7 um.
 
 Run time
 --------
 
-The ``make flow`` above took 6 min 15 s and 574 s of CPU time (541 s user, 34 s system) on 2 threads. Detailed routing took 326 s of it, global routing 53 s, clock tree synthesis with the repair after it 44 s, placement 34 s, synthesis 24 s, the final report 19 s, fill and the GDS merge 10 s and the floorplan 8 s. The other 56 s went to the flow's own steps between the stages. The detailed router made three passes (1414, 56 and 28 violations left, then none), and each of the first two took over 100 s.
+The ``make flow`` above took 4 min 12 s and 393 s of CPU time (362 s user, 31 s system) on 2 threads. Detailed routing took 227 s of it, clock tree synthesis with the repair after it 32 s, global routing 31 s, placement 21 s, synthesis 14 s, the final report 12 s, fill and the GDS merge 6 s and the floorplan 5 s. The other 45 s went to the flow's own steps between the stages. The detailed router left 1447, 77, 28, 1 and 1 violations after its first five passes and none after the sixth. Global routing inserted two antenna diodes, and the detailed router found no antenna violation after it, so it did not route again. No setting was changed for the new logic.
+
+On commit ea0ecd7, before the fraction element and the new dither, the same command took 6 min 15 s and 574 s of CPU time, 326 s of it in detailed routing, whose first two passes left 1414 and 56 violations. Runs of the same commit differ by a few tens of seconds (see below).
 
 With the ring already in the RTL and the settings of commit 568c18f, the flow first took 1124 s. The trial runs below were made on this machine while the settings were chosen. Each changes the settings of the run above it, except where stated, and the RTL stayed the same until the last one, which added the ``clock_gate`` module.
 

@@ -158,6 +158,8 @@ module tb_sar_controller;
     value = code;
     was_swapped = swapped;
     was_calibrating = calibrating;
+    if (code_fine[11:2] !== code)
+      fail($sformatf("fine code %0d does not hold code %0d", code_fine, code));
   endtask
 
   function automatic real code_centre(input int value);
@@ -224,15 +226,18 @@ module tb_sar_controller;
     else
       $display("  nominal pair, element 0, side p: normal %0d, swapped %0d", normal_code, swapped_code);
 
-    // nominal array at code centres
+    // Convert code centres on the nominal array. D lies half an LSB above floor(vin), so
+    // the fine code is 4 * code + 2.
     $display("code-centre test");
     foreach (centre_codes[i]) begin
       vin = code_centre(centre_codes[i]);
       next_code(value, was_swapped, was_calibrating);
       if (value !== 10'(centre_codes[i]) || was_swapped || was_calibrating)
         fail($sformatf("code centre %0d gave %0d", centre_codes[i], value));
+      else if (code_fine !== 12'(4 * centre_codes[i] + 2))
+        fail($sformatf("code centre %0d gave fine code %0d", centre_codes[i], code_fine));
       else
-        $display("  code %4d -> %4d", centre_codes[i], value);
+        $display("  code %4d -> %4d, fine %4d", centre_codes[i], value, code_fine);
     end
 
     // Element 0 of side p carries 4 extra units (12 in all), so a side p unit is worth
@@ -317,6 +322,26 @@ module tb_sar_controller;
     end
     calibrate = 1'b0;
     $display("  frozen, weight 0 at %0.6f LSB, no pair in three requests", real'(dut.weight[0]) / 2.0 ** 22);
+
+    // Raise every weight to 20 LSB between two frames, so that D reaches +-635.5 LSB and
+    // both codes clip. The ring does not turn in normal frames.
+    $display("clip test");
+    for (int e = 0; e < 31; e++)
+      dut.ring[e] = 31'd20 << 22;
+    for (int g = 0; g < 5; g++)
+      dut.group_sum[g] = 35'd20 << (22 + 4 - g);
+    vin = 600.0;
+    next_code(value, was_swapped, was_calibrating);
+    vin = -600.0;
+    if (value !== 10'd1023 || code_fine !== 12'd4095)
+      fail($sformatf("D of +635.5 LSB gave code %0d, fine code %0d", value, code_fine));
+    else
+      $display("  D +635.5 LSB: code %0d, fine %0d", value, code_fine);
+    next_code(value, was_swapped, was_calibrating);
+    if (value !== 10'd0 || code_fine !== 12'd0)
+      fail($sformatf("D of -635.5 LSB gave code %0d, fine code %0d", value, code_fine));
+    else
+      $display("  D -635.5 LSB: code %0d, fine %0d", value, code_fine);
 
     if (errors == 0)
       $display("RESULT: PASS");
