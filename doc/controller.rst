@@ -20,7 +20,7 @@ Ports
      - 32 MHz clock. Every input is sampled and every decision is taken on its falling edge.
    * - rst_n
      - in
-     - Asynchronous reset, active low. It clears the weights to 16.0, the pair count to 0 and the pair limit to 262144.
+     - Asynchronous reset, active low. It clears the weights to 16.0, the pair count to 0, the LFSR to its seed and the pair limit to 262144.
    * - calibrate
      - in
      - Sampled at the end of each frame. High makes the next frame a calibration pair, unless the weights are frozen or the pair count has reached the limit.
@@ -139,7 +139,12 @@ Pair-limit register
      - 262144 (2^18)
      - ``limit[18:0]`` is taken at every falling edge of clk where ``limit_load`` is high.
 
-At the reset value, calibration stops after 262144 pairs, which take 0.26 s at 32 MHz. The d_cosim wrapper ``benches/sar_controller_cosim.sv`` ties ``limit_load`` low.
+At the reset value, calibration stops after 262144 pairs, which take 0.26 s at 32 MHz.
+
+Co-simulation wrapper
+---------------------
+
+The d_cosim wrapper ``benches/sar_controller_cosim.sv`` runs the controller in the converter bench. It ties ``limit_load`` low, delays ``hi`` and ``lo`` by 1.6 ns and every other output by 0.2 ns, and packs the outputs into six ports of at most 32 bits, as its header lists. At each rising edge of ``valid`` it appends a line to ``codes.txt`` in its run folder, with the time in ns (three decimals), ``code``, ``swapped``, ``calibrating`` and ``code_fine``, separated by single spaces (for example ``515.809 682 0 0 2730`` from the smoke test in ``tests/rtl/cosim_smoke.sp``).
 
 Calibration in normal operation
 -------------------------------
@@ -250,7 +255,7 @@ Its files go to ``$SIGNOFF_DIR`` (``build/logic`` if unset). It draws both array
 
 The testbench's comparator decides from ``hi``, ``lo`` and the drawn capacitors, as the charge on the two arrays, with one unit of the nominal array (256.61 units a side) worth one LSB. The Python side converts each sample with the same integer charge model and the drive plan of ``dabsarcal/sar.py``, and computes the codes, fine codes and weights with ``dabsarcal/controller.py``. At the end of tracking in every frame the testbench records the level of each of the 72 elements, which must equal ``Pair.dither`` in a pair and VCM otherwise, and at the first comparison of every conversion it requires every element at VCM. The bench prints each mismatch and then ``failures``, the number of mismatching codes (a code and its fine code count once), of elements whose weight differs in any frame (the weights are compared at the start of every frame and at the end), one for held levels that differ in any frame, one for any conversion that starts with an element off VCM, one for a wrong freeze flag or pair count, and one more for a missing or unreadable result. A second testbench, ``benches/logic_reset_tb.sv``, drives every input during reset, releases it, resets again in the middle of a pair, and prints as ``unknown_outputs`` the number of output bits that were X or Z at any check, from 1 ns into each reset to 1 ns after the fourth clock edge after its release. The bench exits non-zero if Icarus or any other step fails to run.
 
-The last run of the bench, on commit ea0ecd7, printed:
+The last run of the bench, on commit aa9cc75 (``SIGNOFF_DIR=build/logic python3 -m dabsarcal.logic_bench``), printed:
 
 .. list-table::
    :header-rows: 1
@@ -262,16 +267,16 @@ The last run of the bench, on commit ea0ecd7, printed:
    * - unknown_outputs
      - 0
    * - frames, pairs, pairs updated
-     - 170, 124, 101
-   * - codes compared
+     - 170, 124, 107
+   * - codes and fine codes compared
      - 294
-   * - frames whose weights are compared
+   * - frames whose weights and held levels are compared
      - 171
    * - final weights
-     - 15.9990 to 16.0029 LSB
+     - 15.9980 to 16.0020 LSB
    * - CPU time
-     - 2.7 s
+     - 2.0 s
 
-The update step of 2^-10 moves each weight by a few thousandths of an LSB in four passes, so the run checks the arithmetic, not the settling of the calibration. The planted fault ``tests/faults/controller_order_bit.patch`` takes the order from bit 0 of the pass number. Applied to a copy of the same commit, the bench printed ``failures = 56`` (39 codes and 17 weights) and ``unknown_outputs = 0``.
+The update step of 2^-10 moves each weight by a few thousandths of an LSB in four passes, so the run checks the arithmetic, not the settling of the calibration. The planted fault ``tests/faults/controller_order_bit.patch`` takes the order from bit 0 of the pass number. Applied with ``patch -p1`` to a copy of the same commit, the bench printed ``failures = 99`` (78 codes and 21 weights) and ``unknown_outputs = 0``.
 
-``yosys -p "read_slang rtl/sar_controller.sv; synth -top sar_controller; stat"`` maps the controller to 4,212 generic cells on commit ea0ecd7, 1,518 of them flip-flops. The 961 weight registers and the 165 of the group sums are most of those. Before the group sums were held in registers and the weights put in a ring, the same command gave 13,155 cells (1,347 flip-flops), most of them the adder tree that summed the groups every cycle and the multiplexers that selected the element under test. ``doc/flow.rst`` gives the routed figures and the timing at 32 MHz.
+``yosys -p "read_slang rtl/sar_controller.sv; synth -top sar_controller; stat"`` maps the controller to 4,299 generic cells on commit 7209795, whose RTL is that of aa9cc75, 1,546 of them flip-flops. The 961 weight registers and the 165 of the group sums are most of those. The 36-element array, ``code_fine`` and the new dither added 87 cells and 28 flip-flops to the 4,212 cells and 1,518 flip-flops of commit ea0ecd7. Before the group sums were held in registers and the weights put in a ring, the same command gave 13,155 cells (1,347 flip-flops), most of them the adder tree that summed the groups every cycle and the multiplexers that selected the element under test. ``doc/flow.rst`` gives the routed figures and the timing at 32 MHz.
