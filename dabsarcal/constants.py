@@ -25,7 +25,7 @@ RAMP_CODES = (64, 192, 258, 509, 514, 765, 832, 960)
 PAIR_ELEMENT = 0
 PAIR_SIDE = "p"
 PAIR_EXTRA_UNITS = 4
-PAIR_CODE = 610
+PAIR_CODE = 568
 
 
 def code_centre(code):

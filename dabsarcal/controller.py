@@ -34,12 +34,14 @@ LFSR_BITS = 31
 LFSR_TAPS = (30, 27)
 LFSR_STEPS = 32
 
-# Elements 16 to 23 take lfsr[7:0], complementary on the two sides. Elements 31 to 35
-# take two bits each, lfsr[17:8] on side p and lfsr[27:18] on side n.
-COMPLEMENTARY_ELEMENTS = tuple(k.UNARY_GROUPS[1])
-INDEPENDENT_ELEMENTS = tuple(range(k.UNARY_ELEMENTS, ELEMENTS_PER_SIDE))
-INDEPENDENT_BITS = 2 * len(INDEPENDENT_ELEMENTS)
-INDEPENDENT_FIRST_BIT = {"p": len(COMPLEMENTARY_ELEMENTS), "n": len(COMPLEMENTARY_ELEMENTS) + INDEPENDENT_BITS}
+# Elements 16, 17 and 18, and 19 to 22 take lfsr[0], lfsr[1] and lfsr[2], complementary
+# on the two sides. Side p's lower array takes the two's complement number lfsr[6:3],
+# side n's lower array VREF or ground from lfsr[7], and the fraction elements take a
+# pair of bits each, lfsr[9:8] on side p and lfsr[11:10] on side n.
+UNARY_DITHER = ((16,), (17, 18), (19, 20, 21, 22))
+LOWER_FIRST_BIT = 3
+LOWER_SIDE_N_BIT = 7
+FRACTION_FIRST_BIT = {"p": 8, "n": 10}
 
 
 def lfsr_shift(state, steps):
@@ -64,33 +66,32 @@ def lfsr_advance(state):
     return lfsr_shift(lfsr_shift(state, LFSR_STEPS // 2), LFSR_STEPS // 2)
 
 
-def _complementary_levels(sign):
-    """Levels of elements 16 to 23 of one side for each byte of the LFSR."""
-    return [tuple(sign if bits >> i & 1 else -sign for i in range(len(COMPLEMENTARY_ELEMENTS))) for bits in range(256)]
+def _levels(bits):
+    """Levels of the 36 elements of sides p and n for the low twelve bits of the LFSR."""
+    levels = {side: [0] * ELEMENTS_PER_SIDE for side in "pn"}
+    for bit, elements in enumerate(UNARY_DITHER):
+        for element in elements:
+            levels["p"][element] = 1 if bits >> bit & 1 else -1
+            levels["n"][element] = -levels["p"][element]
+
+    # Side p's number v = 4 b2 + 2 b1 + b0 - 8 b3 is 4 (b2 - b3) + 2 (b1 - b3) + (b0 - b3) - b3.
+    number = [bits >> (LOWER_FIRST_BIT + place) & 1 for place in range(4)]
+    levels["p"][31:35] = [number[2] - number[3], number[1] - number[3], number[0] - number[3], -number[3]]
+    levels["n"][31:35] = [1 if bits >> LOWER_SIDE_N_BIT & 1 else -1] * 4
+
+    for side, first in FRACTION_FIRST_BIT.items():
+        levels[side][FRACTION_ELEMENT] = (bits >> first & 1) - (bits >> (first + 1) & 1)
+    return tuple(levels["p"]), tuple(levels["n"])
 
 
-def _independent_levels():
-    """Levels of elements 31 to 35 for each ten LFSR bits: a pair (a, b) gives a - b."""
-    count = len(INDEPENDENT_ELEMENTS)
-    return [tuple((bits >> 2 * i & 1) - (bits >> 2 * i + 1 & 1) for i in range(count)) for bits in range(1 << INDEPENDENT_BITS)]
-
-
-# Look the levels up in tables, so that the plans of a whole calibration take seconds.
-_LEVELS_COMPLEMENTARY = {"p": _complementary_levels(1), "n": _complementary_levels(-1)}
-_LEVELS_INDEPENDENT = _independent_levels()
-_LEVELS_LEADING = (0,) * COMPLEMENTARY_ELEMENTS[0]
-_LEVELS_BETWEEN = (0,) * (INDEPENDENT_ELEMENTS[0] - COMPLEMENTARY_ELEMENTS[-1] - 1)
+# Look the levels up in a table, so that the plans of a whole calibration take seconds.
+_DITHER_BITS = 12
+_LEVELS = [_levels(bits) for bits in range(1 << _DITHER_BITS)]
 
 
 def dither_levels(lfsr):
     """Levels (+1 VREF, 0 VCM, -1 ground) of the 36 elements of sides p and n while a pair tracks."""
-    byte = lfsr & 0xFF
-    mask = (1 << INDEPENDENT_BITS) - 1
-    return tuple(
-        _LEVELS_LEADING + _LEVELS_COMPLEMENTARY[side][byte] + _LEVELS_BETWEEN
-        + _LEVELS_INDEPENDENT[lfsr >> INDEPENDENT_FIRST_BIT[side] & mask]
-        for side in "pn"
-    )
+    return _LEVELS[lfsr & ((1 << _DITHER_BITS) - 1)]
 
 
 def code_of(value):

@@ -24,6 +24,7 @@ module sar_controller (
   localparam int UNARY_ELEMENTS = 31;
   localparam logic [35:0] GROUP_1 = 36'h0_0000_FFFF;
   localparam logic [35:0] GROUP_2 = 36'h0_00FF_0000;
+  localparam logic [35:0] UNARY_DITHER = 36'h0_007F_0000;
   localparam logic [35:0] GROUP_3 = 36'h0_0F00_0000;
   localparam logic [35:0] GROUP_4 = 36'h0_3000_0000;
   localparam logic [35:0] GROUP_5 = 36'h0_4000_0000;
@@ -509,31 +510,43 @@ module sar_controller (
     for (int e = 0; e < UNARY_ELEMENTS; e++)
       weight[e] = ring[(e + UNARY_ELEMENTS - ring_start) % UNARY_ELEMENTS];
 
-  // Elements 16 to 23 take complementary levels on the two sides from lfsr[7:0]. The
-  // lower elements and the fraction element of each side take one of three levels each
-  // from a pair of bits (a, b), VREF for 10 and ground for 01.
-  logic [35:0] group_2_bits;
-  logic [35:0] lower_a [2];
-  logic [35:0] lower_b [2];
+  // Elements 16 to 22 move in binary-weighted sets of 1, 2 and 4 from lfsr[2:0],
+  // complementary on the two sides, so that the unary shift is uniform over eight values.
+  // Side p's lower array takes a two's complement number from lfsr[6:3] (4C, 2C and C
+  // from its upper bit against each other bit, the termination from its upper bit), and
+  // side n's lower array takes VREF or ground together from lfsr[7], so that the lower
+  // shift is uniform over the whole 32 LSB window. Each fraction element takes one of
+  // three levels from a pair of bits (a, b), VREF for 10 and ground for 01.
+  logic [35:0] unary_bits;
+  logic [3:0]  lower_number;
+  logic [35:0] lower_hi_p;
+  logic [35:0] lower_lo_p;
+  logic [35:0] lower_n;
+  logic [35:0] fraction_a [2];
+  logic [35:0] fraction_b [2];
   logic [71:0] next_dither_hi;
   logic [71:0] next_dither_lo;
 
-  assign group_2_bits = {12'b0, lfsr[7:0], 16'b0};
+  assign unary_bits = {13'b0, {4{lfsr[2]}}, {2{lfsr[1]}}, lfsr[0], 16'b0};
+  assign lower_number = lfsr[6:3];
+  assign lower_hi_p = {2'b0, lower_number[0] & ~lower_number[3], lower_number[1] & ~lower_number[3],
+                       lower_number[2] & ~lower_number[3], 31'b0};
+  assign lower_lo_p = {1'b0, lower_number[3], lower_number[3] & ~lower_number[0], lower_number[3] & ~lower_number[1],
+                       lower_number[3] & ~lower_number[2], 31'b0};
+  assign lower_n = {1'b0, 4'b1111, 31'b0};
 
   always_comb
     for (int side = 0; side < 2; side++) begin
-      lower_a[side] = '0;
-      lower_b[side] = '0;
-      for (int i = 0; i < 5; i++) begin
-        lower_a[side][31 + i] = lfsr[8 + 10 * side + 2 * i];
-        lower_b[side][31 + i] = lfsr[9 + 10 * side + 2 * i];
-      end
+      fraction_a[side] = '0;
+      fraction_b[side] = '0;
+      fraction_a[side][35] = lfsr[8 + 2 * side];
+      fraction_b[side][35] = lfsr[9 + 2 * side];
     end
 
-  assign next_dither_hi = {~group_2_bits & GROUP_2 | lower_a[1] & ~lower_b[1],
-                           group_2_bits | lower_a[0] & ~lower_b[0]};
-  assign next_dither_lo = {group_2_bits | lower_b[1] & ~lower_a[1],
-                           ~group_2_bits & GROUP_2 | lower_b[0] & ~lower_a[0]};
+  assign next_dither_hi = {~unary_bits & UNARY_DITHER | {36{lfsr[7]}} & lower_n | fraction_a[1] & ~fraction_b[1],
+                           unary_bits | lower_hi_p | fraction_a[0] & ~fraction_b[0]};
+  assign next_dither_lo = {unary_bits | {36{~lfsr[7]}} & lower_n | fraction_b[1] & ~fraction_a[1],
+                           ~unary_bits & UNARY_DITHER | lower_lo_p | fraction_b[0] & ~fraction_a[0]};
 
   // Act at the rising edge where the frame asks for it. Each of these flops changes only
   // in cycles where the falling-edge flops they are combined with are steady, so the

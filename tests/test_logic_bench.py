@@ -55,17 +55,22 @@ def test_dither_takes_the_lfsr_bits_of_each_element(index):
         state = ((state << 1) | ((state >> 30 ^ state >> 27) & 1)) & ((1 << 31) - 1)
     bit = lambda n: state >> n & 1
     levels_p, levels_n = controller.pair_plans(index + 1)[index].dither
+    unary_bit = {16: 0, 17: 1, 18: 1, 19: 2, 20: 2, 21: 2, 22: 2}
+    lower_p = 4 * bit(5) + 2 * bit(4) + bit(3) - 8 * bit(6)
     for element in range(controller.ELEMENTS_PER_SIDE):
-        if 16 <= element < 24:
-            want_p = 1 if bit(element - 16) else -1
+        if element in unary_bit:
+            want_p = 1 if bit(unary_bit[element]) else -1
             want_n = -want_p
-        elif element >= 31:
-            i = element - 31
-            want_p = bit(8 + 2 * i) - bit(9 + 2 * i)
-            want_n = bit(18 + 2 * i) - bit(19 + 2 * i)
+        elif 31 <= element < 35:
+            want_p = levels_p[element]
+            want_n = 1 if bit(7) else -1
+        elif element == 35:
+            want_p = bit(8) - bit(9)
+            want_n = bit(10) - bit(11)
         else:
             want_p = want_n = 0
         assert (levels_p[element], levels_n[element]) == (want_p, want_n), element
+    assert sum(level * units for level, units in zip(levels_p[31:35], (4, 2, 1, 1))) == lower_p
 
 
 def test_fine_code_holds_the_code_in_its_upper_bits():

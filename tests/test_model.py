@@ -117,9 +117,9 @@ def test_freeze_rounds_to_twelve_fraction_bits():
 
 
 def test_pairs_near_the_ends_make_no_update():
-    # The first pair's dither adds 2 LSB to the held value.
+    # The first pair's dither adds 45 LSB to the held value.
     print("calibrating element 0 on pairs that end near either end")
-    for level, moves in ((-505.0, False), (-490.0, True), (480.0, True), (500.0, False)):
+    for level, moves in ((-550.0, False), (-530.0, True), (440.0, True), (460.0, False)):
         units_p, units_n = model.nominal_units()
         units_p[0] += 2
         converter = model.Converter(model.Parameters(), units_p, units_n)
