@@ -61,6 +61,8 @@ flow:
 
 # block benches once at the crossings outside the sign-off corners, and the
 # whole converter at fast, hot and low supply; not part of CI
+# Each run writes its log whatever happens and leaves a .failed file when it
+# fails, so that the summary is written before make reports the failure.
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ff_low_supply ss_cold_fast_passives ff_hot_slow_passives
 CROSSING_BENCHES := switch driver dac comparator_offset comparator_delay comparator_noise comparator_history
@@ -68,29 +70,36 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 	build/crossings/converter.ff_low_supply.log
 
 crossings: $(CROSSING_RUNS)
-	grep -H " = \|: " $(CROSSING_RUNS) > build/crossings/summary.txt || true
+	grep -Hs " = \|: " $(CROSSING_RUNS) > build/crossings/summary.txt || true
 	@echo "crossing figures in build/crossings/summary.txt"
+	@failed=$$(ls $(CROSSING_RUNS:.log=.failed) 2>/dev/null); \
+	if [ -n "$$failed" ]; then echo "failed runs:" $$failed; exit 1; fi
+
+build/crossings/%.log: rtl layout
+	mkdir -p build/crossings
+	rm -f build/crossings/$*.failed
+	bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
+	$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out build/crossings/$*.run > $@ 2>&1 || \
+	{ echo "FAILED: $$bench at $$corner, see $@"; touch build/crossings/$*.failed; }
 
 # the converter at levels 0.1 LSB inside the code edges, at tt and ss_cold;
 # not part of CI
-# The shift reaches the block decks too, so each run simulates its own blocks.
+# The converter bench reads the shift from DABSARCAL_LEVEL_SHIFT_LSB.
 EDGE_SHIFT_LSB := 0.4 -0.4
 EDGE_RUNS := $(foreach corner,tt ss_cold,$(foreach shift,$(EDGE_SHIFT_LSB),build/edges/converter.$(corner).$(shift).log))
 
 edges: $(EDGE_RUNS)
-	grep -H "ramp_error_lsb\|codes" $(EDGE_RUNS) || true
+	grep -Hs "ramp_error_lsb\|ramp_code\|pair_" $(EDGE_RUNS) > build/edges/summary.txt || true
+	@echo "edge codes in build/edges/summary.txt"
+	@failed=$$(ls $(EDGE_RUNS:.log=.failed) 2>/dev/null); \
+	if [ -n "$$failed" ]; then echo "failed runs:" $$failed; exit 1; fi
 
 build/edges/converter.%.log: rtl layout
 	mkdir -p build/edges
+	rm -f build/edges/converter.$*.failed
 	corner=$$(echo $* | cut -d. -f1); shift=$$(echo $* | cut -d. -f2-); \
-	$(SIGNOFF) sim $(CONFIG) converter --corner $$corner --at level_shift_lsb=$$shift --out build/edges/$*.run > $@ 2>&1 || \
-	{ echo "FAILED: converter at $$corner, shift $$shift"; cat $@; }
-
-build/crossings/%.log: rtl layout
-	mkdir -p build/crossings
-	bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
-	$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out build/crossings/$*.run > $@ 2>&1 || \
-	{ echo "FAILED: $$bench at $$corner"; cat $@; }
+	DABSARCAL_LEVEL_SHIFT_LSB=$$shift $(SIGNOFF) sim $(CONFIG) converter --corner $$corner --out build/edges/$*.run > $@ 2>&1 || \
+	{ echo "FAILED: converter at $$corner, shift $$shift, see $@"; touch build/edges/converter.$*.failed; }
 
 clean:
 	rm -rf build

@@ -1,39 +1,55 @@
 """Converter bench: transistor transient, block figures and the model."""
 
+import math
 import os
 import sys
-from pathlib import Path
 
 from . import constants as k
 from . import converter_post as post
-from .blocks import BlockError, assemble, check, figures_of, note, printed, run_blocks, setting, simulate
+from . import runs
 from .model import agreement
 
-DECK = Path("benches/converter.sp")
 MINUTES = 90
+CONTROLLER = runs.ROOT / "build" / "rtl" / "sar_cosim.vvp"
 
 # block figures that the model takes at this corner
 # The offset bench has no mismatch here, so it gives the nominal comparator's trip point.
 BLOCKS = ("dac", "driver", "switch", "comparator_offset")
 
 
-def transient(folder):
-    """Figures of the converter deck and its codes, from a run in folder."""
-    text = assemble(DECK, folder)
-    note(f"converter at {os.environ.get('SIGNOFF_CORNER', '')}: simulating in {folder}")
-    log, seconds = simulate(folder, MINUTES)
-    check(log, text, folder / "run.log")
-    note(f"converter at {os.environ.get('SIGNOFF_CORNER', '')}: {seconds:.1f} CPU seconds")
-    figures = figures_of(printed(log), ("idd_ua",), "converter")
+def level_shift():
+    """Shift of every ramp level off its code centre, in LSB, for runs near the code edges."""
+    text = os.environ.get("DABSARCAL_LEVEL_SHIFT_LSB", "0")
+    try:
+        shift = float(text)
+    except ValueError:
+        shift = math.nan
+    if not math.isfinite(shift):
+        raise runs.RunError(f"DABSARCAL_LEVEL_SHIFT_LSB is '{text}', not a number of LSB")
+    return shift
+
+
+def transient():
+    """Supply current and code figures of the converter deck."""
+    if not CONTROLLER.exists():
+        raise runs.RunError(f"{CONTROLLER} is missing: run make rtl")
+
+    # link the controller under a lower-case name
+    folder = runs.folder("converter")
+    link = folder / CONTROLLER.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(CONTROLLER)
+
+    (folder / post.CODES_FILE).unlink(missing_ok=True)
+    figures = runs.run("converter", ("idd_ua",), MINUTES, [f".param level_shift_lsb={level_shift()!r}"])
     return figures["idd_ua"], post.figures(post.read_codes(folder / post.CODES_FILE))
 
 
 def main():
     try:
-        here = Path(setting("DIR"))
-        blocks = run_blocks(BLOCKS, here)
-        idd_ua, values = transient(here / "converter")
-    except (BlockError, post.BenchError) as error:
+        blocks = runs.run_blocks(BLOCKS)
+        idd_ua, values = transient()
+    except (runs.RunError, post.BenchError) as error:
         print(f"Error: converter bench: {error}", file=sys.stderr)
         return 1
 

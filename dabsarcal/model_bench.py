@@ -11,6 +11,7 @@ import numpy as np
 
 from . import controller
 from . import model
+from . import runs
 
 BLOCKS = ("dac", "driver", "switch", "comparator_offset", "comparator_noise", "comparator_delay", "comparator_history")
 
@@ -25,9 +26,7 @@ def say(message):
 
 
 def corner_parameters(folder):
-    from .blocks import run_blocks
-
-    blocks = run_blocks(BLOCKS, folder)
+    blocks = runs.run_blocks(BLOCKS)
     parameters, capacitors = model.corner_inputs(blocks)
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "blocks": blocks,
               "parameters": dataclasses.asdict(parameters), "capacitors": capacitors}

@@ -1,4 +1,4 @@
-dabsarcal converter bench
+* Converter testbench
 
 .include design_constants.spice
 .include ../circuits/sar_analog.spice
@@ -23,8 +23,9 @@ ccm vcm 0 2n
 * input levels
 * Each level is set in the middle of the previous frame, while the switches
 * are open, and holds through the next tracking phase. level_shift_lsb moves
-* every level off its code centre, for runs near the code edges.
-.param edge=2n level_shift_lsb=0
+* every level off its code centre, for runs near the code edges. The converter
+* bench defines it in its run deck from DABSARCAL_LEVEL_SHIFT_LSB.
+.param edge=2n
 .param tl1={t0+0.5*tframe} tl2={t0+1.5*tframe} tl3={t0+2.5*tframe} tl4={t0+3.5*tframe}
 .param tl5={t0+4.5*tframe} tl6={t0+5.5*tframe} tl7={t0+6.5*tframe} tl8={t0+7.5*tframe}
 vdiff diff 0 pwl(0 {ramp0} {tl1} {ramp0} {tl1+edge} {ramp1} {tl2} {ramp1} {tl2+edge} {ramp2}
@@ -51,7 +52,9 @@ vcal calibrate 0 pwl(0 0 {tpair-200n} 0 {tpair-199.9n} {vdd} {tpair+300n} {vdd} 
 xq_input q_buffered q vdd 0 sg13g2_buf_1
 
 * controller in Icarus
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"]
+* ngspice lowers the case of a path in sim_args, so the converter bench links
+* build/rtl/sar_cosim.vvp into its run folder and the model names the link.
+.model controller d_cosim simulation="ivlng" sim_args=["sar_cosim.vvp"]
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p input_load=1f
 abridge_in [clk calibrate rst_n q_buffered] [d_clk d_calibrate d_rst_n d_q] to_digital
@@ -160,4 +163,3 @@ let idd = -(vdd_current + vref_current) * 1e6
 write converter.raw
 echo "idd_ua = $&idd"
 .endc
-.end
