@@ -5,7 +5,7 @@
 
 * Array at VCM
 * Every bottom plate stays at VCM, as for the sign decision of a conversion.
-* One driver with k = 256 stands for the 35 element drivers of a side.
+* One driver with k = 256 stands for the 36 element drivers of a side.
 xcap_p topp bottomp cap_cmim w=27.2u l=27.2u
 xcap_n topn bottomn cap_cmim w=27.2u l=27.2u
 xdrive_p bottomp vss vss vref vcm vdd vss dac_driver k=256

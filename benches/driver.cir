@@ -60,6 +60,7 @@ xpark31 b31 vss vss vref vcm vdd vss dac_driver k=4
 xpark32 b32 vss vss vref vcm vdd vss dac_driver k=2
 xpark33 b33 vss vss vref vcm vdd vss dac_driver k=1
 xpark34 b34 vss vss vref vcm vdd vss dac_driver k=1
+xpark35 b35 vss vss vref vcm vdd vss dac_driver k=1
 
 * Bottom plate wiring
 xwire0 b0 vss cparasitic c=2f
@@ -97,9 +98,10 @@ xwire31 b31 vss cparasitic c=2f
 xwire32 b32 vss cparasitic c=2f
 xwire33 b33 vss cparasitic c=2f
 xwire34 b34 vss cparasitic c=2f
+xwire35 b35 vss cparasitic c=2f
 
 * Array
-xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34 cap_array
+xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34 b35 cap_array
 
 * Top plate sampled to vcm, then held
 * The input switch gives the top plate its DC path and its real load; the

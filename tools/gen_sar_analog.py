@@ -3,9 +3,16 @@
 
 import sys
 
-ELEMENTS = 35
+ELEMENTS = 36
 UNARY = 31
 LOWER_SIZES = (4, 2, 1, 1)
+FRACTION = 35
+
+# The fraction element's driver is k = 1, whose ground switch is already the
+# kit's narrowest device (0.15 um). Its 2.8 fF load is 0.61 of the unit it was
+# sized for, so it settles in a few ns, far inside the three-cycle track in
+# which it moves.
+FRACTION_DRIVER = 1
 
 # estimated wire loads, fF
 TOP_PLATE_WIRE = 30
@@ -15,6 +22,8 @@ CLOCK_WIRE = 20
 
 
 def size(element):
+    if element == FRACTION:
+        return FRACTION_DRIVER
     return 8 if element < UNARY else LOWER_SIZES[element - UNARY]
 
 
