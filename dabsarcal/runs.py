@@ -14,7 +14,7 @@ BENCHES = ROOT / "benches"
 
 # figures that the model reads from each block bench
 MODEL_FIGURES = {
-    "dac": ("alpha", "sampling_gain", "full_scale_ratio"),
+    "dac": ("alpha", "sampling_gain", "full_scale_ratio", "fraction_units"),
     "driver": ("settle_error_lsb", "residue_driver_ratio"),
     "switch": ("droop_in_range_lsb", "droop_lsb_case0", "droop_lsb_case4", *(f"ron_at_{step}" for step in range(11))),
     "comparator_offset": ("offset_mv",),
