@@ -19,14 +19,21 @@ UNARY_UNITS = 8
 LOWER_UNITS = (4, 2, 1, 1)
 UNARY_GROUPS = (range(0, 16), range(16, 24), range(24, 28), range(28, 30), range(30, 31))
 
+# fraction element 35, nominal units from its drawn size at the kit's typical
+# 1.5 fF/um2 and 40 aF/um of edge; the dac bench measures it at each corner
+FRACTION_ELEMENT = 35
+FRACTION_UNITS = 0.6132
+
 # code-centre levels of the converter bench
 RAMP_CODES = (64, 192, 258, 509, 514, 765, 832, 960)
 
 # swapped pair of the converter bench: element, side and extra units on it
+# The first pair's dither moves the held input by -1.9 LSB, and the level sits
+# in the middle of the 12 codes over which normal minus swapped is -8 LSB.
 PAIR_ELEMENT = 0
 PAIR_SIDE = "p"
 PAIR_EXTRA_UNITS = 4
-PAIR_CODE = 604
+PAIR_CODE = 610
 
 
 def code_centre(code):
