@@ -5,11 +5,12 @@ import sys
 VREF = 1.0
 VCM = 0.5
 
-# From the dac bench at tt (signoff sim, extracted comparator, other blocks
-# schematic): alpha = C_T / (C_T + C_P), and the full scale, alpha * VREF over
-# the gain of the sampling switches.
-ALPHA_TT = 0.96188
-FS = 0.96346
+# From the dac bench at tt on commit d9eb8b5, with the fraction elements
+# (signoff sim signoff/dabsarcal.toml dac --corner tt, extracted comparator,
+# other blocks schematic): alpha = C_T / (C_T + C_P), and the full scale,
+# alpha * VREF over the gain of the sampling switches.
+ALPHA_TT = 0.95966
+FS = 0.96123
 LSB = FS / 512
 
 CODES = 1024
@@ -18,10 +19,17 @@ UNARY_UNITS = 8
 LOWER_UNITS = (4, 2, 1, 1)
 UNARY_GROUPS = (range(0, 16), range(16, 24), range(24, 28), range(28, 30), range(30, 31))
 
+# fraction element 35, nominal units from its drawn size at the kit's typical
+# 1.5 fF/um2 and 40 aF/um of edge; the dac bench measures it at each corner
+FRACTION_ELEMENT = 35
+FRACTION_UNITS = 0.6132
+
 # code-centre levels of the converter bench
 RAMP_CODES = (64, 192, 258, 509, 514, 765, 832, 960)
 
 # swapped pair of the converter bench: element, side and extra units on it
+# The first pair's dither moves the held input up by 45 LSB, and the level sits
+# in the middle of the 12 codes over which normal minus swapped is -8 LSB.
 PAIR_ELEMENT = 0
 PAIR_SIDE = "p"
 PAIR_EXTRA_UNITS = 4
