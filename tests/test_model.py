@@ -178,7 +178,7 @@ def test_array_is_read_from_the_netlist():
     assert all(size == pytest.approx(1.0) for element in array[:35] for size in element)
     assert array[35][0] == pytest.approx(model.FRACTION_UNITS)
     slipped = text.replace("xe32u1 top b32", "xe32u1 top b33")
-    assert [len(element) for element in model.array_capacitors(slipped)][31:] == [4, 1, 2, 1]
+    assert [len(element) for element in model.array_capacitors(slipped)][31:] == [4, 1, 2, 1, 1]
     with pytest.raises(ValueError, match="no cap_array"):
         model.array_capacitors(text.replace("cap_array", "cap_other"))
 
