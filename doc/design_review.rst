@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. The first cut on transistors was reviewed again, and that reading gave the cases S1 to S3. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI. The model, once built, gave the case M1.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. The first cut on transistors was reviewed again, and that reading gave the cases S1 to S3. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI. The model, once built, gave the case M1. A reading of the model, the calibration, the RTL and the plan's next steps gave M2 to M6 and P1.
 
 .. list-table::
    :header-rows: 1
@@ -80,5 +80,35 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - M1
      - Calibration on a DC input of 100.3 LSB leaves each weight within 0.11 LSB, but the 16 weights of the first group all move the same way and their sum is 1.3 LSB off, so the sine then converts at 50 dB (model, ss_hot). The dither moves the sample by whole LSB, so the residue's fraction of an LSB is the same in every pair.
      - serious
-     - None in the circuit, because no capacitor moves the sample by a fraction of an LSB. The input must move by at least 4 LSB peak during calibration, which brought the same case to 57.2 dB.
-     - Now: the model bench prints the sine's SNDR with the weights of each DC calibration (dc_sndr_db) at every corner, and the datasheet states the requirement.
+     - At first none in the circuit, and the input had to move by 4 LSB peak during calibration. Replaced by the fix of M3.
+     - Now: see M3.
+   * - M2
+     - The code is the floor of a sum of fractional weights, so it quantises the calibrated value a second time. With exact weights and no noise, 3 % unit mismatch gives only 57.7 to 58.9 dB, and calibration can lose against the reset weights on a well-matched draw.
+     - serious
+     - The controller also gives ``code_fine``, ``floor(4 D) + 2048``, whose upper ten bits are the code. The SNDR and SFDR rows judge it, and the model bench prints the 10-bit code's SNDR (``sndr_code_db``) and the smallest gain of calibration over the reset weights of any draw (``sndr_gain_db``).
+     - Now: the sndr and sfdr rows on ``code_fine``, the logic bench, which checks ``code_fine`` in every frame bit for bit, and the fine-code tests in ``tests/test_model.py`` and ``tests/test_logic_bench.py``.
+   * - M3
+     - At a DC level outside the bench's set, group sums ended 2.8 to 5.4 LSB off and the sine converted at 40 to 47 dB on some draws, while the dc_calibration row, which judged one draw and single weights, passed.
+     - serious
+     - A dither uniform over eight unary values and over the lower array's whole 32 LSB window, and a fraction capacitor of 0.613 unit on each side with its own driver, for the place inside an LSB (``doc/failures.rst``, three trials). The dc_calibration row covers eight draws at ten DC levels, and the dc_sndr row holds the sine's SNDR after each of them.
+     - Now: the dc_calibration and dc_sndr rows at every corner, the dither tests in ``tests/test_model.py`` and ``tests/test_logic_bench.py``, and the logic bench, which checks every drive level while a pair tracks.
+   * - M4
+     - settle_pairs counted single weights within 0.25 LSB and never saw the group sums: a draw frozen at its printed count converted at 55.8 dB, and another printed 0 pairs.
+     - serious
+     - settle_pairs is now the count after which weights frozen at any later snapshot (every 4,096 pairs) convert the sine within 0.5 dB of the SNDR at the freeze, worst of the eight draws, each snapshot with the same noise.
+     - Now: the calibration_settling row.
+   * - M5
+     - The model read q 15.6 ns after the comparator clock, while the flow times it 5 ns after, kT/C noise and the unit draws came from one seed, and the trip point moved on the sign of the first decision only, while it grows with the number of elements switched.
+     - serious
+     - The model takes a decision not ready 5 ns after the clock as missed, each seed has its own random streams, and the trip point follows the units of side p on VREF and on ground, from a history bench that sweeps both.
+     - Now: the model bench takes the history bench's sweep at every corner, and history_spread stands in ``signoff/pending`` with its figures.
+   * - M6
+     - The block runs inside the command benches copied the sign-off tool's own expressions and deck assembly, tested those copies, and shared their figures through a cache.
+     - serious
+     - Each block bench is a body file that its plain deck and the command benches include after the kit's header and netlist (``dabsarcal/runs.py``). Each command bench simulates its own blocks and trusts a figure only when ngspice exits with 0 and the figure is printed and finite.
+     - Now: every model and converter bench run in CI simulates its own blocks.
+   * - P1
+     - The fraction capacitor of 0.613 unit lowers alpha by 0.23 %, which would move the outer ramp levels by 1 LSB with FS unchanged.
+     - minor
+     - FS and alpha_tt were taken again from the dac bench at tt with the fraction elements in place (``dabsarcal/constants.py``), and the model takes the fraction capacitor's weight from the dac bench at each corner.
+     - Now: the ramp rows at every corner, and the dac bench's fraction_units in the model.

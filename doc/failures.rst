@@ -270,17 +270,30 @@ With the drawn comparator in place, the converter at ff_hot gave codes 62, 191, 
 Calibration on a DC input leaves whole groups off
 -------------------------------------------------
 
-The model (``dabsarcal/model_bench.py`` with the ss_hot figures of ``doc/block_results.rst``, draw 1) calibrated on a DC input of 100.3 LSB left every single weight within 0.11 LSB of its true value, but the 16 weights of the first group were all off the same way and their sum by 1.34 LSB. The sine then converted at 49.5 dB, against 57.7 dB after calibration on 0.3 LSB and 58.4 dB with the reset weights. With a DC input the residue's fraction of an LSB is the same in every pair, because the dither moves the sample by whole LSB (16 LSB a unary element, 8 LSB the 4C pair). The difference between the normal and the swapped conversion's lower bits is then the same small number in every pair, and the first group's decision is the same too, so the update folds it into every weight of the group alike. The same run with a 1 kHz sine of 4 LSB peak on the 100.3 LSB level gave 57.2 dB and group errors below 0.05 LSB. No fix has been taken in the circuit, because no capacitor of the array moves the sample by a fraction of an LSB. The integration notes require the input to move by at least 4 LSB peak during calibration, and the model bench prints the SNDR after each DC calibration (``dc_sndr_db``).
+The model (``dabsarcal/model_bench.py`` with the ss_hot figures of ``doc/block_results.rst``, draw 1) calibrated on a DC input of 100.3 LSB left every single weight within 0.11 LSB of its true value, but the 16 weights of the first group were all off the same way and their sum by 1.34 LSB, and the sine then converted at 49.5 dB. With a DC input the residue's fraction of an LSB and its place inside the lower array's window hardly change from pair to pair, because the dither moved the sample by multiples of 8 LSB. The uncalibrated lower capacitors' mismatch then enters every pair difference with one sign, and the first group's decision is the same in every pair, so the update folds it into every weight of the group alike.
+
+Three dithers were tried, each with a fraction capacitor of 0.613 unit on each side for the place inside an LSB. Each was run in the model with ss_hot-like parameters set by hand (0.3 mV comparator noise, 0.3 LSB of droop, a trip point that moves by up to 1.2 mV with the array's state), on draws 2, 3 and 7 at the ten DC levels of the model bench. The scripts of these trials were scratch scripts and are not kept.
+
+- Each of the 4C, 2C, C, termination and fraction elements of each side at VREF, VCM or ground from two LFSR bits (a - b). The lower shift is then bunched near zero (about 4.7 LSB rms over the 32 LSB window), so the 8 LSB decision stays one-sided at most levels. Worst case: 40.7 dB after calibration at 345.55 LSB, one group 11 LSB off.
+- The lower shift made uniform over the whole window (side p's lower elements from a 4-bit two's complement number, side n's all at VREF or all at ground), with the eight unary elements still complementary one bit each. Every level then gave 57.5 dB or more, except 0.3 LSB at 52.2 dB. The binomial unary shift is most often zero, so at a level near mid-scale the sign decision is set by the lower and fraction dither, which then correlates with the first group's decision.
+- The same lower dither with the unary dither uniform over eight values (elements 16, 17 and 18, and 19 to 22 in binary-weighted sets from three bits, element 23 at VCM). Worst case 58.1 dB, every level. This one was taken. With two more sets of 8 and 4 elements (16 values) the worst case was 58.7 dB, but a dither of up to 240 LSB skips many more pairs of a full-scale sine, so it was not taken.
+
+In the model bench the worst SNDR after calibration on any of ten DC levels and eight draws is now printed as ``dc_sndr_db`` and held to the specification's 56 dB by the dc_sndr row, and the dc_calibration row covers every draw and level. The earlier integration rule, which required the input to move by 4 LSB peak during calibration, is dropped.
 
 Calibration can lose SNDR on a well-matched draw
 ------------------------------------------------
 
-With 3 % sigma on each unit capacitor each element of 8 units is off by about 1 %, and the reset weights give anywhere from 50 to 58.5 dB in the model. After calibration the weights are within 0.02 LSB of their true values, but they are no longer whole numbers, so the value ``D`` falls anywhere within a code and ``floor(D)`` quantises a second time. This adds up to 3 dB of error to a draw whose reset weights were already right to a fraction of an LSB, and shows as single missing codes in the DNL after calibration. In the CI run of commit 14009aa at ss_hot, draw 1 went from 58.3 to 57.2 dB, while draw 5 went from 49.9 to 57.4 dB. The code rule ``floor(D) + 512`` is kept, because the output is a 10-bit code, and the SNDR row holds the worst draw after calibration.
+With 3 % sigma on each unit capacitor each element of 8 units is off by about 1 %, and the reset weights give anywhere from 50 to 58.5 dB in the model. After calibration the weights are within 0.02 LSB of their true values, but they are no longer whole numbers, so the value ``D`` falls anywhere within a code and ``floor(D)`` quantises a second time. In the CI run of commit 14009aa at ss_hot, draw 1 went from 58.3 to 57.2 dB, while draw 5 went from 49.9 to 57.4 dB. The controller now also gives ``code_fine``, ``floor(4 D) + 2048``, whose upper ten bits are the code. The SNDR and SFDR rows judge ``code_fine``, the model bench prints the 10-bit code's SNDR beside it (``sndr_code_db``), and ``sndr_gain_db`` is the smallest gain of calibration over the reset weights of any draw.
 
 Trip-point history on the model's first decision only
 -----------------------------------------------------
 
-The first cut of the model took the history bench's two trip points as absolute thresholds for every decision after the first, while the first decision used the offset with its random draw. A draw with a few mV of random offset then had its later decisions on another threshold than its first, which gave a DNL of +2.3 LSB and two missing codes at mid-scale in a scratch run. The model now moves the threshold about the draw's own offset by half the measured spread either way.
+The first cut of the model took the history bench's two trip points as absolute thresholds for every decision after the first, which gave a DNL of +2.3 LSB and two missing codes at mid-scale in a scratch run. It then moved the threshold about the draw's own offset by half the measured spread, on the sign of the first decision alone. The trip point in fact moves with the number of elements switched (a review run on commit 5eb5296 gave 0.27, 0.89 and 1.67 mV for a quarter, a half and three quarters of each array at ff_hot). The history bench now sweeps the units of side p on VREF and on ground, and the model moves the threshold by the sum of the two axes' interpolated moves, from the count of units that the decisions so far have switched.
+
+Model comparator read too late
+------------------------------
+
+The model took a decision as missed only when it was not ready 15.6 ns after the comparator clock rose, the falling edge on which the controller registers q, while the flow times q only 5 ns after comp_clk. The model now takes any decision not ready 5 ns after the clock as missed, and then keeps the decision before it, as the SR latch does. In the same model kT/C noise and the unit draws came from generators seeded with the same number, so the noise repeated the unit draws. Each seed now has its own streams for units, noise and offset.
 
 The grown controller through the flow
 -------------------------------------

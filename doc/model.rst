@@ -19,7 +19,7 @@ One unit capacitor ``c`` on side ``p`` or ``n`` moves the residue by
 
    s = \frac{C_{FS}}{FS}\,\frac{c\,(256 + C_P)}{\sum c + C_P}
 
-in units of the nominal unit, where ``C_P = 256 (1/\alpha - 1)`` is the top-plate parasitic and ``C_FS/FS`` is the full-scale ratio of the corner. A step's size is the sum over the elements that it switches, following the drive plan of the normal or the swapped conversion. The code is ``floor(D) + 512``, clipped, with ``D`` the controller's value of the ten decisions.
+in units of the nominal unit, where ``C_P = 256/\alpha - (256 + c_f)`` is the top-plate parasitic, ``c_f`` the fraction element's capacitance in units and ``C_FS/FS`` the full-scale ratio of the corner. A step's size is the sum over the elements that it switches, following the drive plan of the normal or the swapped conversion. With ``D`` the controller's value of the ten decisions, the code is ``floor(D) + 512`` and the fine code ``floor(4 D) + 2048``, each clipped, as the RTL computes them.
 
 The terms and where they come from:
 
@@ -35,6 +35,9 @@ The terms and where they come from:
    * - gain and C_P
      - ``alpha`` and the full-scale ratio in the step size
      - dac: ``alpha``, ``full_scale_ratio``, ``sampling_gain``
+   * - fraction element
+     - element 35 of each side, moved only by the dither
+     - dac: ``fraction_units``
    * - switch tracking
      - each side samples its input ``R_on(v) C`` late, with ``R_on`` interpolated over 0 to 1 V
      - switch: ``ron_at_0`` to ``ron_at_10``
@@ -53,36 +56,38 @@ The terms and where they come from:
    * - comparator offset
      - the nominal trip point, plus one random draw of 5 mV sigma for each mismatch draw
      - comparator_offset: ``offset_mv`` (no mismatch)
-   * - trip-point history
-     - after the first decision the threshold moves by half the spread, towards the side that was decided
-     - comparator_history: ``trip_after_high_mv``, ``trip_after_low_mv``
+   * - trip point and the array's state
+     - the threshold moves with the units of side p on VREF (``a``) and on ground (``b``) that the decisions so far have switched, side n mirrored, by ``t(a, 0) + t(0, b) - 2 t(0, 0)`` with each axis interpolated
+     - comparator_history: ``history_vref_units``, ``history_ground_units`` and ``history_trip_mv`` of each point
    * - comparator noise
      - Gaussian on every decision
      - comparator_noise: ``noise_mv``
    * - decision time
-     - ``t = t_1mV + tau ln(1 mV/|v|)``, with all of ``t_1mV`` taken as regeneration; a decision not ready 15.6 ns after the clock is read wrong
+     - ``t = t_1mV + tau ln(1 mV/|v|)``, with all of ``t_1mV`` taken as regeneration; a decision not ready 5 ns after the clock, where the flow times q, is missed and the latch keeps the decision before it
      - comparator_delay: ``decision_ns`` (no mismatch)
 
-The random offset uses the specification's 5 mV bound, because the 40-sample offset runs belong to the offset row and are not repeated here. It shifts every code alike and so leaves SNDR and the calibration unchanged, except through clipping. Two effects are not modelled: the switch's charge injection beyond the sampling gain, and the held value's bend with the input level, which the switch bench holds within 0.06 LSB.
+Each seed has its own random streams for the unit draws, for kT/C and comparator noise, and for the offset. The random offset uses the specification's 5 mV bound, because the 40-sample offset runs belong to the offset row and are not repeated here. It shifts every code alike and so leaves SNDR and the calibration unchanged, except through clipping. Two effects are not modelled: the switch's charge injection beyond the sampling gain, and the held value's bend with the input level, which the switch bench holds within 0.06 LSB.
 
 Calibration
 -----------
 
-Each pair samples once with the dither elements away from VCM, returns them, and converts twice. The controller then updates the element under test from the two values exactly as the RTL does (``doc/controller.rst``). The true weight of element ``j``, which the calibration converges to, is each half measured against its own side's reference:
+Each pair samples once with the dither elements away from VCM, returns them, and converts twice. The dither moves the held value by ``-sum(l_p s_p) + sum(l_n s_n)`` over the dithered elements, with ``l`` the levels of ``Pair.dither`` (``doc/controller.rst``). The controller then updates the element under test from the two values exactly as the RTL does (``doc/controller.rst``). The true weight of element ``j``, which the calibration converges to, is each half measured against its own side's reference:
 
 .. math::
 
    W_j = 8\left(\frac{s_{p,j}}{R_p} + \frac{s_{n,j}}{R_n}\right)
 
-where ``R_p`` and ``R_n`` are the steps of the two lower arrays. ``settle_pairs`` is the number of pairs after which every one of the 31 weights stays within 0.25 LSB of its true value until the freeze. It is the number of pairs run plus one if any weight ends outside.
+where ``R_p`` and ``R_n`` are the steps of the two lower arrays (4C, 2C, C and the termination). Every 4,096 pairs the model freezes a copy of the weights, rounded as the freeze rounds them. ``settle_pairs`` is the count after which the weights frozen at every later copy convert the test sine within 0.5 dB of the SNDR at the freeze, each copy with the same noise, so that only the weights differ. All converters of a bench are calibrated together, a converter a column of 64-bit integers, with the controller's arithmetic.
 
 The model bench
 ---------------
 
 ``python3 -m dabsarcal.model_bench`` is the ``model`` bench of ``signoff/dabsarcal.toml``. At its corner it runs the block benches dac, driver, switch, comparator_offset, comparator_noise, comparator_delay and comparator_history through the corner's header and netlist, writes the parameters to ``parameters.json`` in its run folder, and then:
 
-* draws eight mismatch cases (seeds 1 to 8), calibrates each for 2^18 pairs on the test sine, and converts the sine with the frozen weights,
-* calibrates draw 1 on DC inputs of 0.3, 100.3, 400.3, +310 and -310 LSB, and converts the sine with each set of weights.
+* draws eight mismatch cases (seeds 1 to 8), calibrates each for 2^18 pairs on the test sine, and converts the sine with the reset weights, with the frozen weights and with the weights of every snapshot,
+* calibrates every draw on each of ten DC inputs (-440.95, -327.35, -205.75, -96.55, 0.3, 100.3, 163.85, 221.15, 345.55 and 452.75 LSB, spread over the range and over the place inside an LSB), and converts the sine with each set of weights.
+
+It writes each draw's and each level's figures to ``results.json`` in its run folder.
 
 The test sine is -0.5 dBFS at bin 2007 of a 4,096-sample record at 2 MS/s (980.0 kHz), coherent and without a window. During calibration the same sine is sampled once a pair (every 1 us).
 
@@ -92,14 +97,20 @@ The test sine is -0.5 dBFS at bin 2007 of a 4,096-sample record at 2 MS/s (980.0
    * - Figure
      - Meaning
    * - ``sndr_db``, ``sfdr_db``
-     - the worst of the eight draws after calibration
+     - the worst of the eight draws after calibration, on the fine code
+   * - ``sndr_code_db``
+     - the same on the 10-bit code
+   * - ``sndr_reset_weights_db``
+     - the worst draw with the reset weights, on the fine code
+   * - ``sndr_gain_db``
+     - the smallest gain of calibration over the reset weights of any draw
    * - ``settle_pairs``
      - the largest of the eight
-   * - ``sndr_nominal_weights_db``
-     - the worst draw with the reset weights, for comparison
-   * - ``dc_weight_error_lsb``
-     - the largest weight error after calibration on any of the DC levels
+   * - ``dc_weight_error_lsb``, ``dc_group_error_lsb``
+     - the largest weight error and the largest group-sum error after calibration on any DC level and draw
    * - ``dc_sndr_db``
-     - the sine's SNDR with the weights of the worst DC calibration
+     - the sine's worst SNDR with the weights of any DC calibration
+   * - ``dc_levelN_lsb``, ``dc_levelN_sndr_db``
+     - each DC level and its worst SNDR over the draws
 
 ``python3 tools/plot_datasheet.py RUN_FOLDER`` redraws the datasheet's curves from the ``parameters.json`` of a model bench run.

@@ -24,6 +24,7 @@ def load(folder):
     record = json.loads((Path(folder) / model_bench.PARAMETERS_FILE).read_text())
     fields = record["parameters"]
     fields["ron_ohm"] = tuple(fields["ron_ohm"])
+    fields["history"] = tuple(tuple(point) for point in fields["history"])
     return record["corner"], model.Parameters(**fields), record["capacitors"]
 
 
@@ -41,17 +42,16 @@ def main():
         print(f"corner {corner}: calibrating {len(model.SEEDS)} draws", flush=True)
         draws = [model_bench.draw_converter(parameters, capacitors, seed) for seed in model.SEEDS]
         signal, _ = model.test_sine()
-        traces = []
-        results = model.calibrate_many(draws, [signal] * len(draws), trace=traces)
-        sndr = [model.sine_figures(converter, state).sndr_db for converter, (state, _) in zip(draws, results)]
+        results = model.calibrate_many(draws, [signal] * len(draws))
+        sndr = [model.sine_figures(converter, state)[0].sndr_db for converter, (state, _) in zip(draws, results)]
         worst = int(np.argmin(sndr))
-        converter, (state, _) = draws[worst], results[worst]
+        converter, (state, snapshots) = draws[worst], results[worst]
         print(f"corner {corner}: worst draw {model.SEEDS[worst]}, SNDR {sndr[worst]:.2f} dB", flush=True)
 
         # SNDR and SFDR against input frequency
         rows = []
         for share in SHARES:
-            figures = model.sine_figures(converter, state, share=share)
+            figures, _ = model.sine_figures(converter, state, share=share)
             frequency = measure.coherent_bin(model.RECORD, share) / model.RECORD * model.SAMPLE_RATE_HZ
             rows.append((frequency / 1e3, figures.sndr_db, figures.sfdr_db))
             print(f"  {frequency / 1e3:7.1f} kHz  SNDR {figures.sndr_db:6.2f} dB  SFDR {figures.sfdr_db:6.2f} dB", flush=True)
@@ -76,11 +76,11 @@ def main():
         figure.savefig(out / f"datasheet_linearity_{corner}.png", dpi=110)
 
         # convergence of the group weights
-        errors = traces[worst]
-        pairs = np.arange(len(errors)) * 1024
+        pairs = np.array([count for count, _ in snapshots])
+        errors = np.array([model.group_errors(frozen, converter) for _, frozen in snapshots])
         figure, axis = plt.subplots(figsize=(6, 3))
-        for number, group in enumerate(k.UNARY_GROUPS):
-            axis.plot(pairs, errors[:, list(group)].sum(axis=1), lw=0.8, label=f"group {number + 1}")
+        for number in range(len(k.UNARY_GROUPS)):
+            axis.plot(pairs, errors[:, number], lw=0.8, label=f"group {number + 1}")
         axis.axhline(0, color="black", lw=0.5)
         axis.set_xlabel("calibration pairs")
         axis.set_ylabel("group weight error (LSB)")
@@ -92,7 +92,7 @@ def main():
 
     axes.set_xlabel("input frequency (kHz)")
     axes.set_ylabel("dB")
-    axes.set_title(f"Model, -0.5 dBFS, worst of eight draws after calibration {options.label}", fontsize=8)
+    axes.set_title(f"Model, -0.5 dBFS, fine code, worst of eight draws after calibration {options.label}", fontsize=8)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     spectrum.tight_layout()
