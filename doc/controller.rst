@@ -171,7 +171,7 @@ The dither moves the sampled charge from pair to pair, so that the same input gi
 
 The levels come from a 31-bit LFSR ``s`` with the polynomial x^31 + x^28 + 1, which is maximal. At each step it shifts up by one place, and s[30] XOR s[27] enters at bit 0. It steps at every falling edge of a calibration frame, 32 times a pair, and never in normal frames or while the weights are rounded at the freeze. At the rising edge in cycle 0 of pair n after reset, it holds the seed 0x5A5A5A5A stepped 32n times.
 
-Elements 16 to 23 are set complementary on the two sides, as the bits of ``s[7:0]``. The lower elements 31 to 34 and the fraction element 35 are set independently on each side, each to one of three levels from two bits a and b: VREF when only a is set, ground when only b is set, and VCM when both or neither are set (hi = a AND NOT b, lo = b AND NOT a). Every other element stays at VCM. The dither uses 28 bits of the LFSR:
+The dither uses 12 bits of the LFSR. Elements 16 to 22 move in binary-weighted sets of 1, 2 and 4 elements, complementary on the two sides, so that the unary shift takes eight equally likely values from -112 to +112 LSB in steps of 32 LSB. Element 23 stays at VCM. Side p's lower elements take the two's complement number v = 4 s[5] + 2 s[4] + s[3] - 8 s[6] as v = 4 (s[5] - s[6]) + 2 (s[4] - s[6]) + (s[3] - s[6]) - s[6], each term a level of its element, and side n's lower elements all go to VREF or all to ground. The lower shift is then uniform over the whole 32 LSB window of the lower array. Each fraction element takes one of three levels from two bits a and b: VREF when only a is set, ground when only b is set, and VCM when both or neither are set (hi = a AND NOT b, lo = b AND NOT a). Every other element stays at VCM.
 
 .. list-table::
    :header-rows: 1
@@ -180,26 +180,32 @@ Elements 16 to 23 are set complementary on the two sides, as the bits of ``s[7:0
    * - Element
      - Side p
      - Side n
-   * - 16 + i, i = 0 to 7
-     - VREF if s[i] is set, else ground
-     - ground if s[i] is set, else VREF
+   * - 16
+     - VREF if s[0] is set, else ground
+     - ground if s[0] is set, else VREF
+   * - 17, 18
+     - VREF if s[1] is set, else ground
+     - the opposite
+   * - 19 to 22
+     - VREF if s[2] is set, else ground
+     - the opposite
    * - 31 (4C)
-     - a = s[8], b = s[9]
-     - a = s[18], b = s[19]
+     - s[5] - s[6]
+     - VREF if s[7] is set, else ground
    * - 32 (2C)
-     - a = s[10], b = s[11]
-     - a = s[20], b = s[21]
+     - s[4] - s[6]
+     - as element 31
    * - 33 (C)
-     - a = s[12], b = s[13]
-     - a = s[22], b = s[23]
+     - s[3] - s[6]
+     - as element 31
    * - 34 (termination)
-     - a = s[14], b = s[15]
-     - a = s[24], b = s[25]
+     - ground if s[6] is set, else VCM
+     - as element 31
    * - 35 (fraction)
-     - a = s[16], b = s[17]
-     - a = s[26], b = s[27]
+     - a = s[8], b = s[9]
+     - a = s[10], b = s[11]
 
-Because the lower elements move independently on the two sides and the fraction element is 0.61 unit, the shift of the held input is no multiple of a unit. With the seed, the first pair after reset holds elements 31 to 35 of side p at ground, ground, VREF, VREF and ground, and those of side n at ground, VREF, VREF, ground and ground. Its elements 16 to 23 hold side p at VREF on 17, 19, 20 and 22.
+A level written s[x] - s[y] is VREF for +1, VCM for 0 and ground for -1. The dither was chosen in the model against two others (``doc/failures.rst``): with the lower window bunched near zero, or with the unary shift most often zero, a DC input left whole groups off. With the seed, the first pair after reset holds elements 31 to 35 of side p at ground, VCM, VCM, ground and ground, and those of side n all at ground, and elements 16 to 22 of side p at ground on 16, 19, 20, 21 and 22 and at VREF on 17 and 18. It moves the held input up by 45 LSB.
 
 In ``dabsarcal/controller.py`` the dither of a pair is ``Pair.dither``, two tuples (sides p and n) of the 36 levels held while the pair tracks, each +1 (VREF), 0 (VCM) or -1 (ground). ``lfsr_advance`` takes the 32 steps of one pair in two blocks of 16, because after j steps the taps still hold bits of the old state as long as j is at most 27.
 
@@ -255,7 +261,7 @@ Its files go to ``$SIGNOFF_DIR`` (``build/logic`` if unset). It draws both array
 
 The testbench's comparator decides from ``hi``, ``lo`` and the drawn capacitors, as the charge on the two arrays, with one unit of the nominal array (256.61 units a side) worth one LSB. The Python side converts each sample with the same integer charge model and the drive plan of ``dabsarcal/sar.py``, and computes the codes, fine codes and weights with ``dabsarcal/controller.py``. At the end of tracking in every frame the testbench records the level of each of the 72 elements, which must equal ``Pair.dither`` in a pair and VCM otherwise, and at the first comparison of every conversion it requires every element at VCM. The bench prints each mismatch and then ``failures``, the number of mismatching codes (a code and its fine code count once), of elements whose weight differs in any frame (the weights are compared at the start of every frame and at the end), one for held levels that differ in any frame, one for any conversion that starts with an element off VCM, one for a wrong freeze flag or pair count, and one more for a missing or unreadable result. A second testbench, ``benches/logic_reset_tb.sv``, drives every input during reset, releases it, resets again in the middle of a pair, and prints as ``unknown_outputs`` the number of output bits that were X or Z at any check, from 1 ns into each reset to 1 ns after the fourth clock edge after its release. The bench exits non-zero if Icarus or any other step fails to run.
 
-The last run of the bench, on commit aa9cc75 (``SIGNOFF_DIR=build/logic python3 -m dabsarcal.logic_bench``), printed:
+The last run of the bench, on commit ae87a65 with the dither of twelve LFSR bits (``SIGNOFF_DIR=build/logic python3 -m dabsarcal.logic_bench``), printed:
 
 .. list-table::
    :header-rows: 1
@@ -267,16 +273,16 @@ The last run of the bench, on commit aa9cc75 (``SIGNOFF_DIR=build/logic python3 
    * - unknown_outputs
      - 0
    * - frames, pairs, pairs updated
-     - 170, 124, 107
+     - 170, 124, 102
    * - codes and fine codes compared
      - 294
    * - frames whose weights and held levels are compared
      - 171
    * - final weights
-     - 15.9980 to 16.0020 LSB
+     - 15.9971 to 16.0020 LSB
    * - CPU time
      - 2.0 s
 
-The update step of 2^-10 moves each weight by a few thousandths of an LSB in four passes, so the run checks the arithmetic, not the settling of the calibration. The planted fault ``tests/faults/controller_order_bit.patch`` takes the order from bit 0 of the pass number. Applied with ``patch -p1`` to a copy of the same commit, the bench printed ``failures = 99`` (78 codes and 21 weights) and ``unknown_outputs = 0``.
+The update step of 2^-10 moves each weight by a few thousandths of an LSB in four passes, so the run checks the arithmetic, not the settling of the calibration. The planted fault ``tests/faults/controller_order_bit.patch`` takes the order from bit 0 of the pass number. Applied with ``patch -p1`` to a copy of commit aa9cc75, the bench printed ``failures = 99`` (78 codes and 21 weights) and ``unknown_outputs = 0``.
 
 ``yosys -p "read_slang rtl/sar_controller.sv; synth -top sar_controller; stat"`` maps the controller to 4,299 generic cells on commit 7209795, whose RTL is that of aa9cc75, 1,546 of them flip-flops. The 961 weight registers and the 165 of the group sums are most of those. The 36-element array, ``code_fine`` and the new dither added 87 cells and 28 flip-flops to the 4,212 cells and 1,518 flip-flops of commit ea0ecd7. Before the group sums were held in registers and the weights put in a ring, the same command gave 13,155 cells (1,347 flip-flops), most of them the adder tree that summed the groups every cycle and the multiplexers that selected the element under test. ``doc/flow.rst`` gives the routed figures and the timing at 32 MHz.

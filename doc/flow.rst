@@ -129,7 +129,7 @@ In the layout below, at the slow corner, ``comp_clk`` rises at its port 0.62 ns 
 Results
 -------
 
-The figures below come from ``make flow`` on commit e6970a6, the controller with 36 elements a side, ``code_fine`` and the dither of the 31-bit LFSR.
+The figures below come from ``make flow`` on commit ae87a65, whose RTL is that of commit 42b8fe2: the controller with 36 elements a side, ``code_fine`` and the dither from twelve bits of the 31-bit LFSR. The earlier dither of 28 bits (commit e6970a6) gave 0.0846, 0.2264, 0.9675 and 0.0953 ns.
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +139,13 @@ The figures below come from ``make flow`` on commit e6970a6, the controller with
    * - route_violations
      - 0
    * - setup_slack_slow_ns
-     - 0.0846
+     - 0.0778
    * - hold_slack_slow_ns
-     - 0.2264
+     - 0.2238
    * - setup_slack_fast_ns
-     - 0.9675
+     - 0.9626
    * - hold_slack_fast_ns
-     - 0.0953
+     - 0.0922
 
 The worst setup path at both corners runs from ``park`` (a rising-edge register) through its buffer tree to ``hi[49]``, within the 1.6 ns budget, as before the fraction element and the new dither. The worst hold path at both corners is a shift between two registers of the weight ring. The new logic is on neither. The LFSR reaches ``hi`` and ``lo`` only through the dither registers, which are clocked on the rising edge half a cycle after the LFSR steps, and ``code_fine`` is a register on an output with the SoC budget.
 
@@ -199,7 +199,7 @@ The routed block has 7370 cells, fill excluded: 1546 registers, 477 clock invert
 Run time
 --------
 
-The ``make flow`` above took 4 min 12 s and 393 s of CPU time (362 s user, 31 s system) on 2 threads. Detailed routing took 227 s of it, clock tree synthesis with the repair after it 32 s, global routing 31 s, placement 21 s, synthesis 14 s, the final report 12 s, fill and the GDS merge 6 s and the floorplan 5 s. The other 45 s went to the flow's own steps between the stages. The detailed router left 1447, 77, 28, 1 and 1 violations after its first five passes and none after the sixth. Global routing inserted two antenna diodes, and the detailed router found no antenna violation after it, so it did not route again. No setting was changed for the new logic.
+The ``make flow`` on commit ae87a65 took 4 min 47 s and 431 s of CPU time (398 s user, 32 s system) on 2 threads, on a machine shared with other simulations. The run on commit e6970a6 took 4 min 12 s and 393 s of CPU time (362 s user, 31 s system). Detailed routing took 227 s of it, clock tree synthesis with the repair after it 32 s, global routing 31 s, placement 21 s, synthesis 14 s, the final report 12 s, fill and the GDS merge 6 s and the floorplan 5 s. The other 45 s went to the flow's own steps between the stages. The detailed router left 1447, 77, 28, 1 and 1 violations after its first five passes and none after the sixth. Global routing inserted two antenna diodes, and the detailed router found no antenna violation after it, so it did not route again. No setting was changed for the new logic.
 
 On commit ea0ecd7, before the fraction element and the new dither, the same command took 6 min 15 s and 574 s of CPU time, 326 s of it in detailed routing, whose first two passes left 1414 and 56 violations. Runs of the same commit differ by a few tens of seconds (see below).
 
