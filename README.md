@@ -1,15 +1,15 @@
 # dabsarcal
 
-dabsarcal is a 10-bit, 2 MS/s differential SAR ADC, hard IP for the 1.2 V core of an IHP SG13G2 SoC. The input is sampled on the top plates of two cap_cmim arrays by bootstrapped NMOS switches, a double-tail comparator compares the plates, and a SystemVerilog controller drives every bottom plate to VREF, VCM or ground through three-level drivers. Each array has 31 unary elements of 8 units and a lower array of 4, 2, 1 and 1 units. At start-up the controller measures the 31 unary weights by converting each sample twice, the second time with one element exchanged for the lower array, as in "A Digital Background Calibration Technique for Successive Approximation Register Analog-to-Digital Converter", Sections 2 and 3.
+dabsarcal is a 10-bit, 2 MS/s differential SAR ADC, hard IP for the 1.2 V core of an IHP SG13G2 SoC. The input is sampled on the top plates of two cap_cmim arrays by bootstrapped NMOS switches, a double-tail comparator compares the plates, and a SystemVerilog controller drives every bottom plate to VREF, VCM or ground through three-level drivers. Each array has 31 unary elements of 8 units, a lower array of 4, 2, 1 and 1 units, and a fraction element of 0.61 unit that only the calibration's dither moves. At start-up the controller measures the 31 unary weights by converting each sample twice, the second time with one element exchanged for the lower array, as in "A Digital Background Calibration Technique for Successive Approximation Register Analog-to-Digital Converter", Sections 2 and 3.
 
 ```
  vinp --[bootstrap_switch]--+-- top_p --------------+
                             +-- cap_array (p)       |      +-------------+
-                                  ^ dac_driver x35  +--[comparator]-- q -->|             |--> code[9:0], valid
+                                  ^ dac_driver x36  +--[comparator]-- q -->|             |--> code[9:0], code_fine[11:0], valid
                                   |                 |                     |sar_controller|<-- clk, rst_n, calibrate
  vinn --[bootstrap_switch]--+-- top_n --------------+        sample,      |             |
                             +-- cap_array (n)                comp_clk <---|             |
-                                  ^ dac_driver x35 <------ hi/lo per element and side -+
+                                  ^ dac_driver x36 <------ hi/lo per element and side -+
 ```
 
 Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circuits/`), and the controller is synthesisable SystemVerilog (`rtl/`). The comparator is drawn (`tools/draw_comparator.py`, `doc/comparator_layout.rst`), and every bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. In the benches the controller runs in Icarus under ngspice's d_cosim. A Python model of the converter and its calibration (`dabsarcal/model.py`, `doc/model.rst`) takes its parameters from the block benches at each corner and gives the figures that need long records, and the controller goes through the kit's OpenROAD flow (`flow/`, `doc/flow.rst`). The integrator's document is `doc/datasheet.rst`.
@@ -126,7 +126,7 @@ These are the project's own items in `signoff/pending`, each with its reason and
 | sample | in | high while the switches track |
 | comp_clk | in | the comparator evaluates while it is high |
 | q | out | comparator decision, high when top_p is above top_n |
-| hi0 to hi69, lo0 to lo69 | in | element drives, 0 to 34 on side p and 35 to 69 on side n; hi selects VREF, lo selects ground, neither selects VCM |
+| hi0 to hi71, lo0 to lo71 | in | element drives, 0 to 35 on side p and 36 to 71 on side n (element 35 of each side is the fraction element); hi selects VREF, lo selects ground, neither selects VCM |
 
 ### Ports of the controller (`sar_controller`)
 
@@ -137,8 +137,9 @@ These are the project's own items in `signoff/pending`, each with its reason and
 | calibrate | in | sampled at the end of each frame; high makes the next frame a 32-cycle calibration pair, unless the weights are frozen |
 | limit_load, limit[18:0] | in | load the pair limit (reset value 262144) on a falling edge |
 | q | in | comparator decision |
-| sample, comp_clk, hi[69:0], lo[69:0] | out | to the analog top |
+| sample, comp_clk, hi[71:0], lo[71:0] | out | to the analog top |
 | code[9:0], valid | out | conversion result, valid high for one cycle |
+| code_fine[11:0] | out | the same result with two fraction bits, valid with code; its upper ten bits are code |
 | swapped | out | high with the swapped code of a calibration pair |
 | calibrating | out | high through every calibration frame |
 | frozen | out | high once the pair limit is reached and the weights are rounded and held |
@@ -149,11 +150,11 @@ The calibration sequence, the pair-limit register and the frame timing are descr
 
 hi and lo change on the falling edge of clk. The integration must deliver them to the drivers within 1.6 ns of that edge, because the DAC settles in the 14 ns before the next comparison. The converter bench delays them by exactly 1.6 ns.
 
-The code is floor(D) + 512, clipped to 0 and 1023, where D is the sum of each decision times its weight, plus half a decision for the last comparison. The full scale is ±FS, where FS is alpha_tt x VREF divided by the sampling switches' gain, both from the dac bench at tt (`dabsarcal/constants.py`, 0.96346 V).
+The code is floor(D) + 512, clipped to 0 and 1023, where D is the sum of each decision times its weight, plus half a decision for the last comparison. The fine code is floor(4 D) + 2048, clipped to 0 and 4095. After calibration the weights are not whole numbers, so use code_fine where you can: the 10-bit code quantizes the calibrated value a second time and gives up about 2 dB of SNDR. The full scale is ±FS, where FS is alpha_tt x VREF divided by the sampling switches' gain, both from the dac bench at tt with the fraction elements in place (`dabsarcal/constants.py`, 0.96123 V).
 
 ### Start-up
 
-Hold rst_n low until the supply, references and clock are steady, then raise calibrate and keep it high until frozen rises. At the reset pair limit of 2^18 the calibration takes 0.26 s. The input must move by at least 4 LSB peak during calibration, because a DC input can leave a whole group of weights off by more than 1 LSB. The first frame after the freeze holds in tracking for 31 cycles while the weights are rounded (`doc/controller.rst`).
+Hold rst_n low until the supply, references and clock are steady, then raise calibrate and keep it high until frozen rises. At the reset pair limit of 2^18 the calibration takes 0.26 s. The input may be anything within the range during calibration, a DC level included, because the dither moves each sample over 256 LSB in steps that cover the lower array's window and five places inside an LSB (`doc/controller.rst`). The first frame after the freeze holds in tracking for 31 cycles while the weights are rounded (`doc/controller.rst`).
 
 ### Source and references
 
@@ -178,15 +179,13 @@ You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-
 
 ### Converter bench
 
-The converter bench is a command, `python3 -m dabsarcal.converter_bench`, because the model's agreement rows need block figures and transistor codes from the same corner. At each corner it runs the dac, driver, switch and comparator_offset decks, the last with no mismatch so that it gives the nominal comparator's trip point. It then runs the converter transient, prints the ramp codes, the pair codes and idd_ua, and passes the block figures and the codes to `agreement` in `dabsarcal/model.py`, whose figures it prints as well. The bench fails if the model is missing.
+The converter bench is a command, `python3 -m dabsarcal.converter_bench`, because the model's agreement rows need block figures and transistor codes from the same corner. At each corner it runs the dac, driver, switch and comparator_offset benches, the last with no mismatch so that it gives the nominal comparator's trip point. It then runs the converter transient, prints the ramp codes and fine codes, the pair's codes and fine codes and idd_ua, and passes the block figures and the codes to `agreement` in `dabsarcal/model.py`, whose figures it prints as well.
 
-`dabsarcal/blocks.py` assembles each block deck as signoff assembles a deck bench (header, `$SIGNOFF_NETLIST`, the deck without its own copies of the cells, and the corner's parameters again), and runs it in its own folder under the bench's run folder. It gives the same figures as `signoff sim` on that deck. Any ngspice error line, failed measure, missing figure, crash or time-out stops the bench with an error. The netlist must hold every kit cell that the block decks use, so the converter bench lists them among its cells.
-
-Block runs are kept in `build/blocks`, keyed by a hash of the whole run deck and every file that it reads, so a changed circuit, corner or deck is simulated again. The netlist enters the hash without its comments and with its cells in name order, so two benches that list the same cells share their block runs. Benches running in parallel share an entry through a lock, and only one of them simulates it. A parameter given with `--at` is part of the deck, so `make edges` simulates the blocks once for each shift.
+Each block bench is two files: `benches/NAME.cir` holds the bench itself, and `benches/NAME.sp` is the plain deck that signoff runs, its title line and an include of the `.cir`. Inside a command bench, `dabsarcal/runs.py` writes a run deck of the corner's header (`$SIGNOFF_HEADER`), the netlist (`$SIGNOFF_NETLIST`) and an include of the same `.cir`, runs ngspice on it in its own folder under the command's run folder, and takes a figure only when ngspice exits with 0 and the figure is printed and finite. Nothing is rewritten and nothing is kept between runs, so the converter and the model bench each simulate their own blocks at their corner. The netlist must hold every kit cell that the block benches use, so both command benches list them among their cells. `make edges` moves the ramp levels with the environment variable `DABSARCAL_LEVEL_SHIFT_LSB`, which the converter bench writes into its run deck and the model's agreement reads.
 
 ### Model, logic and flow benches
 
-The model bench (`python3 -m dabsarcal.model_bench`, `doc/model.rst`) runs at every corner: the block decks that the model needs, then the calibration of eight mismatch draws on the test sine and of one draw on five DC levels. The logic bench (`python3 -m dabsarcal.logic_bench`, `doc/controller.rst`) runs the controller in Icarus around the model's arithmetic and the reset test, once. The flow bench runs `flow/run.sh`, which takes the controller through the kit's OpenROAD flow and prints its routing and timing figures (`doc/flow.rst`), once.
+The model bench (`python3 -m dabsarcal.model_bench`, `doc/model.rst`) runs at every corner: the block decks that the model needs, then the calibration of eight mismatch draws on the test sine and of every draw on ten DC levels, all 88 together. The logic bench (`python3 -m dabsarcal.logic_bench`, `doc/controller.rst`) runs the controller in Icarus around the model's arithmetic and the reset test, once. The flow bench runs `flow/run.sh`, which takes the controller through the kit's OpenROAD flow and prints its routing and timing figures (`doc/flow.rst`), once.
 
 ### Run times
 
