@@ -12,7 +12,7 @@ Block diagram
 
     vinp --[bootstrap_switch]--+-- top_p --------------+
                                +-- cap_array (p)       |      +--------------+
-                                     ^ dac_driver x35  +--[comparator]-- q -->|              |--> code[9:0], valid
+                                     ^ dac_driver x36  +--[comparator]-- q -->|              |--> code, code_fine, valid
                                      |                 |                      |sar_controller|<-- clk, rst_n, calibrate
     vinn --[bootstrap_switch]--+-- top_n --------------+        sample,       |              |<-- limit_load, limit
                                +-- cap_array (n)                comp_clk <----|              |
@@ -37,7 +37,7 @@ Operating conditions
    * - VREF, VCM
      - 1.0 V and 0.5 V, each from at most 50 ohm with 2 nF of decoupling outside the IP
    * - Input
-     - each of vinp and vinn 0 to VREF about VCM, full scale +-FS differential, FS = 0.96346 V at tt
+     - each of vinp and vinn 0 to VREF about VCM, full scale +-FS differential, FS = 0.96123 V at tt
    * - Source impedance
      - at most 5 kohm on each input, any filter resistor included
 
@@ -70,9 +70,9 @@ The analog top ``sar_analog`` (``circuits/sar_analog.spice``):
    * - q
      - out
      - comparator decision, high when top_p is above top_n
-   * - hi0 to hi69, lo0 to lo69
+   * - hi0 to hi71, lo0 to lo71
      - in
-     - element drives, 0 to 34 on side p and 35 to 69 on side n; hi selects VREF, lo selects ground, neither selects VCM
+     - element drives, 0 to 35 on side p and 36 to 71 on side n, element 35 of each side being the fraction element; hi selects VREF, lo selects ground, neither selects VCM
 
 The controller's ports, its number formats and the pair-limit register are described in ``doc/controller.rst``. The register that an integrator sets is:
 
@@ -93,16 +93,16 @@ The controller's ports, its number formats and the pair-limit register are descr
 Timing
 ------
 
-A normal frame is 16 cycles. The switches track in cycles 0 to 3 and open on the falling edge of cycle 3, the ten decisions take cycles 4 to 13, and the code comes out with valid in cycle 14. The comparator evaluates while comp_clk is high, and the controller registers q on the falling edge. hi and lo change on the falling edge and must reach the drivers within 1.6 ns of it, because the DAC settles in the 14 ns before the next comparison. The converter bench delays them by exactly 1.6 ns, and the flow constrains them to 1.6 ns at the slow corner.
+A normal frame is 16 cycles, and cycle n begins at the falling edge that loads it. The switches track from cycle 0 and open at the falling edge that starts cycle 4, comp_clk is high in the second half of cycles 4 to 13, and code, code_fine and valid change at the falling edge that starts cycle 15. The comparator evaluates while comp_clk is high, and the controller registers q on the falling edge that ends the cycle. The flow times q for a decision ready 5 ns after comp_clk rises. hi and lo change on the falling edge and must reach the drivers within 1.6 ns of it, because the DAC settles in the 14 ns before the next comparison. The converter bench delays them by exactly 1.6 ns, and the flow constrains them to 1.6 ns at the slow corner.
 
-A calibration pair is 32 cycles (1 us). It tracks with the dither on elements 16 to 23 and the 4C pair, converts in cycles 5 to 14, returns the bottom plates to VCM for three cycles, converts again in cycles 18 to 27, and updates the weight of the element under test. Both codes come out, flagged with calibrating, and the swapped one with swapped.
+A calibration pair is 32 cycles (1 us). It tracks with the dither on elements 16 to 22, the lower arrays and the fraction elements, compares in cycles 5 to 14, returns the bottom plates to VCM for three cycles, compares again in cycles 18 to 27, and updates the weight of the element under test at the rising edge in cycle 29. The normal code comes out at the start of cycle 29 and the swapped one at the start of cycle 31, both flagged with calibrating and the second with swapped.
 
 Start-up
 --------
 
 Hold rst_n low until the supply, the references and the clock are steady. Then raise calibrate. The controller runs calibration pairs, visiting the elements 0 to 30 in turn, with the side changing every pass and the order of the two conversions every two passes, until the pair count reaches the pair limit. At the reset limit this takes 262144 pairs, or 0.26 s at 32 MHz. The weights are then rounded and frozen, frozen rises, and every later frame is a normal conversion. Pairs whose normal code lies within 16 codes of either end make no update.
 
-During calibration the input must move by at least 4 LSB peak. A DC input can leave a whole group of weights off by more than 1 LSB, because the dither moves the sample by whole LSB only (``doc/failures.rst``). A sine of 4 LSB peak at 1 kHz on a DC level was enough in the model.
+The input may hold any level within the range during calibration, DC included. The dither moves each sample uniformly over eight unary values from -112 to +112 LSB, over the lower array's whole 32 LSB window and over five places inside an LSB, and it is the same in both conversions of a pair, so it needs no weight (``doc/controller.rst``). The model bench calibrates eight mismatch draws on ten DC levels at every corner and converts the test sine with each set of weights (Performance below).
 
 Performance
 -----------
