@@ -3,10 +3,14 @@ Block bench results
 
 These are the figures that the block benches printed on the schematic, each run once with ``signoff sim signoff/dabsarcal.toml BENCH --corner CORNER``. Each section names its commit. They are not rows of the specification. They are the parameters that the converter model will take, and the evidence for the first-cut targets of the blocks.
 
+Each bench is two files. ``benches/NAME.cir`` holds the testbench itself and ``benches/NAME.sp`` is the plain deck that signoff runs, which only includes it. The converter and model benches run the same ``.cir`` files at their own corner through ``dabsarcal/runs.py``, which writes a run deck of the corner's header, the bench's netlist and the ``.cir`` file into its own folder. On commit adaa58e the plain decks of the six block benches printed every figure as the decks before the split did, to the last printed digit, at tt and for the dac bench at ss_cold too. The block runs of the converter and model benches at tt printed the same figures again.
+
 DAC gain and full scale
 -----------------------
 
-The dac bench switches the first unary group on both sides at once and takes alpha from the top-plate step, then samples a full-scale input and takes the gain of the sampling switches. FS in ``dabsarcal/constants.py`` is the full scale at tt. The figures are from commit b1b4c9a, with the drawn comparator's extracted netlist on the top plates and the other blocks as schematics.
+The dac bench samples mid-scale and, while it is held, moves the fraction element (35) and then the 4C element (31) of both sides, to VREF on side p and to ground on side n. The fraction element's weight in units (fraction_units) is four times its differential top-plate step over the 4C element's step. The bench then switches the first unary group of both sides and takes alpha from that step, which is alpha x VREF / 2, and samples a full-scale input to take the gain of the sampling switches. FS in ``dabsarcal/constants.py`` is the full scale at tt. The converter model takes alpha, the sampling gain, the full-scale ratio and fraction_units from this bench at each corner.
+
+The figures below are from ``signoff sim signoff/dabsarcal.toml dac --corner CORNER`` on commit b117bfb, with the drawn comparator's extracted netlist on the top plates and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -17,30 +21,37 @@ The dac bench switches the first unary group on both sides at once and takes alp
      - sampling gain
      - full scale (V)
      - full scale / FS
+     - fraction_units
    * - tt
-     - 0.96188
+     - 0.95966
      - 1.0000
-     - 0.99836
-     - 0.96346
+     - 0.99837
+     - 0.96123
      - 1.0000
+     - 0.6131
    * - ss_cold
-     - 0.96287
+     - 0.96067
      - 1.0010
-     - 0.99849
-     - 0.96432
-     - 1.0009
-   * - ss_hot
-     - 0.96298
-     - 1.0012
      - 0.99850
-     - 0.96443
+     - 0.96211
+     - 1.0009
+     - 0.6124
+   * - ss_hot
+     - 0.96076
+     - 1.0011
+     - 0.99850
+     - 0.96220
      - 1.0010
+     - 0.6122
    * - ff_hot
-     - 0.96065
-     - 0.99872
+     - 0.95843
+     - 0.99871
      - 0.99820
-     - 0.96238
+     - 0.96015
      - 0.99888
+     - 0.6142
+
+The fraction element is one cap_cmim of 1.32 x 1.32 um, above the kit's smallest MIM (1.14 um wide and 1.3 um2). At the kit's 1.5 fF/um2 and 40 aF/um of edge it is 2.82 fF against 4.61 fF for the 1.7 x 1.7 um unit, 0.6132 units. The area term follows the capacitor corner and the edge term does not, so the ratio is 0.6123 at the slow capacitor corner and 0.6142 at the fast one, which the bench reproduces within 0.0002. The added 0.61 units a side lowered alpha and the full scale by 0.23 % against the array without it (0.96188 and 0.96346 V at tt on commit b1b4c9a).
 
 The full scale moves by 0.21 % over the corners, which is 0.95 LSB at the outer ramp levels and sets most of the ramp error at ss_cold and ff_hot.
 
@@ -154,41 +165,10 @@ Extra runs outside the bench drove copies of the switch through rppd resistors w
 
 The next resistor (8.0 kohm at tt, 7.3 kohm at ff_hot) left 0.11 LSB of settling error at ff_hot. You should keep the source impedance at each input, including any filter resistor, under 6 kohm. About 0.02 to 0.04 LSB of the settling error is present even at 1 kohm, where the time constant is only 1.5 ns, and its cause has not been found.
 
-The dac bench was rerun with this switch (commit 5f5e0e5). The sampling gain rose by about 0.15 %, so the full scale at tt is now 0.17 % under the FS of 0.96691 V in ``dabsarcal/constants.py``, which has not been changed yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - alpha
-     - sampling gain
-     - full scale (V)
-     - full scale / FS
-   * - tt
-     - 0.96373
-     - 0.99837
-     - 0.96531
-     - 0.99834
-   * - ss_cold
-     - 0.96460
-     - 0.99849
-     - 0.96605
-     - 0.99911
-   * - ss_hot
-     - 0.96476
-     - 0.99850
-     - 0.96621
-     - 0.99928
-   * - ff_hot
-     - 0.96265
-     - 0.99820
-     - 0.96439
-     - 0.99739
-
 DAC driver
 ----------
 
-The driver bench switches 16 unary elements of a real array at once, with VREF and VCM through 50 ohm and 2 nF, and returns them to VCM. The overlap figure is the time during which two paths both have more than 0.3 V of gate drive. The figures are from the 14-transistor driver with its reference switch widened to 0.58 um a unit (commit a7dea8a), which matches the ground switch at ss_cold.
+The driver bench switches 16 unary elements of a real array at once, with VREF and VCM through 50 ohm and 2 nF, and returns them to VCM. The overlap figure is the time during which two paths both have more than 0.3 V of gate drive. The driver is the 14-transistor design with its reference switch widened to 0.58 um a unit, which matches the ground switch at ss_cold. The figures are from ``signoff sim signoff/dabsarcal.toml driver --corner CORNER`` on commit 3271768, whose array holds the fraction element behind its own parked driver (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -204,13 +184,13 @@ The driver bench switches 16 unary elements of a real array at once, with VREF a
      - 2.0e-5
      - 0
    * - ss_cold
-     - 0.013
-     - 0.010 / 0.011 / 0.732
+     - 0.014
+     - 0.010 / 0.011 / 0.724
      - 2.3e-5
      - 0
    * - ss_hot
      - 0.021
-     - 0.013 / 0.015 / 0.210
+     - 0.013 / 0.015 / 0.209
      - 2.1e-5
      - 0
    * - ff_hot
