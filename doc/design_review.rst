@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Gain drift over corners. With a 1.14 um unit, cap_cmim's +-10 % and the MOS capacitance's -+4 % move alpha by up to 0.4 %, or 1.8 LSB at code 960.
      - serious
      - The unit is 1.7 x 1.7 um (C_T about 1.18 pF) and the comparator has a PMOS input pair, so the MOS part of C_P stays under 1.5 % of C_T.
-     - Now: the dac bench prints alpha / alpha_tt (within 0.12 % at every corner), and ramp_corners converts codes 64 and 960 at all four corners.
+     - Now: the dac bench prints alpha / alpha_tt (within 0.13 % at every corner on commit b117bfb, 0.129 % at ff_hot), and ramp_corners converts codes 64 and 960 at all four corners.
    * - R3
      - The settling target was per element, but 16 elements switch at once, leaving up to 4 LSB at decision 2.
      - serious
