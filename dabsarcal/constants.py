@@ -7,8 +7,9 @@ VCM = 0.5
 
 # From the dac bench at tt on commit d9eb8b5, with the fraction elements
 # (signoff sim signoff/dabsarcal.toml dac --corner tt, extracted comparator,
-# other blocks schematic): alpha = C_T / (C_T + C_P), and the full scale,
-# alpha * VREF over the gain of the sampling switches.
+# other blocks schematic), and the same again with these values on b117bfb:
+# alpha = C_T / (C_T + C_P), and the full scale, alpha * VREF over the gain of
+# the sampling switches.
 ALPHA_TT = 0.95966
 FS = 0.96123
 LSB = FS / 512

@@ -8,10 +8,11 @@ UNARY = 31
 LOWER_SIZES = (4, 2, 1, 1)
 FRACTION = 35
 
-# The fraction element's driver is k = 1, whose ground switch is already the
-# kit's narrowest device (0.15 um). Its 2.8 fF load is 0.61 of the unit it was
-# sized for, so it settles in a few ns, far inside the three-cycle track in
-# which it moves.
+# The fraction element's driver is k = 1, the smallest, whose ground switch is
+# already the kit's narrowest device (0.15 um). Driving this element and its
+# line alone at ss_cold, it reaches VREF within 1e-4 in 0.34 ns and returns to
+# VCM within 1e-4 in 18 ns, inside the three cycles from the dither to the
+# sampling edge and the 29 ns from its return to the first comparison.
 FRACTION_DRIVER = 1
 
 # estimated wire loads, fF
