@@ -1,0 +1,5 @@
+Comparator energy a decision
+
+.include comparator_energy.cir
+
+.end
