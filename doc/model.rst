@@ -114,3 +114,8 @@ The test sine is -0.5 dBFS at bin 2007 of a 4,096-sample record at 2 MS/s (980.0
      - each DC level and its worst SNDR over the draws
 
 ``python3 tools/plot_datasheet.py RUN_FOLDER`` redraws the datasheet's curves from the ``parameters.json`` of a model bench run.
+
+What sets the SFDR
+------------------
+
+``python3 tools/sfdr_causes.py RUN_FOLDER`` calibrates the eight draws of a model bench run again with one cause switched off at a time, and prints the worst SFDR and SNDR of the test sine on the fine code. "Second quantization" converts with the exact value ``D`` in place of the fine code, and "lower array mismatch" sets the 4C, 2C, C, termination and fraction elements to their nominal capacitance. SFDR_PLACEHOLDER
