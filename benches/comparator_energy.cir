@@ -49,11 +49,12 @@ let half = v(vdd)[0] / 2
 let decisions = 65
 let misses = 0
 let cycle = 0
-while cycle < decisions
+while cycle lt decisions
   let when = 19.5e-9 + cycle * 31.25e-9
   meas tran decision find v(q) at=$&when
+  let high = decision gt half
   let expected = 1 - cycle % 2
-  if (decision > half) ne expected
+  if high ne expected
     let misses = misses + 1
   end
   let cycle = cycle + 1
@@ -64,7 +65,7 @@ end
 meas tran charge integ i(vcomparator) from=44.25n to=2044.25n
 let energy = -charge * v(vdd)[0] / 64 * 1e15
 echo decisions_missed = $&misses
-if misses = 0
+if misses eq 0
   echo energy_fj = $&energy
 else
   echo decisions went against their inputs, so no energy is given
