@@ -94,3 +94,8 @@ build/crossings/%.log: rtl layout
 
 clean:
 	rm -rf build
+
+# comparator energy a decision at tt, on the extracted layout; not part of CI
+.PHONY: energy
+energy: layout
+	$(SIGNOFF) sim benches/characterisation.toml comparator_energy --corner tt

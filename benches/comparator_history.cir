@@ -31,9 +31,10 @@ xlinen3 bn3 vss cparasitic c=90f
 xlinen4 bn4 vss cparasitic c=12f
 
 * Group moves
-* The groups hold their levels "before" while the input is sampled, and
-* take their levels "after" 1.6 ns after the first decision ends, as the
-* controller moves its elements.
+* The groups hold their levels "before" while the input is sampled and
+* take their levels "after" at 31.2 ns, while the comparator resets
+* between its two decisions. The lower array's drivers (k = 4, 2, 1 and 1)
+* are taken as four of k = 2.
 vraise1 raise1 0 pwl(0 {before1 > 0.5 ? vdd : 0} 31.2n {before1 > 0.5 ? vdd : 0} 31.3n {after1 > 0.5 ? vdd : 0})
 vlower1 lower1 0 pwl(0 {before1 < -0.5 ? vdd : 0} 31.2n {before1 < -0.5 ? vdd : 0} 31.3n {after1 < -0.5 ? vdd : 0})
 vraise2 raise2 0 pwl(0 {before2 > 0.5 ? vdd : 0} 31.2n {before2 > 0.5 ? vdd : 0} 31.3n {after2 > 0.5 ? vdd : 0})

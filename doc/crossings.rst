@@ -106,7 +106,7 @@ Settling, time constants and overlap hold their targets. The return residue miss
 Comparator
 ----------
 
-Comparator offset, delay, noise and history benches, extracted comparator, no mismatch. The noise runs are from commit a7dea8a and the others from commit b1b4c9a, whose fixture starts the top plates at the input.
+Comparator offset, delay, noise and history benches, extracted comparator, no mismatch. The noise runs are from commit a7dea8a, the history runs from commit 3a8219f and the others from commit b1b4c9a, whose fixture starts the top plates at the input. The history spread is taken over the trip points of the history bench's seven axis points, with element drivers, as the section "Comparator decisions that follow the bottom-plate state" of the design failures describes.
 
 .. list-table::
    :header-rows: 1
@@ -120,19 +120,19 @@ Comparator offset, delay, noise and history benches, extracted comparator, no mi
      - -0.16
      - 1.22
      - 0.33
-     - 0.21
+     - 0.10
    * - ss_cold_fast_passives
      - -0.16
      - 2.26
      - 0.22
-     - 0.09
+     - 0.06
    * - ff_hot_slow_passives
      - -0.16
      - 0.86
      - 0.33
-     - 1.01
+     - 0.31
 
-Decision time and noise hold their limits of 3 ns and 0.6 mV rms. The history spread meets 0.1 mV with slow transistors and cold, and misses it elsewhere as it does at the sign-off corners (history_spread in ``signoff/pending``).
+Decision time and noise hold their limits of 3 ns and 0.6 mV rms. The history spread meets its 0.1 mV target with slow transistors, is on it with fast transistors at low supply (0.104 mV) and misses it with fast transistors at high supply (0.31 mV). There, as at ff_hot, the points that follow a high decision lie 0.23 to 0.31 mV above the others, which is the comparator's memory of its previous decision ("Comparator hysteresis through the output latch" in the design failures). The target stays unmet.
 
 Whole converter
 ---------------

@@ -206,9 +206,220 @@ The first is the solver. Single-conversion runs of the converter at ss_cold (lev
 
 The second is in the circuit. The comparator history bench places the comparator on floating top plates with half of each array behind real drivers. After a high first decision the p half sits on ground and the n half on VREF, and the trip point of the next decision moves by +0.46 mV at tt. After a low one it moves by -0.46 mV. The shift is the same when the halves are switched before the first evaluation, with no decision before, so it follows the state of the bottom plates and not the comparator's own history. When the first-stage tail turns on, and again as dip and din rise, the input pair draws a common-mode charge from both top plates (3.6 mV of common mode at tt). A top plate whose switched elements sit behind the reference PMOS moves further than one whose elements sit behind the ground NMOS, so part of that kick is differential while the comparator decides (-0.8 mV for about 0.25 ns at tt). On the schematic, with the 21-transistor driver, the spread between the two histories was 0.93 mV at tt, 0.13 mV at ss_cold, 0.27 mV at ss_hot and 1.64 mV at ff_hot (comparator_history, nominal, commit 27297b6).
 
-Three changes were tried on copies of the history bench at tt, each with its netlist edited in a scratch folder. Matching the two paths' on-resistance, by widening the reference PMOS 2.9 times or by narrowing the ground NMOS as much, gave 0.56 and 0.52 mV. Making both paths ten times stronger gave 0.26 mV. Slowing the tail's turn-on with a three times weaker clock inverter pull-down gave 0.91 mV, and 0.86 mV with that device also three times longer. A half of 64 units instead of 128 gave 0.24 mV. None reaches the 0.1 mV target. The matched paths cost least, so the reference switch of the 14-transistor driver was widened to 0.58 um a unit, which matches the ground switch at ss_cold and passes the driver bench at every corner. With that driver and the extracted comparator the spread is 0.53 mV at tt and 1.09 mV at ff_hot (comparator_history, commit a7dea8a). The history_spread row stays open, and the shift is to be carried into the converter model as a threshold that follows the decided bottom-plate state.
+Three changes were tried on copies of the history bench at tt, each with its netlist edited in a scratch folder. Matching the two paths' on-resistance, by widening the reference PMOS 2.9 times or by narrowing the ground NMOS as much, gave 0.56 and 0.52 mV. Making both paths ten times stronger gave 0.26 mV. Slowing the tail's turn-on with a three times weaker clock inverter pull-down gave 0.91 mV, and 0.86 mV with that device also three times longer. A half of 64 units instead of 128 gave 0.24 mV. None reaches the 0.1 mV target. The matched paths cost least, so the reference switch of the 14-transistor driver was widened to 0.58 um a unit, which matches the ground switch at ss_cold and passes the driver bench at every corner. With that driver and the extracted comparator the spread is 0.53 mV at tt and 1.09 mV at ff_hot (comparator_history, commit a7dea8a). Every one of these runs drove each half array through a single driver of the summed size, and that driver is far from the element drivers that it stands for (see "Group drivers of the summed size" below).
 
-The first whole-converter runs read the outer ramp codes too close to mid-scale: code 64 came out as 66 at tt, 68 at ss_hot and 72 at ff_hot, but exact at ss_cold. The waveforms showed 44 uA flowing into the n input at 0.92 V while it tracked, and none at 0.08 V. The device that holds the switch's isolated well at vss during hold had its body in that well, so its source at vss was a forward-biased junction whenever the well followed a high input. The current dropped 4 mV across the source resistance and grew with temperature. The device now has its body on vss, outside the well.
+The history bench now measures the trip point against the array's state (a, b), with a units of side p's unary array on VREF, b units on ground, side n mirrored and every other element at VCM. Each group of elements is driven by the element driver with m set to its element count. Point (0, 0) is the sign decision, with no decision before it. Every other point is the decision after a move, and it follows the decision that leads to its state in a conversion, which is a low one on the VREF axis and a high one on the ground axis. Each search steps out from a guess until the decision flips, then halves its bracket to 0.03 mV or less. ``signoff sim signoff/dabsarcal.toml comparator_history --corner CORNER`` on commit 09116c0 (extracted comparator, schematics of the other blocks, two corners at a time) gave the trip points below, in mV of top-plate difference just before the clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - (0, 0)
+     - (64, 0)
+     - (128, 0)
+     - (248, 0)
+     - (0, 64)
+     - (0, 128)
+     - (0, 248)
+     - spread
+     - trials
+     - CPU (s)
+   * - tt
+     - -0.048
+     - -0.011
+     - -0.049
+     - -0.056
+     - 0.035
+     - 0.021
+     - 0.007
+     - 0.092
+     - 19
+     - 56
+   * - ss_cold
+     - -0.072
+     - -0.024
+     - -0.030
+     - -0.038
+     - -0.045
+     - -0.034
+     - -0.072
+     - 0.048
+     - 26
+     - 101
+   * - ss_hot
+     - -0.047
+     - -0.035
+     - -0.048
+     - -0.061
+     - -0.022
+     - -0.012
+     - -0.054
+     - 0.049
+     - 23
+     - 83
+   * - ff_hot
+     - -0.049
+     - -0.034
+     - -0.020
+     - -0.058
+     - 0.306
+     - 0.293
+     - 0.250
+     - 0.365
+     - 29
+     - 97
+
+With element drivers the array's state moves the trip point by little. Along each axis the points differ by at most 0.06 mV, twice the resolution. The spread meets its 0.1 mV target at tt, ss_cold and ss_hot, and misses it at ff_hot (0.36 mV), where every point after a high decision lies 0.27 to 0.36 mV above the points after a low one. That step is the comparator's memory of its previous decision (see "Comparator hysteresis through the output latch" below), not an effect of the array. The earlier reading that the shift follows the bottom plates alone came from summed drivers, whose effect hid the memory at tt.
+
+Most states of a conversion hold elements on both VREF and ground. ``signoff sim benches/characterisation.toml comparator_history --corner CORNER --at study=1`` adds the axis points at 120 and 184 units and four mixed states, each reached once by a low and once by a high decision, and halves every bracket to 0.005 mV. On commit 09116c0 it gave these axis points at tt and ff_hot (mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - 0
+     - 64
+     - 120
+     - 128
+     - 184
+     - 248
+   * - tt, VREF
+     - -0.043
+     - -0.024
+     - -0.035
+     - -0.037
+     - -0.053
+     - -0.068
+   * - tt, ground
+     - -0.043
+     - 0.031
+     - 0.027
+     - 0.029
+     - 0.022
+     - 0.016
+   * - ff_hot, VREF
+     - -0.047
+     - -0.022
+     - -0.025
+     - -0.024
+     - -0.039
+     - -0.043
+   * - ff_hot, ground
+     - -0.047
+     - 0.303
+     - 0.297
+     - 0.291
+     - 0.270
+     - 0.258
+
+Linear interpolation between 64, 128 and 248 units gives the points at 120 and 184 units within 0.006 mV. The mixed points are compared below with the sum trip(a, 0) + trip(0, b) - trip(0, 0) of their axis points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (a, b)
+     - Previous decision
+     - tt trip (mV)
+     - tt trip less the sum (mV)
+     - ff_hot trip (mV)
+     - ff_hot trip less the sum (mV)
+   * - (64, 64)
+     - low
+     - -0.020
+     - -0.071
+     - -0.034
+     - -0.362
+   * - (64, 64)
+     - high
+     - 0.031
+     - -0.019
+     - 0.315
+     - -0.013
+   * - (64, 120)
+     - low
+     - -0.020
+     - -0.065
+     - -0.045
+     - -0.367
+   * - (64, 120)
+     - high
+     - 0.027
+     - -0.018
+     - 0.310
+     - -0.011
+   * - (128, 120)
+     - low
+     - -0.022
+     - -0.054
+     - -0.035
+     - -0.354
+   * - (128, 120)
+     - high
+     - 0.024
+     - -0.009
+     - 0.302
+     - -0.018
+   * - (120, 128)
+     - low
+     - -0.031
+     - -0.068
+     - -0.048
+     - -0.361
+   * - (120, 128)
+     - high
+     - 0.034
+     - -0.003
+     - 0.313
+     - 0.001
+
+The sum holds within 0.02 mV for a state reached by a high decision, but misses by 0.05 to 0.07 mV at tt and by 0.35 to 0.37 mV at ff_hot for a state reached by a low one, because the ground axis carries the memory of its high decisions into the sum. The form that fits takes the axis of the previous decision as its base and adds the change along the other axis from that axis's first point. After a low decision it is trip(a, b) = trip(a, 0) + trip(0, b) - trip(0, 64), and after a high decision trip(a, b) = trip(0, b) + trip(a, 0) - trip(64, 0). It fits every mixed point within 0.026 mV at both corners. Mixed states with a or b below 64 units were not measured.
+
+Group drivers of the summed size
+--------------------------------
+
+The comparator benches drove a whole array, or half of one, through one dac_driver of k = 128 or 256 that stood for the element drivers of k = 8. Its switches are then single fingers 37 to 148 um wide, and the kit's model gives such a finger another resistance a unit than the 4.6 um finger of an element driver. With 0.1 V across each path at tt (operating point, netlists of commit 09116c0), the resistance times the units driven was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - k = 8 (ohm unit)
+     - k = 64 (ohm unit)
+     - k = 256 (ohm unit)
+   * - VREF
+     - 5,352
+     - 12,669
+     - 25,655
+   * - ground
+     - 5,113
+     - 4,385
+     - 4,071
+   * - VCM
+     - 14,229
+     - 9,931
+     - 8,264
+
+The reference path of a summed driver is 2.4 to 4.8 times weaker than that of its elements, while its ground and VCM paths are stronger, so the comparator's common-mode kickback met unequal bottom-plate impedances that the element drivers, matched at ss_cold, do not have. A copy of the history bench of commit 09116c0 with one summed driver for each group (k = 64, 64, 120 and 8) gave a spread of 0.84 mV at tt and 1.58 mV at ff_hot over the seven axis points, against 0.09 and 0.36 mV with element drivers. The trip-point shifts of 0.27, 0.89 and 1.67 mV with a quarter, a half and three quarters of each array switched at ff_hot (commit 5eb5296) came from summed drivers as well.
+
+The history bench now drives each group with the element driver and m set to the group's element count. That is exact, because m scales every device of the driver, its gate drivers included (a k = 8 driver with m = 8 carries eight times the current of one with m = 1), and it costs no more simulation time than one summed driver. The offset, delay and noise benches still drive each array through one driver of k = 256.
+
+Comparator hysteresis through the output latch
+----------------------------------------------
+
+The comparator remembers its previous decision. With no decision before it, the sign decision's trip point is -0.048 mV at tt and -0.049 mV at ff_hot when the output latch starts with q low, and +0.008 and +0.315 mV when it starts with q high (``signoff sim signoff/dabsarcal.toml comparator_history --corner CORNER``, with ``--at qstart=1`` for q high, commit 09116c0, extracted). After a high decision the trip point is therefore about 0.06 mV higher at tt and 0.36 mV higher at ff_hot than after a low one, so the comparator leans away from its last decision.
+
+In the drawn comparator q runs beside lp (2.32 fF) and qb beside ln (2.24 fF), against 0.31 and 0.39 fF to the other latch node. When the latch starts to regenerate, lp and ln first fall together, both buffer inverters switch, and both inputs of the NOR latch rise. The output that was high then falls and pulls its own latch node down through that coupling, which favours the other decision. With those two couplings set to 1e-21 F in a scratch copy of the ff_hot run of the history bench (commit 09116c0), the sign decision tripped at +0.231 mV with q low and +0.175 mV with q high, the points after a high decision lay 0.06 to 0.13 mV below those after a low one instead of 0.33 mV above them, and the spread fell from 0.36 to 0.14 mV. Every point also moved up by about 0.2 mV, so a fix must be checked against the offset as well. The inverters that buffer lp and ln (see "Comparator hysteresis from the SR latch load" above) remove the load but not this wiring.
+
+The fix is to draw q and qb away from lp and ln, or to shield them, in the comparator's layout and to extract it again. It has not been made. Until it is, the model must take the previous decision into account, as the form in "Comparator decisions that follow the bottom-plate state" does.
+
+Comparator energy above its target
+----------------------------------
+
+The comparator energy bench runs the comparator on a supply of its own for 65 decisions at 32 MHz, with inputs of 1 mV of alternating sign through 100 ohm onto each side's array at VCM, and with the converter's loads on q and qb. It integrates the supply's charge over the last 64 cycles and prints it times VDD over 64, after checking that every decision followed its input. ``make energy`` (``signoff sim benches/characterisation.toml comparator_energy --corner tt``) on commit 3a8219f gave 441 fJ a decision for the extracted comparator, and the same command with ``--schematic`` gave 349 fJ, against the target of 150 fJ. The earlier figure of 345 fJ came from no recorded bench.
+
+Integrating over parts of the cycle in a scratch copy of the extracted run put 326 fJ in the 2.4 ns after the clock rises and 114 fJ in the reset, with less than 1 fJ in the rest of the evaluation. Charging dip and din to VDD (about 25 fF each) accounts for about 70 fJ of the first part. The rest is drawn by the second stage, whose switches hold lp and ln at VDD against the latch and its tail until dip and din have risen, and by the latch as it regenerates. The extracted wiring adds about 90 fJ to the schematic's figure.
+
+No fix has been made. The energy would fall if the second stage started later or drew less while the first stage integrates, for example with a narrower latch tail, but that slows the decision at ss_cold (2.40 ns against the specification's limit of 3 ns) and changes the latch's share of the offset, so it must be weighed against both.
 
 Kit via_stack PCell with string parameters
 ------------------------------------------
