@@ -399,7 +399,7 @@ The comparator benches drove a whole array, or half of one, through one dac_driv
      - 9,931
      - 8,264
 
-The reference path of a summed driver is 2.4 to 4.8 times weaker than that of its elements, while its ground and VCM paths are stronger, so the comparator's common-mode kickback met unequal bottom-plate impedances that the element drivers, matched at ss_cold, do not have. A copy of the history bench of commit 09116c0 with one summed driver for each group (k = 64, 64, 120 and 8) gave a spread of 0.84 mV at tt and 1.58 mV at ff_hot over the seven axis points, against 0.09 and 0.36 mV with element drivers. The trip-point shifts of 0.27, 0.89 and 1.67 mV with a quarter, a half and three quarters of each array switched at ff_hot (commit 5eb5296) came from summed drivers as well.
+The reference path of a summed driver is 2.4 to 4.8 times weaker than that of its elements, while its ground and VCM paths are stronger, so the comparator's common-mode kickback met unequal bottom-plate impedances that the element drivers, matched at ss_cold, do not have. A copy of the history bench of commit 09116c0 with one summed driver for each group (k = 64, 64, 120 and 8) gave a spread of 0.84 mV at tt and 1.58 mV at ff_hot over the seven axis points, against 0.09 and 0.36 mV with element drivers. The history bench of commit 5eb5296 used summed drivers as well.
 
 The history bench now drives each group with the element driver and m set to the group's element count. That is exact, because m scales every device of the driver, its gate drivers included (a k = 8 driver with m = 8 carries eight times the current of one with m = 1), and it costs no more simulation time than one summed driver. The offset, delay and noise benches still drive each array through one driver of k = 256.
 
@@ -408,7 +408,7 @@ Comparator hysteresis through the output latch
 
 The comparator remembers its previous decision. With no decision before it, the sign decision's trip point is -0.048 mV at tt and -0.049 mV at ff_hot when the output latch starts with q low, and +0.008 and +0.315 mV when it starts with q high (``signoff sim signoff/dabsarcal.toml comparator_history --corner CORNER``, with ``--at qstart=1`` for q high, commit 09116c0, extracted). After a high decision the trip point is therefore about 0.06 mV higher at tt and 0.36 mV higher at ff_hot than after a low one, so the comparator leans away from its last decision.
 
-In the drawn comparator q runs beside lp (2.32 fF) and qb beside ln (2.24 fF), against 0.31 and 0.39 fF to the other latch node. When the latch starts to regenerate, lp and ln first fall together, both buffer inverters switch, and both inputs of the NOR latch rise. The output that was high then falls and pulls its own latch node down through that coupling, which favours the other decision. With those two couplings set to 1e-21 F in a scratch copy of the ff_hot run of the history bench (commit 09116c0), the sign decision tripped at +0.231 mV with q low and +0.175 mV with q high, the points after a high decision lay 0.06 to 0.13 mV below those after a low one instead of 0.33 mV above them, and the spread fell from 0.36 to 0.14 mV. Every point also moved up by about 0.2 mV, so a fix must be checked against the offset as well. The inverters that buffer lp and ln (see "Comparator hysteresis from the SR latch load" above) remove the load but not this wiring.
+In the drawn comparator q runs beside lp (2.32 fF) and qb beside ln (2.24 fF), against 0.31 and 0.39 fF to the other latch node. When the latch starts to regenerate, lp and ln first fall together, both buffer inverters switch, and both inputs of the NOR latch rise. The output that was high then falls and pulls its own latch node down through that coupling, which favours the other decision. With those two couplings set to 1e-21 F in a scratch copy of the ff_hot run of the history bench (commit 09116c0), the sign decision tripped at +0.231 mV with q low and +0.175 mV with q high, the points after a high decision lay 0.06 to 0.14 mV below those after a low one instead of 0.27 to 0.36 mV above them, and the spread fell from 0.36 to 0.14 mV. Every point also moved up by about 0.2 mV, so a fix must be checked against the offset as well. The inverters that buffer lp and ln (see "Comparator hysteresis from the SR latch load" above) remove the load but not this wiring.
 
 The fix is to draw q and qb away from lp and ln, or to shield them, in the comparator's layout and to extract it again. It has not been made. Until it is, the model must take the previous decision into account, as the form in "Comparator decisions that follow the bottom-plate state" does.
 
@@ -417,7 +417,7 @@ Comparator energy above its target
 
 The comparator energy bench runs the comparator on a supply of its own for 65 decisions at 32 MHz, with inputs of 1 mV of alternating sign through 100 ohm onto each side's array at VCM, and with the converter's loads on q and qb. It integrates the supply's charge over the last 64 cycles and prints it times VDD over 64, after checking that every decision followed its input. ``make energy`` (``signoff sim benches/characterisation.toml comparator_energy --corner tt``) on commit 3a8219f gave 441 fJ a decision for the extracted comparator, and the same command with ``--schematic`` gave 349 fJ, against the target of 150 fJ. The earlier figure of 345 fJ came from no recorded bench.
 
-Integrating over parts of the cycle in a scratch copy of the extracted run put 326 fJ in the 2.4 ns after the clock rises and 114 fJ in the reset, with less than 1 fJ in the rest of the evaluation. Charging dip and din to VDD (about 25 fF each) accounts for about 70 fJ of the first part. The rest is drawn by the second stage, whose switches hold lp and ln at VDD against the latch and its tail until dip and din have risen, and by the latch as it regenerates. The extracted wiring adds about 90 fJ to the schematic's figure.
+Integrating over parts of the cycle in a scratch copy of the extracted run put 326 fJ in the 2.4 ns after the clock rises and 114 fJ in the reset, with less than 1 fJ in the rest of the evaluation. Charging dip and din to VDD (about 25 fF each) accounts for about 70 fJ of the first part. The rest is drawn by the second stage, whose switches hold lp and ln at VDD against the latch and its tail until dip and din have risen, and by the latch as it regenerates. The extracted netlist adds about 90 fJ to the schematic's figure.
 
 No fix has been made. The energy would fall if the second stage started later or drew less while the first stage integrates, for example with a narrower latch tail, but that slows the decision at ss_cold (2.40 ns against the specification's limit of 3 ns) and changes the latch's share of the offset, so it must be weighed against both.
 
