@@ -132,7 +132,7 @@ Comparator offset, delay, noise and history benches, extracted comparator, no mi
      - 0.33
      - 0.31
 
-Decision time and noise hold their limits of 3 ns and 0.6 mV rms. The history spread meets its 0.1 mV target with slow transistors, is on it with fast transistors at low supply (0.104 mV) and misses it with fast transistors at high supply (0.31 mV). There, as at ff_hot, the points that follow a high decision lie 0.23 to 0.31 mV above the others, which is the comparator's memory of its previous decision ("Comparator hysteresis through the output latch" in the design failures). The target stays unmet.
+Decision time and noise hold their limits of 3 ns and 0.6 mV rms. The history spread meets its 0.1 mV target with slow transistors, misses it narrowly with fast transistors at low supply (0.104 mV) and clearly at high supply (0.31 mV). There, as at ff_hot, the points that follow a high decision lie 0.23 to 0.31 mV above the others, which is the comparator's memory of its previous decision ("Comparator hysteresis through the output latch" in the design failures). The target stays unmet.
 
 Whole converter
 ---------------
