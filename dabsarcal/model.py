@@ -139,12 +139,16 @@ class Parameters:
 
 
 def history_axes(points):
-    """The trip points along each axis of the array's state, both starting at (0, 0)."""
-    on_vref = sorted((a, trip) for a, b, trip in points if b == 0)
-    on_ground = sorted((b, trip) for a, b, trip in points if a == 0)
-    if len(on_vref) < 2 or len(on_ground) < 2 or on_vref[0][0] != 0 or on_ground[0][0] != 0:
-        raise ValueError(f"the history points {points} do not span both axes from (0, 0)")
-    return np.array(on_vref).T, np.array(on_ground).T
+    """The sign decision's trip point, and the trip points along each axis of the array's state.
+
+    Returns (t00, (units on VREF, trips)) and (units on ground, trips), each axis without (0, 0).
+    """
+    origin = [trip for a, b, trip in points if a == 0 and b == 0]
+    on_vref = sorted((a, trip) for a, b, trip in points if b == 0 and a > 0)
+    on_ground = sorted((b, trip) for a, b, trip in points if a == 0 and b > 0)
+    if len(origin) != 1 or not on_vref or not on_ground:
+        raise ValueError(f"the history points {points} do not hold (0, 0) and a point on each axis")
+    return origin[0], np.array(on_vref).T, np.array(on_ground).T
 
 
 def array_capacitors(netlist):
@@ -307,18 +311,25 @@ class Converter:
             change += sign * np.sign(across) * rate * elapsed_ns
         return change
 
-    def trip_shift_lsb(self, on_vref, on_ground):
-        """Move of the comparator's trip point with the units of side p on VREF and on ground.
+    def trip_shift_lsb(self, on_vref, on_ground, previous):
+        """Move of the comparator's trip point from the sign decision's, in LSB.
 
-        Each axis is interpolated on its own and the two moves add, which the history
-        bench's mixed states support.
+        on_vref and on_ground are the units of side p that the decisions so far have taken
+        to VREF and to ground, and previous the last decision (0 for none). The comparator
+        leans away from its last decision, and the history bench reaches its VREF axis by low
+        decisions and its ground axis by high ones. The state's trip point therefore starts
+        from the axis of the last decision and adds the other axis's change from that axis's
+        first point, which fits the bench's mixed states.
         """
         if self._history is None:
             return 0.0
-        (vref_units, vref_trips), (ground_units, ground_trips) = self._history
-        origin = vref_trips[0]
-        shift = np.interp(on_vref, vref_units, vref_trips) + np.interp(on_ground, ground_units, ground_trips) - 2 * origin
-        return self.parameters.top_to_lsb(shift)
+        origin, (vref_units, vref_trips), (ground_units, ground_trips) = self._history
+        after_low = np.interp(on_vref, np.r_[0, vref_units], np.r_[origin, vref_trips])
+        after_high = np.interp(on_ground, ground_units, ground_trips)
+        vref_change = np.interp(on_vref, np.r_[0, vref_units], np.r_[0, vref_trips - vref_trips[0]])
+        ground_change = np.interp(on_ground, np.r_[0, ground_units], np.r_[0, ground_trips - ground_trips[0]])
+        trip = np.where(previous > 0, after_high + vref_change, after_low + ground_change)
+        return self.parameters.top_to_lsb(trip - origin)
 
     def convert(self, held, swaps, first_decision, signal=None, sample_times_ns=None, noisy=False, start=None, since_ns=0.0,
                 plan_of=None):
@@ -354,7 +365,7 @@ class Converter:
 
             # compare what the plates hold, with the last step still settling
             seen = residue + p.settle_fraction * previous
-            threshold = offset + self.trip_shift_lsb(on_vref, on_ground)
+            threshold = offset + self.trip_shift_lsb(on_vref, on_ground, decisions[:, step - 1] if step else 0)
             if noisy and self.rng is not None and noise:
                 seen = seen + noise * self.rng.standard_normal(count)
             decision = np.where(seen > threshold, 1, -1)

@@ -499,7 +499,7 @@ With 3 % sigma on each unit capacitor each element of 8 units is off by about 1 
 Trip-point history on the model's first decision only
 -----------------------------------------------------
 
-The first cut of the model took the history bench's two trip points as absolute thresholds for every decision after the first, which gave a DNL of +2.3 LSB and two missing codes at mid-scale in a scratch run. It then moved the threshold about the draw's own offset by half the measured spread, on the sign of the first decision alone. The trip point in fact moves with the number of elements switched (a review run on commit 5eb5296 gave 0.27, 0.89 and 1.67 mV for a quarter, a half and three quarters of each array at ff_hot). The history bench now sweeps the units of side p on VREF and on ground, and the model moves the threshold by the sum of the two axes' interpolated moves, from the count of units that the decisions so far have switched.
+The first cut of the model took the history bench's two trip points as absolute thresholds for every decision after the first, which gave a DNL of +2.3 LSB and two missing codes at mid-scale in a scratch run. It then moved the threshold about the draw's own offset by half the measured spread, on the sign of the first decision alone. The trip point in fact moves with the number of elements switched (a review run on commit 5eb5296 gave 0.27, 0.89 and 1.67 mV for a quarter, a half and three quarters of each array at ff_hot). The history bench now sweeps the units of side p on VREF and on ground, and the model moves the threshold with the count of units that the decisions so far have switched and with the last decision, in the form of "Comparator decisions that follow the bottom-plate state". A first version added the two axes' moves from the sign decision's trip point, which put the threshold 0.35 mV too high at ff_hot in every state reached by a low decision after a high one. The first decision of each conversion still takes the trip point with q low, although the latch holds the previous conversion's last decision, which at ff_hot moves it by 0.36 mV when that decision was high.
 
 Model comparator read too late
 ------------------------------

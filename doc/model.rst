@@ -57,7 +57,7 @@ The terms and where they come from:
      - the nominal trip point, plus one random draw of 5 mV sigma for each mismatch draw
      - comparator_offset: ``offset_mv`` (no mismatch)
    * - trip point and the array's state
-     - the threshold moves with the units of side p on VREF (``a``) and on ground (``b``) that the decisions so far have switched, side n mirrored, by ``t(a, 0) + t(0, b) - 2 t(0, 0)`` with each axis interpolated
+     - the threshold moves with the units of side p on VREF (``a``) and on ground (``b``) that the decisions so far have switched, side n mirrored, and with the last decision: after a low one it is ``t(a, 0) + t(0, b) - t(0, 64)``, after a high one ``t(0, b) + t(a, 0) - t(64, 0)``, each axis interpolated and flat beyond its points, less the sign decision's ``t(0, 0)``. The first decision of a conversion takes ``t(0, 0)``, the trip point with q low
      - comparator_history: ``history_vref_units``, ``history_ground_units`` and ``history_trip_mv`` of each point
    * - comparator noise
      - Gaussian on every decision

@@ -203,3 +203,23 @@ def test_calibration_of_many_matches_the_controller():
             reference.calibrate(plan, one, two)
         assert reference.frozen
         assert state.weights == reference.weights
+
+
+def test_trip_point_follows_the_state_and_the_last_decision():
+    print("reading the trip point at the history bench's own states, ff_hot figures of its sweep")
+    points = ((0, 0, -0.049), (64, 0, -0.034), (128, 0, -0.020), (248, 0, -0.058),
+              (0, 64, 0.306), (0, 128, 0.293), (0, 248, 0.250))
+    parameters = model.Parameters(history=points, sampling_gain=1.0)
+    converter = model.Converter(parameters, *model.nominal_units())
+    volts_per_lsb = k.FS / 512 * 1e3
+    trip = lambda a, b, previous: converter.trip_shift_lsb(np.array([a]), np.array([b]), np.array([previous]))[0] * volts_per_lsb - 0.049
+    assert trip(0, 0, 0) == pytest.approx(-0.049)
+    for a, b, value in points[1:4]:
+        assert trip(a, b, -1) == pytest.approx(value)
+    for a, b, value in points[4:]:
+        assert trip(a, b, 1) == pytest.approx(value)
+    # a mixed state after a low decision starts from the VREF axis and adds the ground axis's change from 64 units
+    assert trip(128, 248, -1) == pytest.approx(-0.020 + 0.250 - 0.306)
+    assert trip(128, 248, 1) == pytest.approx(0.250 + -0.020 - -0.034)
+    with pytest.raises(ValueError, match="each axis"):
+        model.Converter(model.Parameters(history=points[:4]), *model.nominal_units())
