@@ -183,7 +183,7 @@ In ``signoff/dabsarcal.toml`` the comparator has its layout key, so every bench 
      - 2.2628
      - 2.3349
 
-The history bench's spread (0.84 mV at tt) follows the drivers' unequal impedances and not the layout, as the section on decisions that follow the bottom-plate state in ``doc/failures.rst`` describes. The decision time of 128e505 comes from a copy of the delay bench's run folder with that commit's netlist. The longer strips, gates and columns that balance the two sides add about 10 fF of wiring and 0.07 ns to the decision at ss_cold. The 40-sample offset and delay rows were not rerun for this layout. On the layout before commit 2df362c they gave an offset sigma of 2.628 mV at tt and a slowest decision of 2.3252 ns at ss_cold, on the benches of that time.
+The history bench of that time gave a spread of 0.84 mV at tt, which came from its summed group drivers. With element drivers the spread is 0.09 mV at tt and 0.37 mV at ff_hot (commit 09116c0), and at ff_hot most of it is the output latch's memory through the coupling of q and qb to lp and ln in this layout (``doc/failures.rst``, "Comparator hysteresis through the output latch"). The decision time of 128e505 comes from a copy of the delay bench's run folder with that commit's netlist. The longer strips, gates and columns that balance the two sides add about 10 fF of wiring and 0.07 ns to the decision at ss_cold. The 40-sample offset and delay rows were not rerun for this layout. On the layout before commit 2df362c they gave an offset sigma of 2.628 mV at tt and a slowest decision of 2.3252 ns at ss_cold, on the benches of that time.
 
 Planted fault
 -------------

@@ -471,7 +471,7 @@ Each coupling of the extracted netlist was set to the mean of itself and its mir
 
 qb lies next to clkb (3.04 fF, against 0.03 fF for q). Balancing it changed the offset by about 0.01 mV, because q and qb are held by the SR latch while the comparator decides.
 
-The layout script now draws the clock tracks out to the mirror image of the clock inverter's end, lets every strip, gate and column of a paired net reach its partner's tracks, puts the tail column on the axis, and gives inp and inn a vdd track on either side with tracks of equal length. The cell grew from 760 to 827 um2. The nominal offset is -0.040 mV at tt, -0.062 mV at ss_cold and -0.045 mV at ff_hot, and the history bench's trip points are +0.412 and -0.429 mV at tt, with a mean of -0.008 mV (commit 2df362c, extracted). Their spread of 0.84 mV is the drivers' and did not change.
+The layout script now draws the clock tracks out to the mirror image of the clock inverter's end, lets every strip, gate and column of a paired net reach its partner's tracks, puts the tail column on the axis, and gives inp and inn a vdd track on either side with tracks of equal length. The cell grew from 760 to 827 um2. The nominal offset is -0.040 mV at tt, -0.062 mV at ss_cold and -0.045 mV at ff_hot, and the history bench's trip points are +0.412 and -0.429 mV at tt, with a mean of -0.008 mV (commit 2df362c, extracted). Their spread of 0.84 mV did not change. It came from the history bench's summed group drivers ("Group drivers of the summed size").
 
 Full scale taken with the schematic comparator
 ----------------------------------------------
