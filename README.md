@@ -84,12 +84,13 @@ The extracted figures come from the clean-clone run of commit b1b4c9a. The schem
 | | ss_cold | 0.231 | 0.208 | 0.6 |
 | | ss_hot | 0.330 | 0.298 | 0.6 |
 | | ff_hot | 0.368 | 0.332 | 0.6 |
-| trip-point spread after a high and a low first decision (mV) | tt | 0.573 | 0.527 | 0.1 |
-| | ss_cold | 0.100 | 0.084 | 0.1 |
-| | ss_hot | 0.152 | 0.156 | 0.1 |
-| | ff_hot | 0.901 | 1.086 | 0.1 |
+| trip-point spread over seven states of the array (mV) | tt | not run | 0.092 | 0.1 |
+| | ss_cold | not run | 0.048 | 0.1 |
+| | ss_hot | not run | 0.049 | 0.1 |
+| | ff_hot | not run | 0.365 | 0.1 |
+| energy a decision (fJ), `make energy` on commit 3a8219f | tt | 349 | 441 | 150 (target) |
 
-Every comparator bench samples its inputs through the bootstrapped switches onto floating top plates of the array's capacitance behind real drivers (`benches/comparator_fixture.spice`), as the converter does. The trip-point spread is measured with half of each array moved after the first decision. It comes from the comparator's common-mode kickback, which the unequal impedance of the two sides' bottom plates turns differential (`doc/failures.rst`), and it stays open.
+Every comparator bench samples its inputs through the bootstrapped switches onto floating top plates of the array's capacitance behind real drivers (`benches/comparator_fixture.spice`), as the converter does. The history bench (commit 09116c0, `signoff sim` at each corner) takes the trip point at the sign decision and after moving 64, 128 and 248 units of each array to VREF or to ground, behind element drivers, and the spread is the largest less the smallest of those seven trip points. At ff_hot most of it is the output latch's memory of its last decision, through the coupling of q and qb to the latch nodes in the drawn comparator (`doc/failures.rst`), and it stays open. The model carries the measured trip points and the last decision's effect at every corner. The 0.5 to 1.1 mV given for earlier commits came from a bench whose summed group drivers had other impedances than the element drivers.
 
 The comparator is 21.47 x 38.50 um (826.6 um2), with a common-centroid input pair between dummies and every other pair mirrored about one axis (`doc/comparator_layout.rst`).
 
