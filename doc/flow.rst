@@ -1,7 +1,7 @@
 Controller flow
 ===============
 
-The SAR controller (``rtl/sar_controller.sv``) is taken from SystemVerilog to a routed layout by the OpenROAD-flow-scripts flow that comes with the PDK (``$FLOW_HOME``, platform ihp-sg13g2, library sg13g2_stdcell). The flow itself is used as installed. Everything that belongs to the controller lies in ``flow/``: the design configuration ``config.mk``, the constraints ``sar_controller.sdc``, four small Tcl hooks, the timing scripts ``final_timing.tcl`` and ``worst_paths.tcl``, and the driver ``run.sh``.
+The SAR controller (``rtl/sar_controller.sv``) is taken from SystemVerilog to a routed layout by the OpenROAD-flow-scripts flow that comes with the PDK (``$FLOW_HOME``, platform ihp-sg13g2, library sg13g2_stdcell). The flow itself is used as installed. Everything that belongs to the controller lies in ``flow/``: the design configuration ``config.mk``, the constraints ``sar_controller.sdc``, four small Tcl hooks, the timing scripts ``final_timing.tcl`` and ``worst_paths.tcl`` with the setup they share, ``routed_design.tcl``, and the driver ``run.sh``.
 
 Running the flow
 ----------------

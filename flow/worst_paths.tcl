@@ -1,12 +1,6 @@
 # Worst path of each kind in the routed controller at one corner
 
-read_liberty $::env(TIMING_LIB)
-read_db $::env(TIMING_ODB)
-read_sdc $::env(TIMING_SDC)
-read_spef $::env(TIMING_SPEF)
-set_propagated_clock [all_clocks]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+source [file join [file dirname [info script]] routed_design.tcl]
 
 set dac_ports [get_ports {hi[*] lo[*]}]
 set register_clocks [all_registers -clock_pins]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Calibration dither trials in the model."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dabsarcal import controller, model, model_bench  # noqa: E402
-from sfdr_causes import parameters_of  # noqa: E402
+from sfdr_causes import model_run  # noqa: E402
 
 # The trials draw their dither bits from numpy, not from the controller's LFSR.
 TRIAL_SEED = 11
@@ -75,21 +74,16 @@ def trial_plans(pairs, unary, lower):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of a model bench run, holding its parameters.json")
-    parser.add_argument("--pairs", type=int, default=controller.RESET_PAIR_LIMIT)
-    arguments = parser.parse_args()
-    parameters, capacitors, corner = parameters_of(arguments.run)
-    print(f"corner {corner}, parameters from {arguments.run}", flush=True)
+    parameters, capacitors, pairs = model_run(__doc__)
     print("| dither | worst SNDR after DC calibration (dB) | level (LSB) | draw | largest group error (LSB) |")
     print("|---|---|---|---|---|")
     for name, (unary, lower) in TRIALS.items():
-        plans = trial_plans(arguments.pairs, unary, lower)
+        plans = trial_plans(pairs, unary, lower)
         model._plans = lambda count, plans=plans: plans[:count]
         lanes = [(level, seed, model_bench.draw_converter(parameters, capacitors, seed, lane))
                  for lane, level in enumerate(model.DC_LEVELS_LSB, 1) for seed in model.SEEDS]
         results = model.calibrate_many([converter for _, _, converter in lanes],
-                                       [model.dc(level) for level, _, _ in lanes], arguments.pairs)
+                                       [model.dc(level) for level, _, _ in lanes], pairs)
         rows = []
         for (level, seed, converter), (state, _) in zip(lanes, results):
             fine, _ = model.sine_figures(converter, state, noise_seed=(seed, model_bench.SETTLE_NOISE_STREAM))

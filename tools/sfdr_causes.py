@@ -23,6 +23,17 @@ def parameters_of(run):
     return model.Parameters(**values), record["capacitors"], record["corner"]
 
 
+def model_run(description):
+    """Parameters, array and pair count of the model bench run named on the command line."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", help="folder of a model bench run, holding its parameters.json")
+    parser.add_argument("--pairs", type=int, default=controller.RESET_PAIR_LIMIT)
+    arguments = parser.parse_args()
+    parameters, capacitors, corner = parameters_of(arguments.run)
+    print(f"corner {corner}, parameters from {arguments.run}", flush=True)
+    return parameters, capacitors, arguments.pairs
+
+
 def without_lower_mismatch(converter):
     """The converter with its lower array and fraction element at their nominal units."""
     for side in "pn":
@@ -67,16 +78,11 @@ def worst_figures(parameters, capacitors, cause, pairs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of a model bench run, holding its parameters.json")
-    parser.add_argument("--pairs", type=int, default=controller.RESET_PAIR_LIMIT)
-    arguments = parser.parse_args()
-    parameters, capacitors, corner = parameters_of(arguments.run)
-    print(f"corner {corner}, parameters from {arguments.run}", flush=True)
+    parameters, capacitors, pairs = model_run(__doc__)
     print("| switched off | worst SFDR (dB) | draw | spur bin | worst SNDR (dB) |")
     print("|---|---|---|---|---|")
     for cause, change in CAUSES.items():
-        (sfdr, _, seed, spur), sndr = worst_figures(change(parameters), capacitors, cause, arguments.pairs)
+        (sfdr, _, seed, spur), sndr = worst_figures(change(parameters), capacitors, cause, pairs)
         print(f"| {cause} | {sfdr:.2f} | {seed} | {spur} | {sndr:.2f} |", flush=True)
 
 
