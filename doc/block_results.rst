@@ -163,7 +163,7 @@ Extra runs outside the bench drove copies of the switch through rppd resistors w
      - 0.052
      - 0.094
 
-The next resistor (8.0 kohm at tt, 7.3 kohm at ff_hot) left 0.11 LSB of settling error at ff_hot. You should keep the source impedance at each input, including any filter resistor, under 6 kohm. About 0.02 to 0.04 LSB of the settling error is present even at 1 kohm, where the time constant is only 1.5 ns, and its cause has not been found.
+The next resistor (8.0 kohm at tt, 7.3 kohm at ff_hot) left 0.11 LSB of settling error at ff_hot. On settling alone the source impedance at each input, any filter resistor included, could reach 6 kohm. The datasheet's limit is 5 kohm, because the held value's memory of the previous sample grows with the source impedance (``doc/failures.rst``, "Input switch memory of the previous sample"). About 0.02 to 0.04 LSB of the settling error is present even at 1 kohm, where the time constant is only 1.5 ns, and its cause has not been found.
 
 DAC driver
 ----------
