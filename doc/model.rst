@@ -115,6 +115,80 @@ The test sine is -0.5 dBFS at bin 2007 of a 4,096-sample record at 2 MS/s (980.0
 
 ``python3 tools/plot_datasheet.py RUN_FOLDER`` redraws the datasheet's curves from the ``parameters.json`` of a model bench run.
 
+Calibration on DC inputs
+------------------------
+
+The model bench calibrates each of its eight draws on every DC level below, with the dither of the controller, and converts the test sine with the weights that each calibration leaves. The table gives the worst SNDR over the eight draws at each level, then the largest single weight error and group-sum error over every level and draw, from the model benches of the clean-clone CI run of commit 8d9d609.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC level (LSB)
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_hot (dB)
+   * - -440.95
+     - 59.04
+     - 59.37
+     - 58.80
+     - 58.39
+   * - -327.35
+     - 58.85
+     - 58.86
+     - 58.47
+     - 58.29
+   * - -205.75
+     - 58.30
+     - 58.48
+     - 58.22
+     - 58.13
+   * - -96.55
+     - 59.02
+     - 59.28
+     - 58.83
+     - 57.83
+   * - +0.30
+     - 58.64
+     - 59.10
+     - 58.45
+     - 58.11
+   * - +100.30
+     - 59.11
+     - 59.25
+     - 58.93
+     - 58.58
+   * - +163.85
+     - 58.81
+     - 59.32
+     - 58.60
+     - 58.15
+   * - +221.15
+     - 59.11
+     - 59.46
+     - 58.90
+     - 58.38
+   * - +345.55
+     - 58.94
+     - 59.32
+     - 58.94
+     - 58.50
+   * - +452.75
+     - 58.96
+     - 59.39
+     - 58.70
+     - 58.39
+   * - largest weight error (LSB)
+     - 0.067
+     - 0.054
+     - 0.066
+     - 0.060
+   * - largest group-sum error (LSB)
+     - 0.379
+     - 0.348
+     - 0.309
+     - 0.293
+
 What sets the SFDR
 ------------------
 

@@ -16,29 +16,30 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circu
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit 14009aa on 2026-12-21, with an empty HOME. Both `signoff run signoff/dabsarcal.toml` and `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`, with all four planted faults caught (the comparator's tail width on decision_time, the cap_array lower-array order on the model's SNDR, the controller's order bit on the logic bench, and the comparator layout's dummy on a drain on LVS), and `.ci/run` exited 0. The project's own open items (rows without a colon in `signoff/pending`) are printed by CI and listed under open items below. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration; every other block is its schematic with estimated wire loads. Rows whose figures start with "Model" come from the Python model (`doc/model.rst`), run at each corner with that corner's block figures from the same run. The tables are signoff's own `spec/table.md` from that run. The SFDR stretch row is missed and printed, and gates nothing.
+All figures below come from `.ci/run` on a clean clone of commit 8d9d609 on 2026-12-21, with an empty HOME. Both `signoff run signoff/dabsarcal.toml` and `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`, with all four planted faults caught (the comparator's tail width on decision_time, the cap_array lower-array order on the model's SNDR, the controller's order bit on the logic bench, and the comparator layout's dummy on a drain on LVS), and `.ci/run` exited 0. The project's own open items (rows without a colon in `signoff/pending`) are printed by CI and listed under open items below. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration. Every other block is its schematic with estimated wire loads. Rows whose figures start with "Model" come from the Python model (`doc/model.rst`), run at each corner with that corner's block figures from the same run, and judge the fine code. The tables are signoff's own `spec/table.md` from that run. Both stretch rows are met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, typical: largest ramp code error against the ideal code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Transistors, every corner: largest ramp code error against the ideal code | at most 2 | 1 | LSB | ss_hot | 0 | 1 | met on the schematic |
-| Transistors, typical, 1.2 V, 2 MS/s: analog supply current, logic excluded | at most 25 | 13.988 | uA | tt | 13.988 | 13.988 | met on the schematic |
+| Transistors, typical, 1.2 V, 2 MS/s: analog supply current, logic excluded | at most 25 | 13.999 | uA | tt | 13.999 | 13.999 | met on the schematic |
 | Extracted comparator, 1.05 V, slow, -40 C: decision time for a 1 mV input, slowest of 40 mismatch samples | at most 3 | 2.4024 | ns | ss_cold sample 21 | 2.2781 | 2.4024 | met on the schematic |
 | Extracted comparator: input offset, sigma of 40 mismatch samples, reported as the converter's offset | at most 5 | 4.1781 | mV | ff_hot, sigma of 40 samples | 2.6591 | 4.1781 | met on the schematic |
 | Comparator input-referred noise, an estimate from .noise | at most 0.6 | 0.33218 | mV rms | ff_hot | 0.20806 | 0.33218 | met on the schematic |
-| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 | 57.031 | dB | ss_hot | 57.031 | 57.031 | met on the schematic |
+| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 | 58.877 | dB | ss_hot | 58.877 | 58.877 | met on the schematic |
 | Model against transistors: largest difference on any ramp code | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
 | Model against transistors: difference in the swapped-pair code difference | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Model, 3% random unit mismatch: SFDR after calibration | at least 70 | 62.143 | dB | ss_hot | 62.143 | 65.883 | missed on the schematic (stretch) |
-| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 | 43516 |  | ff_hot | 39907 | 43516 | met on the schematic (stretch) |
+| Model, 3% random unit mismatch: SFDR after calibration | at least 70 | 71.882 | dB | ff_hot | 71.882 | 75.336 | met on the schematic (stretch) |
+| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 | 1.6794e+05 |  | ff_hot | 1.3517e+05 | 1.6794e+05 | met on the schematic (stretch) |
 | Controller: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller: worst setup slack, slow corner, 5% derate | at least 0 | 0.0934 | ns | tt | 0.0934 | 0.0934 | met |
-| Controller: worst hold slack, slow corner, 5% derate | at least 0 | 0.2222 | ns | tt | 0.2222 | 0.2222 | met |
-| Controller: worst setup slack, fast corner, 5% derate | at least 0 | 0.9728 | ns | tt | 0.9728 | 0.9728 | met |
-| Controller: worst hold slack, fast corner, 5% derate | at least 0 | 0.0935 | ns | tt | 0.0935 | 0.0935 | met |
-| Model, 3% random unit mismatch: largest weight error after calibration on DC inputs of 0.3, 100.3, 400.3, +310 and -310 LSB | at most 0.25 | 0.1225 | LSB | ff_hot | 0.1146 | 0.1225 | met on the schematic |
+| Controller: worst setup slack, slow corner, 5% derate | at least 0 | 0.0778 | ns | tt | 0.0778 | 0.0778 | met |
+| Controller: worst hold slack, slow corner, 5% derate | at least 0 | 0.2238 | ns | tt | 0.2238 | 0.2238 | met |
+| Controller: worst setup slack, fast corner, 5% derate | at least 0 | 0.9626 | ns | tt | 0.9626 | 0.9626 | met |
+| Controller: worst hold slack, fast corner, 5% derate | at least 0 | 0.0922 | ns | tt | 0.0922 | 0.0922 | met |
+| Model, 3% random unit mismatch, eight draws: largest weight error after calibration on ten DC inputs from -441 to +453 LSB | at most 0.25 | 0.0667 | LSB | tt | 0.0545 | 0.0667 | met on the schematic |
+| Model, 3% random unit mismatch, eight draws: worst SNDR of the test sine after calibration on any of ten DC inputs | at least 56 | 57.833 | dB | ff_hot | 57.833 | 58.482 | met on the schematic |
 
 The drawn comparator's own configuration (kind analog: DRC, LVS, the noise row and the planted layout fault) gave:
 
@@ -48,14 +49,14 @@ The drawn comparator's own configuration (kind analog: DRC, LVS, the noise row a
 
 ### Converter
 
-The eight ramp levels sit at the centres of codes 64, 192, 258, 509, 514, 765, 832 and 960. In the same run they converted as below, on the transistors and in the model with the same corner's block figures. The swapped pair, with four units added to element 0 on side p, gave a code difference of -8 LSB (normal minus swapped) at every corner, on the transistors and in the model.
+The eight ramp levels sit at the centres of codes 64, 192, 258, 509, 514, 765, 832 and 960. In the same run they converted as below, on the transistors and in the model with the same corner's block figures. The swapped pair, with four units added to element 0 on side p and the first pair's dither of the unary, lower and fraction elements, gave a code difference of -8 LSB (normal minus swapped) at every corner, on the transistors and in the model. Every fine code was four times its code plus 2, as it must be with nominal weights.
 
-| Corner | Ramp codes | Model's ramp codes | Pair, normal / swapped | Analog current (uA) |
+| Corner | Ramp codes | Model's ramp codes | Pair, normal / swapped (fine codes) | Analog current (uA) |
 |---|---|---|---|---|
-| tt | 64 192 258 509 514 765 832 960 | 64 192 258 509 514 765 832 960 | 609 / 617 | 13.99 |
-| ss_cold | 64 192 258 509 514 765 832 960 | 64 192 258 509 514 765 832 960 | 609 / 617 | 13.77 |
-| ss_hot | 65 192 258 509 514 765 832 960 | 65 192 258 509 514 765 832 960 | 609 / 617 | 12.89 |
-| ff_hot | 63 191 258 509 514 765 832 961 | 64 192 258 509 514 765 832 961 | 609 / 617 | 16.05 |
+| tt | 64 192 258 509 514 765 832 960 | 64 192 258 509 514 765 832 960 | 609 / 617 (2438 / 2470) | 14.00 |
+| ss_cold | 64 192 258 509 514 765 832 960 | 64 192 258 509 514 765 832 960 | 609 / 617 (2438 / 2470) | 13.77 |
+| ss_hot | 65 192 258 509 514 765 832 960 | 65 192 258 509 514 765 832 960 | 609 / 617 (2438 / 2470) | 12.90 |
+| ff_hot | 63 191 258 509 514 765 832 961 | 64 192 258 509 514 765 832 961 | 609 / 617 (2438 / 2470) | 16.06 |
 
 The ss_cold codes are exact since the converter deck's step pacer holds the time step near 90 ps while the comparator's latch regenerates (`doc/simulator_options.rst`). Before it, `make edges` on commit b1b4c9a converted 6 of 16 levels placed 0.1 LSB inside a code edge one code off at ss_cold, and all 16 right at tt. `make edges` has not been run with the new options.
 
@@ -65,9 +66,18 @@ One conversion at tt (code 765) from the transient of the same run (schematic, d
 
 ### Model, controller and flow
 
-The model bench calibrated eight mismatch draws (3 % sigma on every unit) for 2^18 pairs on the test sine at each corner, and converted a -0.5 dBFS sine at 980 kHz with the frozen weights. The worst SNDR was 57.0 to 57.5 dB over the corners and the worst SFDR 62.1 to 65.9 dB, and every draw settled within 43,516 pairs. Calibration on DC inputs left every weight within 0.12 LSB, but at 100.3 LSB the first group's sum ends about 1.3 LSB off and the sine then converts at 49 to 51 dB, so the input must move during calibration (`doc/failures.rst`, start-up below). The curves are in `doc/datasheet.rst`.
+The model bench calibrated eight mismatch draws (3 % sigma on every unit) for 2^18 pairs on the test sine at each corner, and converted a -0.5 dBFS sine at 980 kHz with the frozen weights. The figures below are the worst of the eight draws at each corner. The fine code gains 1.7 to 1.8 dB over the 10-bit code, and calibration gained at least 0.86 dB over the reset weights on every draw. The SNDR at ss_hot misses the 59 dB aimed at by 0.12 dB. Switching causes off in the model (`doc/model.rst`) shows that comparator and kT/C noise cost about 1 dB there.
 
-The logic bench ran the controller in Icarus around the model's arithmetic over 124 pairs (four passes, with the freeze) and 170 frames, and every code and weight agreed bit for bit. The reset test left no output unknown, and the planted order fault gave 56 failures. The controller went through the kit's OpenROAD flow with no route violation and positive slack at both corners (`doc/flow.rst`).
+| Corner | SNDR, fine code (dB) | SNDR, 10-bit code (dB) | SNDR, reset weights (dB) | SFDR (dB) | settled after (pairs) |
+|---|---|---|---|---|---|
+| tt | 58.82 | 57.00 | 49.53 | 72.46 | 159,744 |
+| ss_cold | 59.24 | 57.46 | 49.59 | 75.34 | 163,840 |
+| ss_hot | 58.88 | 57.18 | 49.47 | 75.29 | 135,168 |
+| ff_hot | 58.50 | 56.70 | 49.37 | 71.88 | 167,936 |
+
+The same eight draws were calibrated on each of ten DC levels from -440.95 to +452.75 LSB at every corner. Every weight ended within 0.067 LSB of its true value and every group sum within 0.38 LSB, and the sine then converted at 57.83 dB or more (`doc/model.rst` gives each level). The calibration therefore needs no movement of the input. The curves are in `doc/datasheet.rst`.
+
+The logic bench ran the controller in Icarus around the model's arithmetic over 124 pairs (four passes, with the freeze) and 170 frames, and every code and weight agreed bit for bit. The reset test left no output unknown, and the planted order fault gave 69 failures in the same CI run. The controller went through the kit's OpenROAD flow with no route violation and positive slack at both corners (`doc/flow.rst`).
 
 ### Comparator, schematic and extracted layout
 
@@ -109,11 +119,10 @@ These are the project's own items in `signoff/pending`, each with its reason and
 | switch_droop | 1.06 LSB in 400 ns at ff_hot, 1 V across the off switch | 0.25 LSB |
 | driver_return_residue | 2.0e-5 to 2.4e-5 of the step | 1e-5 |
 | comparator_offset_target | sigma 4.18 mV at ff_hot | 3 mV (the specification's limit of 5 mV is met) |
-| comparator_energy | about 345 fJ a decision at tt, schematic | 150 fJ |
-| converter_cpu | 844 to 877 CPU-seconds a corner | 600 |
+| comparator_energy | 441 fJ a decision at tt, extracted (349 fJ on the schematic) | 150 fJ |
+| converter_cpu | 601 to 641 CPU-seconds a corner | 600 |
 | edge_codes | cause found and fixed in the deck, `make edges` not run again | every code right 0.1 LSB inside its edges |
-| ci_cpu | 161 CPU-minutes | 150 aimed at (200 required, met) |
-| calibration_dc_input | 49.1 dB after calibration on a DC input of 100.3 LSB | the input must move by 4 LSB peak during calibration |
+| history_spread | 0.365 mV over seven states of the array at ff_hot (0.092 mV at tt) | 0.1 mV |
 
 ## Using the IP
 
@@ -190,22 +199,22 @@ The model bench (`python3 -m dabsarcal.model_bench`, `doc/model.rst`) runs at ev
 
 ### Run times
 
-The clean-clone run of commit 14009aa took 29 min 36 s of wall time on 8 cores and 9,649 s of CPU (user plus system of the whole `.ci/run`, 161 CPU-minutes). On a machine of 2 cores the same work needs about 80 minutes, inside CI's 120. Each ngspice run is one thread, and signoff runs them in parallel. The figures below are the CPU seconds that each bench printed in that run, or, for the comparator rows, one run of commit b1b4c9a.
+The clean-clone run of commit 8d9d609 took 23 min 23 s of wall time on 8 cores and 8,145 s of CPU (user plus system of the whole `.ci/run`, 136 CPU-minutes). On a machine of 2 cores the same work needs about 70 minutes, inside CI's 120. Each ngspice run is one thread, and signoff runs them in parallel. The figures below are the CPU seconds that each command bench printed in that run. The comparator rows' decks print no CPU time, so their figures are those of one run of commit b1b4c9a, whose comparator benches are unchanged.
 
 | Bench | Corners in CI | Runs in CI | CPU seconds a run |
 |---|---|---|---|
-| converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 844 to 877 |
-| dac, driver, switch, comparator_offset (in the converter bench) | every corner | 1 each | 63 to 68, 20 to 25, 11 to 13, 13 to 15 |
-| comparator_noise, comparator_delay, comparator_history (in the model bench) | every corner | 1 each | 7 to 10, 24 to 27, 86 to 92 |
-| model, Python (13 calibrations of 2^18 pairs and the sines) | every corner | 1 each | about 60 |
+| converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 601 to 641 |
+| dac, driver, switch, comparator_offset (in the converter bench) | every corner | 1 each | 42 to 56, 15 to 18, 9 to 11, 10 to 11 |
+| dac, driver, switch, comparator_offset, comparator_noise, comparator_delay, comparator_history (in the model bench) | every corner | 1 each | 54 to 59, 16 to 21, 9 to 10, 10 to 11, 5 to 7, 17 to 22, 85 to 131 |
+| model, Python (88 calibrations of 2^18 pairs, the sines and 65 snapshots of each draw) | every corner | 1 each | 117 to 126 |
 | comparator_offset | every corner | 40 each | 16 |
 | comparator_delay | ss_cold | 40, and 40 more for the planted tail fault | 25 |
 | comparator_noise | every corner, and tt, ss_cold, ff_hot in `signoff/comparator.toml` | 1 each | 13 |
-| model at ss_hot under the planted cap_array fault | ss_hot | 1 | about 330 (every block again, because the netlist changed) |
-| flow (2 threads) | none | 1 | 574 (`make flow` on commit ea0ecd7) |
-| logic | none | 1, and 1 for the planted order fault | 3 |
+| model at ss_hot under the planted cap_array fault | ss_hot | 1 | about 330 (its seven blocks and the Python) |
+| flow (2 threads) | none | 1 | 431 (`make flow` on commit ae87a65) |
+| logic | none | 1, and 1 for the planted order fault | 2 |
 
-The converter bench and the model bench share their block runs through `build/blocks`, so each block deck runs once a corner. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed and stands in `signoff/pending`.
+The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed by up to 41 s and stands in `signoff/pending`.
 
 ## Repository
 
