@@ -113,10 +113,10 @@ def sine_figures(samples, signal_bin):
     return SineFigures(float(sndr), float(sfdr), float((sndr - 1.76) / 6.02), spur_bin)
 
 
-def ramp_linearity(codes):
-    """DNL and INL (endpoint) of codes 1..1022 from the histogram of an overranging ramp."""
-    counts = np.bincount(check_codes(codes, len(codes)), minlength=k.CODES)
-    for end in (0, k.CODES - 1):
+def ramp_linearity(codes, levels=k.CODES):
+    """DNL and INL (endpoint) of codes 1..levels-2 from the histogram of an overranging ramp, in codes."""
+    counts = np.bincount(check_codes(codes, len(codes), levels), minlength=levels)
+    for end in (0, levels - 1):
         if counts[end] == 0:
             raise RecordError(f"code {end} never appears, so the ramp does not cover the full range")
     inner = counts[1:-1]
@@ -124,7 +124,7 @@ def ramp_linearity(codes):
         raise RecordError("the ramp holds only the end codes")
 
     dnl = inner / inner.mean() - 1
-    return Linearity(np.arange(1, k.CODES - 1), dnl, np.cumsum(dnl))
+    return Linearity(np.arange(1, levels - 1), dnl, np.cumsum(dnl))
 
 
 def worst(values, higher_is_better):

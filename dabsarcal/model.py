@@ -625,13 +625,25 @@ def settle_pairs(converter, snapshots, noise_seed, within_db=SETTLE_DB):
 
 
 def ramp_linearity(converter, state, per_code=32, noisy=False):
-    """DNL and INL from a slow ramp over more than the full range."""
+    """DNL and INL of the 10-bit code from a slow ramp over more than the full range."""
     count = per_code * (k.CODES + 16)
     span = (k.CODES + 16) / 2
     levels = np.linspace(-span, span, count)
     held = converter.sample(lambda t: np.interp(t, normal_times_ns(count), levels), normal_times_ns(count), noisy)
-    codes = codes_of(state, converter.convert_normal(held, None, None, noisy))
-    return measure.ramp_linearity(codes)
+    return measure.ramp_linearity(codes_of(state, converter.convert_normal(held, None, None, noisy)))
+
+
+def transfer_error(converter, state, per_code=32, margin=8):
+    """Error of D from its best straight line over a slow ramp, averaged over each LSB of input.
+
+    D takes only 1024 values, so a histogram of the fine code says nothing of its linearity.
+    Returns the code that each LSB of input falls in and the mean error there, in LSB.
+    """
+    count = per_code * (k.CODES - 2 * margin)
+    levels = (np.arange(count) + 0.5) / per_code - k.CODES / 2 + margin
+    values = values_of(state, converter.convert_normal(levels)).astype(float) / controller.ONE
+    error = values - np.polyval(np.polyfit(levels, values, 1), levels)
+    return np.arange(count // per_code) + margin, error.reshape(-1, per_code).mean(axis=1)
 
 
 def with_offset(parameters, seed, sigma_mv):

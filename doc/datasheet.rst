@@ -100,14 +100,14 @@ A calibration pair is 32 cycles (1 us). It tracks with the dither on elements 16
 Start-up
 --------
 
-Hold rst_n low until the supply, the references and the clock are steady. Then raise calibrate. The controller runs calibration pairs, visiting the elements 0 to 30 in turn, with the side changing every pass and the order of the two conversions every two passes, until the pair count reaches the pair limit. At the reset limit this takes 262144 pairs, or 0.26 s at 32 MHz. The weights are then rounded and frozen, frozen rises, and every later frame is a normal conversion. Pairs whose normal code lies within 16 codes of either end make no update.
+Hold rst_n low until the supply, the references and the clock are steady. Then raise calibrate. The controller runs calibration pairs, visiting the elements 0 to 30 in turn, with the side changing every pass and the order of the two conversions every two passes, until the pair count reaches the pair limit. At the reset limit this takes 262144 pairs, or 0.26 s at 32 MHz. The weights are then rounded and frozen, frozen rises, and every later frame is a normal conversion. Pairs whose normal code lies within 16 codes of either end make no update. In the model the weights had settled, so that weights frozen at any later point convert the test sine within 0.5 dB of the final SNDR, after 167,936 pairs at the worst corner (0.17 s), inside the reset limit of 262,144 pairs.
 
 The input may hold any level within the range during calibration, DC included. The dither moves each sample uniformly over eight unary values from -112 to +112 LSB, over the lower array's whole 32 LSB window and over five places inside an LSB, and it is the same in both conversions of a pair, so it needs no weight (``doc/controller.rst``). The model bench calibrates eight mismatch draws on ten DC levels at every corner and converts the test sine with each set of weights (Performance below).
 
 Performance
 -----------
 
-All figures in this section come from ``.ci/run`` on a clean clone of commit 14009aa with an empty HOME, whose ``signoff run`` ended ``SIGNOFF PASS`` on both ``signoff/dabsarcal.toml`` and ``signoff/comparator.toml``, unless a line names another run. "Schematic" means that the blocks are schematics with estimated wire loads and the comparator is its extracted layout, "extracted" that the row's bench holds the extracted comparator alone, and "model" that the figure comes from ``dabsarcal/model.py`` with the block figures of that corner from the same run.
+All figures in this section come from ``.ci/run`` on a clean clone of commit 8d9d609 with an empty HOME, whose ``signoff run`` ended ``SIGNOFF PASS`` on both ``signoff/dabsarcal.toml`` and ``signoff/comparator.toml``, unless a line names another run. "Schematic" means that the blocks are schematics with estimated wire loads and the comparator is its extracted layout, "extracted" that the row's bench holds the extracted comparator alone, and "model" that the figure comes from ``dabsarcal/model.py`` with the block figures of that corner from the same run. The model's SNDR and SFDR are those of ``code_fine``.
 
 .. list-table::
    :header-rows: 1
@@ -118,25 +118,25 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 140
      - Worst
      - Where
      - Source
-   * - Ramp codes within 1 LSB, typical
+   * - Ramp code error, typical
      - 1 LSB
      - 0 LSB
      - tt
      - schematic
-   * - Ramp codes within 2 LSB, every corner
+   * - Ramp code error, every corner
      - 2 LSB
      - 1 LSB
-     - ss_hot (code 65 for 64), ff_hot (63 for 64, 191 for 192, 961 for 960)
+     - ss_hot and ff_hot
      - schematic
    * - Analog supply current, 1.2 V, 2 MS/s
      - 25 uA
-     - 13.99 uA
+     - 14.0 uA
      - tt
      - schematic
-   * - Decision for 1 mV, slowest of 40 samples
+   * - Decision time for 1 mV, slowest of 40 samples
      - 3 ns
      - 2.40 ns
-     - ss_cold, sample 21
+     - ss_cold
      - extracted
    * - Offset sigma, 40 samples
      - 5 mV
@@ -150,8 +150,8 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 140
      - extracted
    * - SNDR after calibration, -0.5 dBFS at 980 kHz, 3 % unit mismatch, worst of eight draws
      - 56 dB
-     - 57.03 dB
-     - ss_hot (57.0 to 57.5 dB over the corners)
+     - 58.88 dB
+     - ss_hot (58.50 to 59.24 dB over the corners)
      - model
    * - Model against transistors, any ramp code
      - 1 LSB
@@ -165,12 +165,12 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 140
      - model and schematic
    * - SFDR after calibration (stretch)
      - 70 dB
-     - 62.1 dB, missed
-     - ss_hot (62.1 to 65.9 dB)
+     - 71.88 dB
+     - ff_hot (71.88 to 75.34 dB)
      - model
    * - Calibration settled within 2^18 pairs (stretch)
      - 262144
-     - 43516
+     - 167936
      - ff_hot
      - model
    * - Controller bench failures, and outputs unknown after reset
@@ -180,7 +180,7 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 140
      - RTL
    * - Route violations, and worst setup and hold slack at the slow and fast corners with a 5 % derate
      - 0, and at least 0 ns
-     - 0, setup 0.093 and 0.973 ns, hold 0.222 and 0.094 ns
+     - 0, setup 0.078 and 0.963 ns, hold 0.224 and 0.092 ns
      - slow and fast
      - routed block
 
@@ -194,20 +194,32 @@ The project's own rows and figures:
      - Limit
      - Worst
      - Where
-   * - Largest weight error after calibration on DC inputs of 0.3, 100.3, 400.3, +310 and -310 LSB
+   * - Largest weight error after calibration on ten DC inputs from -441 to +453 LSB, eight draws
      - 0.25 LSB
-     - 0.12 LSB
+     - 0.067 LSB
+     - tt (model)
+   * - SNDR of the test sine after calibration on any of those DC inputs, eight draws
+     - 56 dB
+     - 57.83 dB
      - ff_hot (model)
-   * - SNDR with the weights of the worst DC calibration
+   * - Largest group-sum error after calibration on those DC inputs
      - none
-     - 49.1 dB
-     - ss_cold and ss_hot (model)
+     - 0.38 LSB
+     - tt (model)
+   * - SNDR of the 10-bit code after calibration, worst of eight draws
+     - none
+     - 56.70 dB
+     - ff_hot (56.70 to 57.46 dB, model)
    * - SNDR with the reset weights, worst of eight draws
      - none
-     - 49.9 dB
-     - ss_cold and ss_hot (model)
+     - 49.37 dB
+     - ff_hot (model)
+   * - Smallest gain of calibration over the reset weights on any draw
+     - none
+     - 0.86 dB
+     - ss_hot (model)
 
-The transistors converted the eight ramp levels and the swapped pair as below. The pair has four units added to element 0 on side p, so a working swap gives a code difference of about -8 LSB.
+The transistors converted the eight ramp levels and the swapped pair as below. The pair has four units added to element 0 on side p and the first pair's dither, so a working swap gives a code difference of -8 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +233,7 @@ The transistors converted the eight ramp levels and the swapped pair as below. T
      - 64 192 258 509 514 765 832 960
      - 609 / 617
      - 64 192 258 509 514 765 832 960
-     - 13.99
+     - 14.00
    * - ss_cold
      - 64 192 258 509 514 765 832 960
      - 609 / 617
@@ -231,25 +243,25 @@ The transistors converted the eight ramp levels and the swapped pair as below. T
      - 65 192 258 509 514 765 832 960
      - 609 / 617
      - 65 192 258 509 514 765 832 960
-     - 12.89
+     - 12.90
    * - ff_hot
      - 63 191 258 509 514 765 832 961
      - 609 / 617
      - 64 192 258 509 514 765 832 961
-     - 16.05
+     - 16.06
 
 The model's full scale at each corner comes from the dac bench, which puts it within 0.13 % of FS. The transistors at ff_hot convert with about 0.2 % more gain than that, which the model does not capture and which gives its 1 LSB difference there.
 
 Curves
 ------
 
-The curves were drawn by ``make plots`` (``tools/plot_datasheet.py``) from the ``parameters.json`` that the model benches wrote at ss_hot and tt in the run above. The plot script calibrates the eight draws again with other noise draws, so its worst SNDR (56.93 dB at ss_hot, 57.03 dB at tt) differs from the bench's by up to 0.2 dB.
+The curves were drawn by ``make plots`` (``tools/plot_datasheet.py``) from the ``parameters.json`` that the model benches wrote at ss_hot and tt in the run above. The plot script calibrates the eight draws again with the bench's noise streams but converts the sine with other noise, so its worst SNDR (59.05 dB at ss_hot, 58.92 dB at tt, fine code) differs from the bench's by up to 0.2 dB.
 
-SNDR and SFDR of the worst draw against input frequency, at -0.5 dBFS:
+SNDR and SFDR of the worst draw's fine code against input frequency, at -0.5 dBFS:
 
 .. image:: datasheet_dynamic.png
 
-INL and DNL of the worst draw at ss_hot, with the reset weights and after calibration. The single missing codes after calibration come from rounding a value with fractional weights to a 10-bit code (``doc/failures.rst``):
+DNL and INL of the 10-bit code of the worst draw at ss_hot, with the reset weights and after calibration, and below them the error of the value D from its best straight line, averaged over each LSB of input, without noise. The single missing codes of the 10-bit code after calibration come from rounding a value with fractional weights to a 10-bit code (``doc/failures.rst``), which ``code_fine`` avoids. D takes 1024 values, one for each set of decisions, so a code histogram of ``code_fine`` has no meaning, and the lowest panel is its linearity. Calibration brought the largest error of D from 1.03 to 0.59 LSB at ss_hot and from 1.01 to 0.65 LSB at tt. What remains repeats every 16 codes and comes from the lower array, whose capacitors are not calibrated:
 
 .. image:: datasheet_linearity_ss_hot.png
 

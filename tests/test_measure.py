@@ -163,3 +163,14 @@ def test_bad_codes_fail(codes, message):
     with pytest.raises(measure.RecordError) as error:
         measure.check_codes(codes, 3)
     assert message in str(error.value)
+
+
+def test_fine_ramp_counts_every_fine_code():
+    print("ramp of fine codes, one of them twice as wide")
+    levels = np.repeat(np.arange(4096), 8)
+    levels = np.concatenate([levels[:8 * 1000], np.full(8, 1000), levels[8 * 1000:]])
+    linearity = measure.ramp_linearity(levels, 4096)
+    assert linearity.codes[0] == 1 and linearity.codes[-1] == 4094
+    assert linearity.dnl[999] == pytest.approx(1.0, abs=0.01)
+    with pytest.raises(measure.RecordError, match="outside 0..1023"):
+        measure.ramp_linearity(levels)

@@ -62,16 +62,23 @@ def main():
         # linearity before and after calibration
         before = model.ramp_linearity(converter, controller.Controller())
         after = model.ramp_linearity(converter, state)
-        figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-        for axis, name, values in ((top, "DNL", (before.dnl, after.dnl)), (bottom, "INL", (before.inl, after.inl))):
-            axis.plot(before.codes, values[0], lw=0.6, label="nominal weights")
+        figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True)
+        for axis, name, values in ((top, "DNL", (before.dnl, after.dnl)), (middle, "INL", (before.inl, after.inl))):
+            axis.plot(before.codes, values[0], lw=0.6, label="reset weights")
             axis.plot(after.codes, values[1], lw=0.6, label="calibrated")
-            axis.set_ylabel(f"{name} (LSB)")
+            axis.set_ylabel(f"{name}, code (LSB)")
             axis.grid(alpha=0.3)
-            print(f"  {name} before {np.abs(values[0]).max():.2f} LSB, after {np.abs(values[1]).max():.2f} LSB", flush=True)
+            print(f"  {name} of the code, reset {np.abs(values[0]).max():.2f} LSB, calibrated {np.abs(values[1]).max():.2f} LSB",
+                  flush=True)
+        for weights, label in ((controller.Controller(), "reset weights"), (state, "calibrated")):
+            codes, error = model.transfer_error(converter, weights)
+            bottom.plot(codes, error, lw=0.6, label=label)
+            print(f"  error of D from a line, {label}: {np.abs(error).max():.3f} LSB", flush=True)
+        bottom.set_ylabel("D from a line (LSB)")
+        bottom.grid(alpha=0.3)
         top.legend(fontsize=7, loc="upper right")
         bottom.set_xlabel("code")
-        top.set_title(f"Model, {corner}, draw {model.SEEDS[worst]} of 3% unit mismatch {options.label}", fontsize=8)
+        top.set_title(f"Model, {corner}, draw {model.SEEDS[worst]} of 3% unit mismatch, no noise {options.label}", fontsize=8)
         figure.tight_layout()
         figure.savefig(out / f"datasheet_linearity_{corner}.png", dpi=110)
 
