@@ -483,11 +483,11 @@ Calibration on a DC input leaves whole groups off
 
 The model (``dabsarcal/model_bench.py`` with the ss_hot figures of ``doc/block_results.rst``, draw 1) calibrated on a DC input of 100.3 LSB left every single weight within 0.11 LSB of its true value, but the 16 weights of the first group were all off the same way and their sum by 1.34 LSB, and the sine then converted at 49.5 dB. With a DC input the residue's fraction of an LSB and its place inside the lower array's window hardly change from pair to pair, because the dither moved the sample by multiples of 8 LSB. The uncalibrated lower capacitors' mismatch then enters every pair difference with one sign, and the first group's decision is the same in every pair, so the update folds it into every weight of the group alike.
 
-Three dithers were tried, each with a fraction capacitor of 0.613 unit on each side for the place inside an LSB. ``tools/dither_trials.py`` runs each of them on the eight draws and ten DC levels of the model bench, with a model bench run's parameters and dither bits from numpy in place of the LFSR, and prints the worst SNDR after calibration. The figures below come from it on the ss_hot parameters of RUN_PLACEHOLDER.
+Three dithers were tried, each with a fraction capacitor of 0.613 unit on each side for the place inside an LSB. ``tools/dither_trials.py`` runs each of them on the eight draws and ten DC levels of the model bench, with a model bench run's parameters and dither bits from numpy in place of the LFSR, and prints the worst SNDR after calibration. The figures below come from it on the ss_hot parameters of the clean-clone CI run of commit 8d9d609.
 
-- Each of the 4C, 2C, C, termination and fraction elements of each side at VREF, VCM or ground from two bits (a - b). The lower shift is then bunched near zero (about 4.7 LSB rms over the 32 LSB window), so the 8 LSB decision stays one-sided at most levels. TRIAL1_PLACEHOLDER
-- The lower shift made uniform over the whole window (side p's lower elements from a 4-bit two's complement number, side n's all at VREF or all at ground), with the eight unary elements still complementary one bit each. TRIAL2_PLACEHOLDER The binomial unary shift is most often zero, so at a level near mid-scale the sign decision is set by the lower and fraction dither, which then correlates with the first group's decision.
-- The same lower dither with the unary dither uniform over eight values (elements 16, 17 and 18, and 19 to 22 in binary-weighted sets from three bits, element 23 at VCM). TRIAL3_PLACEHOLDER This one was taken. In a scratch run with hand-set parameters, two more sets of 8 and 4 elements (16 values) gave 0.6 dB more in the worst case, but a dither of up to 240 LSB skips many more pairs of a full-scale sine, so it was not taken.
+- Each of the 4C, 2C, C, termination and fraction elements of each side at VREF, VCM or ground from two bits (a - b). The lower shift is then bunched near zero (about 4.7 LSB rms over the 32 LSB window), so the 8 LSB decision stays one-sided at most levels. Worst case: 40.65 dB after calibration at 345.55 LSB (draw 7), one group 11.2 LSB off.
+- The lower shift made uniform over the whole window (side p's lower elements from a 4-bit two's complement number, side n's all at VREF or all at ground), with the eight unary elements still complementary one bit each. Worst case: 52.19 dB at 0.3 LSB (draw 2), with group errors of 0.65 LSB. The binomial unary shift is most often zero, so at a level near mid-scale the sign decision is set by the lower and fraction dither, which then correlates with the first group's decision.
+- The same lower dither with the unary dither uniform over eight values (elements 16, 17 and 18, and 19 to 22 in binary-weighted sets from three bits, element 23 at VCM). Worst case: 57.88 dB at -205.75 LSB (draw 7), with no group more than 0.37 LSB off. This one was taken, and the model bench with the controller's own LFSR bits gave 58.22 dB or more at ss_hot in the same run. In a scratch run with hand-set parameters, two more sets of 8 and 4 elements (16 values) gave 0.6 dB more in the worst case, but a dither of up to 240 LSB skips many more pairs of a full-scale sine, so it was not taken.
 
 In the model bench the worst SNDR after calibration on any of ten DC levels and eight draws is now printed as ``dc_sndr_db`` and held to the specification's 56 dB by the dc_sndr row, and the dc_calibration row covers every draw and level. The earlier integration rule, which required the input to move by 4 LSB peak during calibration, is dropped.
 

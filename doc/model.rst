@@ -192,4 +192,50 @@ The model bench calibrates each of its eight draws on every DC level below, with
 What sets the SFDR
 ------------------
 
-``python3 tools/sfdr_causes.py RUN_FOLDER`` calibrates the eight draws of a model bench run again with one cause switched off at a time, and prints the worst SFDR and SNDR of the test sine on the fine code. "Second quantization" converts with the exact value ``D`` in place of the fine code, and "lower array mismatch" sets the 4C, 2C, C, termination and fraction elements to their nominal capacitance. SFDR_PLACEHOLDER
+``python3 tools/sfdr_causes.py RUN_FOLDER`` calibrates the eight draws of a model bench run again with one cause switched off at a time, and prints the worst SFDR and SNDR of the test sine on the fine code. "Second quantization" converts with the exact value ``D`` in place of the fine code, and "lower array mismatch" sets the 4C, 2C, C, termination and fraction elements to their nominal capacitance. On the ss_hot parameters of the clean-clone CI run of commit 8d9d609 it printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switched off
+     - Worst SFDR (dB)
+     - Draw
+     - Spur bin
+     - Worst SNDR (dB)
+   * - nothing
+     - 75.29
+     - 6
+     - 1843
+     - 58.88
+   * - hold droop
+     - 75.38
+     - 6
+     - 1843
+     - 58.87
+   * - trip point's move with the array's state
+     - 74.60
+     - 2
+     - 1843
+     - 58.84
+   * - DAC settling and return residue
+     - 73.67
+     - 2
+     - 1843
+     - 58.87
+   * - comparator and kT/C noise
+     - 73.50
+     - 7
+     - 1843
+     - 59.63
+   * - lower array mismatch
+     - 74.60
+     - 6
+     - 1843
+     - 59.74
+   * - second quantization
+     - 76.41
+     - 2
+     - 1925
+     - 58.97
+
+The test sine sits in bin 2007 of 4096, so bin 1925 is its third harmonic and bin 1843 its fifth. The worst spur is a low odd harmonic in every case, at 73.5 to 76.4 dB. No single cause sets it: switching one off moves it by less than 2 dB, about as much as another noise draw does, because each cause changes the weights that calibration reaches and so the whole pattern of static error. The static error that is left after calibration repeats every 16 codes (``doc/datasheet.rst``, curves) and comes mostly from the uncalibrated lower array. With the fine code the worst SFDR over the four corners was 71.9 dB at ff_hot, so the stretch row of 70 dB is met at every corner and no change of circuit or logic was taken for it. For SNDR, noise is the largest term (0.75 dB at ss_hot), then the lower array's mismatch (0.86 dB), while the second quantization of the fine code costs only 0.09 dB.

@@ -66,7 +66,7 @@ One conversion at tt (code 765) from the transient of the same run (schematic, d
 
 ### Model, controller and flow
 
-The model bench calibrated eight mismatch draws (3 % sigma on every unit) for 2^18 pairs on the test sine at each corner, and converted a -0.5 dBFS sine at 980 kHz with the frozen weights. The figures below are the worst of the eight draws at each corner. The fine code gains 1.7 to 1.8 dB over the 10-bit code, and calibration gained at least 0.86 dB over the reset weights on every draw. The SNDR at ss_hot misses the 59 dB aimed at by 0.12 dB. Switching causes off in the model (`doc/model.rst`) shows that comparator and kT/C noise cost about 1 dB there.
+The model bench calibrated eight mismatch draws (3 % sigma on every unit) for 2^18 pairs on the test sine at each corner, and converted a -0.5 dBFS sine at 980 kHz with the frozen weights. The figures below are the worst of the eight draws at each corner. The fine code gains 1.7 to 1.8 dB over the 10-bit code, and calibration gained at least 0.86 dB over the reset weights on every draw. The SNDR at ss_hot misses the 59 dB aimed at by 0.12 dB. Switching causes off in the model (`doc/model.rst`) shows that comparator and kT/C noise cost 0.75 dB there and the uncalibrated lower array 0.86 dB.
 
 | Corner | SNDR, fine code (dB) | SNDR, 10-bit code (dB) | SNDR, reset weights (dB) | SFDR (dB) | settled after (pairs) |
 |---|---|---|---|---|---|
