@@ -16,7 +16,7 @@ Block diagram
                                      |                 |                      |sar_controller|<-- clk, rst_n, calibrate
     vinn --[bootstrap_switch]--+-- top_n --------------+        sample,       |              |<-- limit_load, limit
                                +-- cap_array (n)                comp_clk <----|              |
-                                     ^ dac_driver x35 <------ hi/lo per element and side --+
+                                     ^ dac_driver x36 <------ hi/lo per element and side --+
 
 Each array holds 31 unary elements of 8 units and a lower array of 4, 2, 1 and 1 units (256 units, about 1.18 pF). A unary element pair weighs 16 LSB, and the lower array of one side stands as the 8 LSB reference during calibration.
 
@@ -296,4 +296,5 @@ What was not verified
 * After the last calibration pair the next frame holds in tracking for 31 cycles while the weights are rounded (``doc/controller.rst``). No transistor bench covers the freeze.
 * The analog benches start from initial conditions, not from a power-up ramp.
 * The converter with its present simulator options has not been run again at the crossings outside the sign-off corners, nor 0.1 LSB inside the code edges (``make crossings``, ``make edges``). The block benches were run at the crossings on earlier commits (``doc/crossings.rst``).
-* The comparator's energy a decision was estimated on the schematic only (about 345 fJ at tt).
+* The comparator takes 441 fJ a decision at tt on its extracted layout (349 fJ on the schematic, ``make energy``), against a target of 150 fJ.
+* The comparator's trip point moves by up to 0.37 mV at ff_hot with the array's state and its last decision (0.09 mV at tt). The model carries the moves measured by the history bench, but takes the first decision of each conversion at the trip point that follows a low decision.
