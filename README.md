@@ -184,6 +184,7 @@ You need ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-
 | `make edges` | converts the eight ramp levels moved 0.4 LSB off their code centres, at tt and ss_cold (not part of CI) |
 | `make flow` | runs the controller through the OpenROAD flow into `build/flow` and prints its routing and timing figures |
 | `make plots` | redraws the datasheet's curves from the model benches of the last `signoff run` (needs matplotlib, `requirements-doc.txt`) |
+| `make energy` | runs the comparator energy bench at tt on the extracted comparator (not part of CI) |
 
 `signoff sim signoff/dabsarcal.toml BENCH --corner CORNER` runs one bench at one corner while you work. Give `--out build/signoff/NAME` to run two at once.
 
@@ -223,9 +224,9 @@ The converter and the model bench each simulate their own blocks at their corner
 | circuits | the blocks: bootstrap_switch, cap_array, dac_driver, comparator, and the analog top sar_analog |
 | rtl | the controller |
 | flow | the controller's OpenROAD flow: configuration, constraints, hooks and the script that prints its figures |
-| benches | ngspice decks, the comparator's fixture, the controller's d_cosim wrapper, the generated design constants and the crossings configuration |
-| dabsarcal | design constants, the controller's arithmetic, the converter model, the converter, model and logic benches with their block runs, and the code figures |
-| tools | the comparator's layout and plot scripts, the datasheet's plot script, netlist generators, and the gm/ID and on-resistance table scripts |
+| benches | each bench's body (`.cir`) and plain deck (`.sp`), the comparator's fixture, the controller's d_cosim wrapper, the generated design constants, and the configurations of the crossings and of the benches outside CI |
+| dabsarcal | design constants, the controller's arithmetic, the converter model, the converter, model and logic benches, the block runs inside them (`runs.py`), and the code figures |
+| tools | the comparator's layout and plot scripts, the datasheet's and the conversion's plot scripts, the model's SFDR-cause and dither trials, netlist generators, and the gm/ID and on-resistance table scripts |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | Python and RTL tests, and the planted faults |
 | doc | the datasheet, the model, the controller, the flow, design review, design failures, block results, crossings, simulator options, comparator layout and the device tables |
