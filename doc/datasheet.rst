@@ -295,6 +295,6 @@ What was not verified
 * The controller's timing comes from its own routed block. Its clock reaches the registers about 1.4 ns after the clk port at the slow corner, and the budgets of hi and lo count from that arrival (``doc/flow.rst``). The converter bench delays hi and lo by 1.6 ns from its clock.
 * After the last calibration pair the next frame holds in tracking for 31 cycles while the weights are rounded (``doc/controller.rst``). No transistor bench covers the freeze.
 * The analog benches start from initial conditions, not from a power-up ramp.
-* The converter with its present simulator options has not been run again at the crossings outside the sign-off corners, nor 0.1 LSB inside the code edges (``make crossings``, ``make edges``). The block benches were run at the crossings on earlier commits (``doc/crossings.rst``).
+* The converter with its present simulator options has not been run again at the crossings outside the sign-off corners (``make crossings``). The block benches were run at the crossings on earlier commits (``doc/crossings.rst``). ``make edges`` on commit 8765bdb converted levels 0.1 LSB inside their code edges as the model did at tt and ss_cold, with 6 of 16 codes one off at ss_cold from the full scale's drift of 0.09 %.
 * The comparator takes 441 fJ a decision at tt on its extracted layout (349 fJ on the schematic, ``make energy``), against a target of 150 fJ.
 * The comparator's trip point moves by up to 0.37 mV at ff_hot with the array's state and its last decision (0.09 mV at tt). The model carries the moves measured by the history bench, but takes the first decision of each conversion at the trip point that follows a low decision.

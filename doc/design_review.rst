@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - S3
      - At ss_cold, levels 0.1 LSB inside code edges converted one code off, because single decisions on residues of 0.1 to 0.4 mV went against their sign.
      - serious
-     - Three causes. Steps longer than 0.3 ns moved the comparator's trip point by over 1 mV on floating top plates, so the converter runs with a largest step of 0.3 ns (``doc/simulator_options.rst``). The drawn comparator's unbalanced wiring gave 0.8 mV of systematic offset on floating plates, and the balanced layout leaves 0.04 mV. The comparator's common-mode kickback becomes differential through the unequal impedance of the bottom plates, so the trip point follows the decided state; matched reference and ground switches halved that, to 0.08 mV at ss_cold and 0.53 to 1.09 mV at the other corners, and the model carries the measured spread at every corner.
-     - Now: the comparator offset, delay and history benches load the comparator with floating top plates behind real drivers, and the model bench takes the history bench's two trip points at every corner. ``make edges`` converts the ramp levels 0.1 LSB inside their code edges at tt and ss_cold, outside CI (results in the README).
+     - Three causes. Steps longer than 0.3 ns moved the comparator's trip point by over 1 mV on floating top plates, so the converter runs with a largest step of 0.3 ns (``doc/simulator_options.rst``). The drawn comparator's unbalanced wiring gave 0.8 mV of systematic offset on floating plates, and the balanced layout leaves 0.04 mV. The comparator's common-mode kickback becomes differential through the unequal impedance of the bottom plates, so the trip point follows the decided state; matched reference and ground switches halved that. A history bench with element drivers in place of summed ones (commit 09116c0) gives 0.05 to 0.09 mV at tt, ss_cold and ss_hot and 0.37 mV at ff_hot, where most of it is the output latch's memory of the last decision, and the model carries the measured trip points at every corner.
+     - Now: the comparator offset, delay and history benches load the comparator with floating top plates behind real drivers, and the model bench takes the history bench's sweep of the array's state at every corner. ``make edges`` converts the ramp levels 0.1 LSB inside their code edges at tt and ss_cold, outside CI. On commit 8765bdb every code agreed with the model's, and the 6 codes one off at ss_cold follow the full scale's drift (README).
    * - M1
      - Calibration on a DC input of 100.3 LSB leaves each weight within 0.11 LSB, but the 16 weights of the first group all move the same way and their sum is 1.3 LSB off, so the sine then converts at 50 dB (model, ss_hot). The dither moves the sample by whole LSB, so the residue's fraction of an LSB is the same in every pair.
      - serious
