@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circu
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit 8d9d609 on 2026-12-21, with an empty HOME. Both `signoff run signoff/dabsarcal.toml` and `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`, with all four planted faults caught (the comparator's tail width on decision_time, the cap_array lower-array order on the model's SNDR, the controller's order bit on the logic bench, and the comparator layout's dummy on a drain on LVS), and `.ci/run` exited 0. The project's own open items (rows without a colon in `signoff/pending`) are printed by CI and listed under open items below. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration. Every other block is its schematic with estimated wire loads. Rows whose figures start with "Model" come from the Python model (`doc/model.rst`), run at each corner with that corner's block figures from the same run, and judge the fine code. The tables are signoff's own `spec/table.md` from that run. Both stretch rows are met.
+All figures below come from `.ci/run` on a clean clone of commit 8d9d609 on 2026-12-21, with an empty HOME. Both `signoff run signoff/dabsarcal.toml` and `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`, with all four planted faults caught (the comparator's tail width on decision_time, the cap_array lower-array order on the model's SNDR, the controller's order bit on the logic bench, and the comparator layout's dummy on a drain on LVS), and `.ci/run` exited 0. The project's own open items (rows without a colon in `signoff/pending`) are printed by CI and listed under open items below. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration. Every other block is its schematic with estimated wire loads. Rows whose figures start with "Model" come from the Python model (`doc/model.rst`), run at each corner with that corner's block figures from the same run, and judge the fine code. The tables are signoff's own `spec/table.md` from that run. A second clean-clone run, of commit 2950023 with the documents of this page, ended the same way, printed the same table to the last digit and caught the same faults with the same figures. Both stretch rows are met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ These are the project's own items in `signoff/pending`, each with its reason and
 | driver_return_residue | 2.0e-5 to 2.4e-5 of the step | 1e-5 |
 | comparator_offset_target | sigma 4.18 mV at ff_hot | 3 mV (the specification's limit of 5 mV is met) |
 | comparator_energy | 441 fJ a decision at tt, extracted (349 fJ on the schematic) | 150 fJ |
-| converter_cpu | 601 to 641 CPU-seconds a corner | 600 |
+| converter_cpu | 589 to 655 CPU-seconds a corner over two runs | 600 |
 | history_spread | 0.365 mV over seven states of the array at ff_hot (0.092 mV at tt) | 0.1 mV |
 
 ## Using the IP
@@ -199,11 +199,11 @@ The model bench (`python3 -m dabsarcal.model_bench`, `doc/model.rst`) runs at ev
 
 ### Run times
 
-The clean-clone run of commit 8d9d609 took 23 min 23 s of wall time on 8 cores and 8,145 s of CPU (user plus system of the whole `.ci/run`, 136 CPU-minutes). On a machine of 2 cores the same work needs about 70 minutes, inside CI's 120. Each ngspice run is one thread, and signoff runs them in parallel. The figures below are the CPU seconds that each command bench printed in that run. The comparator rows' decks print no CPU time, so their figures are those of one run of commit b1b4c9a, whose comparator benches are unchanged.
+The clean-clone run of commit 8d9d609 took 23 min 23 s of wall time on 8 cores and 8,145 s of CPU (user plus system of the whole `.ci/run`, 136 CPU-minutes), and the run of commit 2950023 22 min 2 s and 7,783 s (130 CPU-minutes). On a machine of 2 cores the same work needs about 70 minutes, inside CI's 120. Each ngspice run is one thread, and signoff runs them in parallel. The figures below are the CPU seconds that each command bench printed in that run. The comparator rows' decks print no CPU time, so their figures are those of one run of commit b1b4c9a, whose comparator benches are unchanged.
 
 | Bench | Corners in CI | Runs in CI | CPU seconds a run |
 |---|---|---|---|
-| converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 601 to 641 |
+| converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 601 to 641 (589 to 655 in the run of 2950023) |
 | dac, driver, switch, comparator_offset (in the converter bench) | every corner | 1 each | 42 to 56, 15 to 18, 9 to 11, 10 to 11 |
 | dac, driver, switch, comparator_offset, comparator_noise, comparator_delay, comparator_history (in the model bench) | every corner | 1 each | 54 to 59, 16 to 21, 9 to 10, 10 to 11, 5 to 7, 17 to 22, 85 to 131 |
 | model, Python (88 calibrations of 2^18 pairs, the sines and 65 snapshots of each draw) | every corner | 1 each | 117 to 126 |
@@ -214,7 +214,7 @@ The clean-clone run of commit 8d9d609 took 23 min 23 s of wall time on 8 cores a
 | flow (2 threads) | none | 1 | 431 (`make flow` on commit ae87a65) |
 | logic | none | 1, and 1 for the planted order fault | 2 |
 
-The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed by up to 41 s and stands in `signoff/pending`.
+The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed by up to 55 s and stands in `signoff/pending`.
 
 ## Repository
 
