@@ -24,7 +24,7 @@ SKIP_MARGIN = 16
 # Each side holds the 31 unary elements, the lower array (31 to 34) and a fraction
 # element that only the dither moves.
 ELEMENTS_PER_SIDE = 36
-FRACTION_ELEMENT = 35
+FRACTION_ELEMENT = k.FRACTION_ELEMENT
 FINE_FRACTION = 2
 FINE_CODES = k.CODES << FINE_FRACTION
 

@@ -6,12 +6,13 @@ import sys
 from pathlib import Path
 
 from . import constants as k
+from . import controller
 from .sar import code_of
 
 CODES_FILE = "codes.txt"
 
 # code_fine carries two bits below the code
-FINE_STEPS = 4
+FINE_STEPS = 1 << controller.FINE_FRACTION
 
 
 class BenchError(Exception):

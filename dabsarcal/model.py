@@ -451,13 +451,11 @@ def pair_times_ns(count):
 
 
 def frozen(weights, pairs):
-    """A controller frozen at pairs with these accumulator weights, rounded as the freeze does."""
-    drop = controller.WEIGHT_FRACTION - controller.FROZEN_FRACTION
-    wrap = (1 << controller.ACCUMULATOR_BITS) - 1
+    """A controller frozen at pairs with these accumulator weights, rounded by its own freeze."""
     state = controller.Controller(pair_limit=pairs)
-    state.weights = [(((int(w) + (1 << (drop - 1))) >> drop) << drop) & wrap for w in weights]
+    state.weights = [int(weight) for weight in weights]
     state.pairs = pairs
-    state.frozen = True
+    state.freeze()
     return state
 
 
@@ -549,14 +547,13 @@ def values_of(state, decisions):
     return decisions.astype(object) @ weights
 
 
+def codes_from(values, rule):
+    return np.array([rule(int(value)) for value in values])
+
+
 def codes_of(state, decisions):
     """Codes of normal conversions with the controller's present weights."""
-    return np.array([controller.code_of(int(value)) for value in values_of(state, decisions)])
-
-
-def fine_codes_of(state, decisions):
-    """Fine codes, floor(4 D) + 2048, of normal conversions."""
-    return np.array([controller.code_fine_of(int(value)) for value in values_of(state, decisions)])
+    return codes_from(values_of(state, decisions), controller.code_of)
 
 
 def sine(amplitude_lsb, frequency_hz, phase=0.0):
@@ -593,9 +590,7 @@ def convert_record(converter, state, signal, count, noisy=True):
     times = normal_times_ns(count)
     held = converter.sample(signal, times, noisy)
     values = values_of(state, converter.convert_normal(held, signal, times, noisy))
-    codes = np.array([controller.code_of(int(value)) for value in values])
-    fine = np.array([controller.code_fine_of(int(value)) for value in values])
-    return codes, fine
+    return codes_from(values, controller.code_of), codes_from(values, controller.code_fine_of)
 
 
 def sine_figures(converter, state, record=RECORD, share=NYQUIST_SHARE, noisy=True, noise_seed=None):

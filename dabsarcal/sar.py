@@ -5,12 +5,10 @@ import math
 from . import constants as k
 
 REFERENCE = range(k.UNARY_ELEMENTS, k.UNARY_ELEMENTS + len(k.LOWER_UNITS))
-# The fraction element, after the reference, takes part only in the dither.
-FRACTION_UNITS = 0.613
 
 
 def nominal_units():
-    return [float(k.UNARY_UNITS)] * k.UNARY_ELEMENTS + [float(u) for u in k.LOWER_UNITS] + [FRACTION_UNITS]
+    return [float(k.UNARY_UNITS)] * k.UNARY_ELEMENTS + [float(u) for u in k.LOWER_UNITS] + [k.FRACTION_UNITS]
 
 
 def nominal_weights():

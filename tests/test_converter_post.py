@@ -80,16 +80,6 @@ def test_short_ramp_fails(tmp_path):
         post.figures(post.read_codes(tmp_path / post.CODES_FILE))
 
 
-def dither_shift(dither, units_p, units_n):
-    """Shift of the held input in LSB by the dither levels of a pair, which return to VCM after sampling."""
-    units = {"p": units_p + [k.FRACTION_UNITS], "n": units_n + [k.FRACTION_UNITS]}
-    scale = {side: 256.0 / sum(units[side]) for side in "pn"}
-    levels_p, levels_n = dither
-    # VREF on side p lowers the held difference, and VREF on side n raises it
-    return (sum(level * unit for level, unit in zip(levels_p, units["p"])) * scale["p"]
-            - sum(level * unit for level, unit in zip(levels_n, units["n"])) * scale["n"])
-
-
 def test_model_pair_with_four_extra_units_gives_eight():
     plan = controller.pair_plans(1)[0]
     assert plan.swap == (k.PAIR_ELEMENT, k.PAIR_SIDE)
@@ -97,14 +87,13 @@ def test_model_pair_with_four_extra_units_gives_eight():
     units_n = sar.nominal_units()
     units_p = list(units_n)
     units_p[k.PAIR_ELEMENT] += k.PAIR_EXTRA_UNITS
-    shift = dither_shift(plan.dither, units_p, units_n)
-    print(f"first pair's dither moves the held input by {shift:.3f} LSB")
+    print("converting the pair level and 5 LSB either side of it with the first pair's dither")
 
     # the level and the level 5 LSB either side of it
     for offset in (-5, 0, 5):
-        x = k.PAIR_CODE + offset - 511.5 - shift
-        normal = sar.convert(x, units_p, units_n)[0]
-        swapped = sar.convert(x, units_p, units_n, swap=(k.PAIR_ELEMENT, k.PAIR_SIDE))[0]
+        x = k.PAIR_CODE + offset - 511.5
+        normal = sar.convert(x, units_p, units_n, dither=plan.dither)[0]
+        swapped = sar.convert(x, units_p, units_n, swap=(k.PAIR_ELEMENT, k.PAIR_SIDE), dither=plan.dither)[0]
         assert normal - swapped == -8, f"pair level {k.PAIR_CODE + offset}"
-    x = k.PAIR_CODE - 511.5 - dither_shift(plan.dither, sar.nominal_units(), sar.nominal_units())
-    assert sar.convert(x)[0] == sar.convert(x, swap=(k.PAIR_ELEMENT, k.PAIR_SIDE))[0]
+    x = k.PAIR_CODE - 511.5
+    assert sar.convert(x, dither=plan.dither)[0] == sar.convert(x, swap=(k.PAIR_ELEMENT, k.PAIR_SIDE), dither=plan.dither)[0]
