@@ -456,7 +456,7 @@ The cause was later found in the step control while the comparator's latch regen
 Converter CPU time above its target
 -----------------------------------
 
-The converter bench took 1,105 s of CPU at tt (1,233 to 1,327 s at the other corners) with the 14-transistor driver and trapezoidal integration, against a target of 600 s. The driver has 14 transistors rather than about 10, because each of the four gates needs its own pull-up and pull-down and break-before-make needs the reference gate's pull-down to wait for tp. The cost per accepted time point is about 60 ms, so the remaining gain must come from fewer transistors or fewer time points. The largest step was then cut from 5 ns to 0.3 ns, because longer steps moved the comparator's trip point by over 1 mV on floating top plates (``doc/simulator_options.rst``), and the bench took 1,610 to 1,664 s of CPU a corner (commit 0b77cc0, four corners run at once). The three attempts were the 14-transistor driver, two driver cuts of about ten transistors that broke break-before-make (see the driver sections above), and the option study. The paced options of ``doc/simulator_options.rst`` then brought it to 917 s at tt and 971 s at ss_cold (commit 6d8fed4). This stays open in ``signoff/pending`` (converter_cpu). In the clean-clone CI run of commit 8d9d609 the transient took 601 to 641 s of CPU a corner, with 72 drivers and the same options, against 844 to 877 s in the run of commit 14009aa. The two runs may have had other machines, and the cause of the difference was not measured. The run of commit 2950023 took 589 to 655 s. The target is still missed by up to 55 s and stays open.
+The converter bench took 1,105 s of CPU at tt (1,233 to 1,327 s at the other corners) with the 14-transistor driver and trapezoidal integration, against a target of 600 s. The driver has 14 transistors rather than about 10, because each of the four gates needs its own pull-up and pull-down and break-before-make needs the reference gate's pull-down to wait for tp. The cost per accepted time point is about 60 ms, so the remaining gain must come from fewer transistors or fewer time points. The largest step was then cut from 5 ns to 0.3 ns, because longer steps moved the comparator's trip point by over 1 mV on floating top plates (``doc/simulator_options.rst``), and the bench took 1,610 to 1,664 s of CPU a corner (commit 0b77cc0, four corners run at once). The three attempts were the 14-transistor driver, two driver cuts of about ten transistors that broke break-before-make (see the driver sections above), and the option study. The paced options of ``doc/simulator_options.rst`` then brought it to 917 s at tt and 971 s at ss_cold (commit 6d8fed4). This stays open in ``signoff/pending`` (converter_cpu). In the clean-clone CI run of commit 8d9d609 the transient took 601 to 641 s of CPU a corner, with 72 drivers and the same options, against 844 to 877 s in the run of commit 14009aa. The two runs may have had other machines, and the cause of the difference was not measured. The run of commit 2950023 took 589 to 655 s and that of 8164edb 665 to 705 s. The target is still missed by up to 105 s and stays open.
 
 Systematic comparator offset on floating top plates
 ---------------------------------------------------

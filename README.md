@@ -120,7 +120,7 @@ These are the project's own items in `signoff/pending`, each with its reason and
 | driver_return_residue | 2.0e-5 to 2.4e-5 of the step | 1e-5 |
 | comparator_offset_target | sigma 4.18 mV at ff_hot | 3 mV (the specification's limit of 5 mV is met) |
 | comparator_energy | 441 fJ a decision at tt, extracted (349 fJ on the schematic) | 150 fJ |
-| converter_cpu | 589 to 655 CPU-seconds a corner over two runs | 600 |
+| converter_cpu | 589 to 705 CPU-seconds a corner over three runs | 600 |
 | history_spread | 0.365 mV over seven states of the array at ff_hot (0.092 mV at tt) | 0.1 mV |
 
 ## Using the IP
@@ -199,14 +199,14 @@ The model bench (`python3 -m dabsarcal.model_bench`, `doc/model.rst`) runs at ev
 
 ### Run times
 
-The clean-clone run of commit 8d9d609 took 23 min 23 s of wall time on 8 cores and 8,145 s of CPU (user plus system of the whole `.ci/run`, 136 CPU-minutes), and the run of commit 2950023 22 min 2 s and 7,783 s (130 CPU-minutes). On a machine of 2 cores the same work needs about 70 minutes, inside CI's 120. Each ngspice run is one thread, and signoff runs them in parallel. The figures below are the CPU seconds that each command bench printed in that run. The comparator rows' decks print no CPU time, so their figures are those of one run of commit b1b4c9a, whose comparator benches are unchanged.
+The last clean-clone run, of commit 8164edb (cloned beside the project, with an empty HOME), took 23 min 22 s of wall time on 8 cores and 8,274 s of CPU (user plus system of the whole `.ci/run`, 138 CPU-minutes), and ended as the runs of 8d9d609 (136 CPU-minutes) and 2950023 (130 CPU-minutes) did, with the same table. On a machine of 2 cores the same work needs about 70 minutes, inside CI's 120. Each ngspice run is one thread, and signoff runs them in parallel. The figures below are the CPU seconds that each command bench printed in the run of 8164edb. The comparator rows' decks print no CPU time, so their figures are those of one run of commit b1b4c9a, whose comparator benches are unchanged.
 
 | Bench | Corners in CI | Runs in CI | CPU seconds a run |
 |---|---|---|---|
-| converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 601 to 641 (589 to 655 in the run of 2950023) |
-| dac, driver, switch, comparator_offset (in the converter bench) | every corner | 1 each | 42 to 56, 15 to 18, 9 to 11, 10 to 11 |
-| dac, driver, switch, comparator_offset, comparator_noise, comparator_delay, comparator_history (in the model bench) | every corner | 1 each | 54 to 59, 16 to 21, 9 to 10, 10 to 11, 5 to 7, 17 to 22, 85 to 131 |
-| model, Python (88 calibrations of 2^18 pairs, the sines and 65 snapshots of each draw) | every corner | 1 each | 117 to 126 |
+| converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 665 to 705 (601 to 641 in the run of 8d9d609, 589 to 655 in that of 2950023) |
+| dac, driver, switch, comparator_offset (in the converter bench) | every corner | 1 each | 51 to 60, 13 to 19, 7 to 10, 8 to 12 |
+| dac, driver, switch, comparator_offset, comparator_noise, comparator_delay, comparator_history (in the model bench) | every corner | 1 each | 43 to 53, 13 to 18, 6 to 8, 7 to 11, 4 to 5, 13 to 18, 74 to 127 |
+| model, Python (88 calibrations of 2^18 pairs, the sines and 65 snapshots of each draw) | every corner | 1 each | 128 to 136 |
 | comparator_offset | every corner | 40 each | 16 |
 | comparator_delay | ss_cold | 40, and 40 more for the planted tail fault | 25 |
 | comparator_noise | every corner, and tt, ss_cold, ff_hot in `signoff/comparator.toml` | 1 each | 13 |
@@ -214,7 +214,7 @@ The clean-clone run of commit 8d9d609 took 23 min 23 s of wall time on 8 cores a
 | flow (2 threads) | none | 1 | 431 (`make flow` on commit ae87a65) |
 | logic | none | 1, and 1 for the planted order fault | 2 |
 
-The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed by up to 55 s and stands in `signoff/pending`.
+The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed by up to 105 s, and the same deck's CPU time moved by up to 77 s between three runs of the same options. It stands in `signoff/pending`.
 
 ## Repository
 
