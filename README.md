@@ -214,7 +214,7 @@ The last clean-clone run, of commit 8164edb (cloned beside the project, with an 
 | flow (2 threads) | none | 1 | 431 (`make flow` on commit ae87a65) |
 | logic | none | 1, and 1 for the planted order fault | 2 |
 
-The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed by up to 105 s, and the same deck's CPU time moved by up to 77 s between three runs of the same options. It stands in `signoff/pending`.
+The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed by up to 105 s, and the same deck's CPU time moved by up to 104 s between three runs of the same options (ff_hot). It stands in `signoff/pending`.
 
 ## Repository
 
