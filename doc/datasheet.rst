@@ -100,7 +100,7 @@ A calibration pair is 32 cycles (1 us). It tracks with the dither on elements 16
 Start-up
 --------
 
-Hold rst_n low until the supply, the references and the clock are steady. Then raise calibrate. The controller runs calibration pairs, visiting the elements 0 to 30 in turn, with the side changing every pass and the order of the two conversions every two passes, until the pair count reaches the pair limit. At the reset limit this takes 262144 pairs, or 0.26 s at 32 MHz. The weights are then rounded and frozen, frozen rises, and every later frame is a normal conversion. Pairs whose normal code lies within 16 codes of either end make no update. In the model the weights had settled, so that weights frozen at any later point convert the test sine within 0.5 dB of the final SNDR, after 167,936 pairs at the worst corner (0.17 s), inside the reset limit of 262,144 pairs.
+Hold rst_n low until the supply, the references and the clock are steady. The first code after power-up is wrong, because sample is high through reset and the bootstrap capacitors charge only while it is low. Discard the first code after every reset. Then raise calibrate. The controller runs calibration pairs, visiting the elements 0 to 30 in turn, with the side changing every pass and the order of the two conversions every two passes, until the pair count reaches the pair limit. At the reset limit this takes 262144 pairs, or 0.26 s at 32 MHz. The weights are then rounded and frozen, frozen rises, and every later frame is a normal conversion. Pairs whose normal code lies within 16 codes of either end make no update. In the model the weights had settled, so that weights frozen at any later point convert the test sine within 0.5 dB of the final SNDR, after 167,936 pairs at the worst corner (0.17 s), inside the reset limit of 262,144 pairs.
 
 The input may hold any level within the range during calibration, DC included. The dither moves each sample uniformly over eight unary values from -112 to +112 LSB, over the lower array's whole 32 LSB window and over five places inside an LSB, and it is the same in both conversions of a pair, so it needs no weight (``doc/controller.rst``). The model bench calibrates eight mismatch draws on ten DC levels at every corner and converts the test sine with each set of weights (Performance below).
 
@@ -294,7 +294,7 @@ What was not verified
 * The model's random comparator offset uses the 5 mV bound, not the 40 sampled offsets of the offset row.
 * The controller's timing comes from its own routed block. Its clock reaches the registers about 1.4 ns after the clk port at the slow corner, and the budgets of hi and lo count from that arrival (``doc/flow.rst``). The converter bench delays hi and lo by 1.6 ns from its clock.
 * After the last calibration pair the next frame holds in tracking for 31 cycles while the weights are rounded (``doc/controller.rst``). No transistor bench covers the freeze.
-* The analog benches start from initial conditions, not from a power-up ramp.
+* The analog benches start from initial conditions. The first code after power-up is wrong, as described under start-up.
 * The converter with its present simulator options has not been run again at the crossings outside the sign-off corners (``make crossings``). The block benches were run at the crossings on earlier commits (``doc/crossings.rst``). ``make edges`` on commit 8765bdb converted levels 0.1 LSB inside their code edges as the model did at tt and ss_cold, with 6 of 16 codes one off at ss_cold from the full scale's drift of 0.09 %.
 * The comparator takes 441 fJ a decision at tt on its extracted layout (349 fJ on the schematic, ``make energy``), against a target of 150 fJ.
 * The comparator's trip point moves by up to 0.37 mV at ff_hot with the array's state and its last decision (0.09 mV at tt). The model carries the moves measured by the history bench, but takes the first decision of each conversion at the trip point that follows a low decision.

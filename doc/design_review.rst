@@ -112,3 +112,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - minor
      - FS and alpha_tt were taken again from the dac bench at tt with the fraction elements in place (``dabsarcal/constants.py``), and the model takes the fraction capacitor's weight from the dac bench at each corner.
      - Now: the ramp rows at every corner, and the dac bench's fraction_units in the model.
+   * - P2
+     - From a supply ramp at ss_cold the first frame converted 510 against 300.
+     - minor
+     - Circuit kept; the datasheet and README say to discard the first code after reset.
+     - Documents only.
