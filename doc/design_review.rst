@@ -115,5 +115,5 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - P2
      - From a supply ramp at ss_cold the first frame converted 510 against 300.
      - minor
-     - Circuit kept; the datasheet and README say to discard the first code after reset.
+     - The circuit is kept, and the datasheet and README say to discard the first code after reset.
      - Documents only.
