@@ -570,8 +570,13 @@ RECORD = 4096
 NYQUIST_SHARE = 0.49
 AMPLITUDE_DBFS = -0.5
 
-# DC levels for calibration, spread over the range and over the place inside an LSB
-DC_LEVELS_LSB = (-440.95, -327.35, -205.75, -96.55, 0.3, 100.3, 163.85, 221.15, 345.55, 452.75)
+# DC levels for calibration, spread over the range and over the place inside an LSB, and
+# two levels half a 32 LSB carry spacing from mid-scale, where the window of an unaligned
+# dither straddles the carries
+DC_LEVELS_LSB = (-440.95, -327.35, -205.75, -96.55, 0.3, 100.3, 163.85, 221.15, 345.55, 452.75, -17.1, 16.9)
+
+# Draw 110 is one whose groups 1 and 2 ended 0.4 LSB apart after a calibration at 16.9 LSB.
+DC_SEEDS = SEEDS + (110,)
 
 
 def normal_times_ns(count):

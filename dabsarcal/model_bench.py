@@ -54,7 +54,7 @@ def evaluate(parameters, capacitors, pairs=controller.RESET_PAIR_LIMIT):
     # calibrate every draw on the sine and on each DC level
     draws = [draw_converter(parameters, capacitors, seed) for seed in model.SEEDS]
     levels = [(level, seed, draw_converter(parameters, capacitors, seed, lane))
-              for lane, level in enumerate(model.DC_LEVELS_LSB, 1) for seed in model.SEEDS]
+              for lane, level in enumerate(model.DC_LEVELS_LSB, 1) for seed in model.DC_SEEDS]
     signals = [signal] * len(draws) + [model.dc(level) for level, _, _ in levels]
     results = model.calibrate_many(draws + [converter for _, _, converter in levels], signals, pairs)
     say(f"calibrated {len(signals)} converters for {pairs} pairs in {time.process_time() - started:.1f} s")
