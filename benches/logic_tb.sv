@@ -7,6 +7,7 @@ module logic_tb;
   localparam int SIDE = 36;
   localparam int ELEMENTS = 2 * SIDE;
   localparam int DECISIONS = 10;
+  localparam int LOGIC_PHASE_PAIRS_LOG2 = 5;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -25,7 +26,8 @@ module logic_tb;
   wire         calibrating;
   wire         frozen;
 
-  sar_controller dut (
+  // The phase of the dither moves every 32 pairs here, so that the bench's pairs see it move.
+  sar_controller #(.PHASE_PAIRS_LOG2(LOGIC_PHASE_PAIRS_LOG2)) dut (
     .clk(clk),
     .rst_n(rst_n),
     .calibrate(calibrate),

@@ -29,12 +29,12 @@ FRACTION_UNITS = 0.6132
 RAMP_CODES = (64, 192, 258, 509, 514, 765, 832, 960)
 
 # swapped pair of the converter bench: element, side and extra units on it
-# The first pair's dither moves the held input up by 45 LSB, and the level sits
+# The first pair's dither moves the held input up by 69 LSB, and the level sits
 # in the middle of the 12 codes over which normal minus swapped is -8 LSB.
 PAIR_ELEMENT = 0
 PAIR_SIDE = "p"
 PAIR_EXTRA_UNITS = 4
-PAIR_CODE = 568
+PAIR_CODE = 545
 
 
 def code_centre(code):

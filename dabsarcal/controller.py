@@ -35,13 +35,25 @@ LFSR_TAPS = (30, 27)
 LFSR_STEPS = 32
 
 # Elements 16, 17 and 18, and 19 to 22 take lfsr[0], lfsr[1] and lfsr[2], complementary
-# on the two sides. Side p's lower array takes the two's complement number lfsr[6:3],
-# side n's lower array VREF or ground from lfsr[7], and the fraction elements take a
-# pair of bits each, lfsr[9:8] on side p and lfsr[11:10] on side n.
+# on the two sides, and element 23 takes the carry of the lower window. The lower window
+# is lfsr[7:3] plus the phase, mod 32: side p's lower array takes its low four bits as a
+# two's complement number with the fourth bit inverted, and side n's lower array VREF or
+# ground from its fifth bit. The fraction elements take a pair of bits each, lfsr[9:8] on
+# side p and lfsr[11:10] on side n.
 UNARY_DITHER = ((16,), (17, 18), (19, 20, 21, 22))
+CARRY_ELEMENT = 23
 LOWER_FIRST_BIT = 3
-LOWER_SIDE_N_BIT = 7
+LOWER_BITS = 5
 FRACTION_FIRST_BIT = {"p": 8, "n": 10}
+
+# The phase puts both ends of the dither's 256 LSB window on carries of the unary
+# groups, 32 LSB apart. It is taken again after the normal conversion of every 4096th
+# pair, from that pair's code, lower window and fraction levels.
+PHASE_BITS = 5
+PHASE_PAIRS = 1 << 12
+
+# whole LSB nearest to 0.5 + 0.613 a, for a = -2 to 2 fraction levels of p less n
+FRACTION_ROUNDING = (-1, 0, 0, 1, 2)
 
 
 def lfsr_shift(state, steps):
@@ -66,18 +78,25 @@ def lfsr_advance(state):
     return lfsr_shift(lfsr_shift(state, LFSR_STEPS // 2), LFSR_STEPS // 2)
 
 
-def _levels(bits):
-    """Levels of the 36 elements of sides p and n for the low twelve bits of the LFSR."""
+def _levels(bits, phase):
+    """Levels of the 36 elements of sides p and n for the low twelve bits of the LFSR and a phase."""
     levels = {side: [0] * ELEMENTS_PER_SIDE for side in "pn"}
     for bit, elements in enumerate(UNARY_DITHER):
         for element in elements:
             levels["p"][element] = 1 if bits >> bit & 1 else -1
-            levels["n"][element] = -levels["p"][element]
 
-    # Side p's number v = 4 b2 + 2 b1 + b0 - 8 b3 is 4 (b2 - b3) + 2 (b1 - b3) + (b0 - b3) - b3.
-    number = [bits >> (LOWER_FIRST_BIT + place) & 1 for place in range(4)]
+    # lower window and its carry
+    total = (bits >> LOWER_FIRST_BIT & ((1 << LOWER_BITS) - 1)) + phase
+    window = total & ((1 << LOWER_BITS) - 1)
+    levels["p"][CARRY_ELEMENT] = 1 if total >> LOWER_BITS else -1
+    for element in list(sum(UNARY_DITHER, ())) + [CARRY_ELEMENT]:
+        levels["n"][element] = -levels["p"][element]
+
+    # Side p's number v = 4 b2 + 2 b1 + b0 - 8 b3 is 4 (b2 - b3) + 2 (b1 - b3) + (b0 - b3) - b3,
+    # and with side n's eight units the lower shift is the window less 16.
+    number = [window & 1, window >> 1 & 1, window >> 2 & 1, 1 - (window >> 3 & 1)]
     levels["p"][31:35] = [number[2] - number[3], number[1] - number[3], number[0] - number[3], -number[3]]
-    levels["n"][31:35] = [1 if bits >> LOWER_SIDE_N_BIT & 1 else -1] * 4
+    levels["n"][31:35] = [-1 if window >> 4 & 1 else 1] * 4
 
     for side, first in FRACTION_FIRST_BIT.items():
         levels[side][FRACTION_ELEMENT] = (bits >> first & 1) - (bits >> (first + 1) & 1)
@@ -86,12 +105,32 @@ def _levels(bits):
 
 # Look the levels up in a table, so that the plans of a whole calibration take seconds.
 _DITHER_BITS = 12
-_LEVELS = [_levels(bits) for bits in range(1 << _DITHER_BITS)]
+_LEVELS = {}
 
 
-def dither_levels(lfsr):
+def dither_levels(lfsr, phase=0):
     """Levels (+1 VREF, 0 VCM, -1 ground) of the 36 elements of sides p and n while a pair tracks."""
-    return _LEVELS[lfsr & ((1 << _DITHER_BITS) - 1)]
+    key = (lfsr & ((1 << _DITHER_BITS) - 1), phase)
+    if key not in _LEVELS:
+        _LEVELS[key] = _levels(*key)
+    return _LEVELS[key]
+
+
+def phase_step(lfsr):
+    """What a pair adds to the phase besides its code: lower window bits, one, and the fraction."""
+    window = lfsr >> LOWER_FIRST_BIT & ((1 << LOWER_BITS) - 1)
+    fraction = [(lfsr >> first & 1) - (lfsr >> (first + 1) & 1) for first in FRACTION_FIRST_BIT.values()]
+    return (window + 1 + FRACTION_ROUNDING[fraction[0] - fraction[1] + 2]) & ((1 << PHASE_BITS) - 1)
+
+
+def next_phase(phase, lfsr, code_normal):
+    """Phase after a pair with LFSR state lfsr and normal code code_normal.
+
+    The input is about floor(D) plus the pair's dither shift, which is 32 K + window +
+    phase - 144 LSB, and the code is floor(D) mod 32. The next window, from 111 + phase
+    to phase - 144 LSB below the input, then starts on a multiple of 32 LSB.
+    """
+    return (phase + phase_step(lfsr) + code_normal) & ((1 << PHASE_BITS) - 1)
 
 
 def code_of(value):
@@ -122,21 +161,26 @@ class Pair:
         return (self.element, self.side)
 
 
-def pair_plan(index, lfsr):
-    """Plan of pair number index (from reset), whose dither comes from the LFSR state lfsr."""
+def pair_plan(index, lfsr, phase=0):
+    """Plan of pair number index (from reset), whose dither comes from the LFSR state lfsr and the phase."""
     element = index % k.UNARY_ELEMENTS
     passes = index // k.UNARY_ELEMENTS
-    return Pair(index, element, "n" if passes & 1 else "p", bool(passes >> 1 & 1), dither_levels(lfsr))
+    return Pair(index, element, "n" if passes & 1 else "p", bool(passes >> 1 & 1), dither_levels(lfsr, phase))
 
 
-def pair_plans(count):
-    """Plans of the first count pairs after reset."""
+def lfsr_states(count):
+    """LFSR state at the start of each of the first count pairs after reset."""
     lfsr = LFSR_SEED
-    plans = []
-    for index in range(count):
-        plans.append(pair_plan(index, lfsr))
+    states = []
+    for _ in range(count):
+        states.append(lfsr)
         lfsr = lfsr_advance(lfsr)
-    return plans
+    return states
+
+
+def pair_plans(count, phase=0):
+    """Plans of the first count pairs after reset, all with one phase."""
+    return [pair_plan(index, lfsr, phase) for index, lfsr in enumerate(lfsr_states(count))]
 
 
 GROUP_OF = tuple(step for step, group in enumerate(k.UNARY_GROUPS) for _ in group)
@@ -149,11 +193,13 @@ def group_of(element):
 class Controller:
     """Weights, pair counter and freeze of the controller, and the codes it computes."""
 
-    def __init__(self, pair_limit=RESET_PAIR_LIMIT):
+    def __init__(self, pair_limit=RESET_PAIR_LIMIT, phase_pairs=PHASE_PAIRS):
         self.weights = [NOMINAL] * k.UNARY_ELEMENTS
         self.pair_limit = pair_limit
+        self.phase_pairs = phase_pairs
         self.pairs = 0
         self.lfsr = LFSR_SEED
+        self.phase = 0
         self.frozen = False
         self._groups = None
 
@@ -168,7 +214,7 @@ class Controller:
             self.freeze()
         if self.frozen:
             return None
-        return pair_plan(self.pairs, self.lfsr)
+        return pair_plan(self.pairs, self.lfsr, self.phase)
 
     def step_weights(self, swap=None):
         """Weight of each of the ten decisions, in 2^-23 LSB."""
@@ -216,6 +262,8 @@ class Controller:
             if self._groups is not None:
                 self._groups[group_of(pair.element)] += 2 * (self.weights[pair.element] - old)
 
+        if (pair.index + 1) % self.phase_pairs == 0:
+            self.phase = next_phase(self.phase, self.lfsr, code_normal)
         self.pairs += 1
         self.lfsr = lfsr_advance(self.lfsr)
         if self.pairs >= self.pair_limit:

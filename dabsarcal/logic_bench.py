@@ -41,6 +41,9 @@ AMPLITUDE_LSB = 505.0
 CYCLES_PER_FRAME = 0.0913
 PHASE = 0.4
 
+# The testbench moves the dither's phase every 2^5 pairs, so that its pairs see the phase move.
+PHASE_PAIRS = 1 << 5
+
 # The held input droops by 0.25 LSB before the later conversion of a pair, so that the
 # order of the two conversions shows in the codes.
 DROOP = 250
@@ -198,7 +201,7 @@ def run_model(case, adjust=None):
 
     adjust(case, model, pair) may return a new input for the frame of each pair.
     """
-    model = controller.Controller(pair_limit=case.pair_limit)
+    model = controller.Controller(pair_limit=case.pair_limit, phase_pairs=PHASE_PAIRS)
     codes = []
     weights = []
     held = []

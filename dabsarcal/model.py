@@ -415,7 +415,7 @@ class Converter:
         later_shift adds a residue to the later conversion of each pair only, for tests of
         the order's alternation.
         """
-        table = plan_table(plans)
+        table = plans if isinstance(plans, PlanTable) else plan_table(plans)
         held = held - self.dither_shift(table)
         swapped_first = table.swapped_first
         first, second = PAIR_FIRST_DECISIONS
@@ -446,6 +446,34 @@ def _plans(count):
     return tuple(controller.pair_plans(count))
 
 
+@functools.lru_cache(maxsize=2)
+def _lfsr_states(count):
+    return tuple(controller.lfsr_states(count))
+
+
+# the elements that the controller's dither moves, and their levels for every 12 LFSR bits at one phase
+DITHERED = np.array(sorted(set(sum(controller.UNARY_DITHER, ())) | {controller.CARRY_ELEMENT}
+                           | set(range(k.UNARY_ELEMENTS, ELEMENTS))))
+
+
+@functools.lru_cache(maxsize=1 << controller.PHASE_BITS)
+def _phase_levels(phase):
+    levels = np.array([controller.dither_levels(bits, phase) for bits in range(1 << 12)], dtype=np.int8)
+    return levels[:, 0, DITHERED].astype(float), levels[:, 1, DITHERED].astype(float)
+
+
+def phase_table(base, bits, phase):
+    """The plans of base with the controller's dither at one phase, from the low 12 LFSR bits of each pair."""
+    levels_p, levels_n = _phase_levels(int(phase))
+    return dataclasses.replace(base, dithered=DITHERED, dither_p=levels_p[bits], dither_n=levels_n[bits])
+
+
+def block_of(table, first, last):
+    """The rows first to last of a plan table."""
+    return dataclasses.replace(table, swap_of=table.swap_of[first:last], swapped_first=table.swapped_first[first:last],
+                               dither_p=table.dither_p[first:last], dither_n=table.dither_n[first:last])
+
+
 def pair_times_ns(count):
     return np.arange(count) * PAIR_CYCLES * CLOCK_NS + SAMPLE_NS
 
@@ -466,64 +494,85 @@ def calibrate(converter, signal, pairs=controller.RESET_PAIR_LIMIT, noisy=True, 
 
 
 def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy=True, later_shifts=None,
-                   snapshot_pairs=SNAPSHOT_PAIRS):
+                   snapshot_pairs=SNAPSHOT_PAIRS, plans=None):
     """Calibrate several converters at once, each on its own signal.
 
     The arithmetic is the controller's (dabsarcal/controller.py), done on every converter
-    together with 64-bit integers, a converter a column. Returns, for each converter, the
-    frozen controller and its snapshots: (pairs, controller frozen there) every
-    snapshot_pairs pairs from reset, the last one at the freeze.
+    together with 64-bit integers, a converter a column. The pairs run in blocks of the
+    controller's phase period, because each block's dither follows the phase that the
+    last normal code of the block before left. plans, where given, replaces the
+    controller's plans and their dither for trials, with no phase. Returns, for each
+    converter, the frozen controller and its snapshots: (pairs, controller frozen there)
+    every snapshot_pairs pairs from reset, the last one at the freeze.
     """
-    plans = _plans(pairs)
+    base = plan_table(plans if plans is not None else _plans(pairs))
+    states = _lfsr_states(pairs)
+    bits = np.array(states) & ((1 << 12) - 1)
     times = pair_times_ns(pairs)
     lanes = len(converters)
     later_shifts = later_shifts or [0.0] * lanes
+    held = [converter.sample(signal, times, noisy) for converter, signal in zip(converters, signals)]
 
-    # the parts of both values that no weight bears on, for every pair at once
     one = controller.ONE
     lower = np.array([8 * one, 4 * one, 2 * one, one, one // 2], dtype=np.int64)
-    unary_normal = np.empty((pairs, 5, lanes), dtype=np.int8)
-    unary_swapped = np.empty((pairs, 5, lanes), dtype=np.int8)
-    sixth_swapped = np.empty((pairs, lanes), dtype=np.int64)
-    fixed_normal = np.empty((pairs, lanes), dtype=np.int64)
-    fixed_swapped = np.empty((pairs, lanes), dtype=np.int64)
-    for lane, (converter, signal) in enumerate(zip(converters, signals)):
-        held = converter.sample(signal, times, noisy)
-        normal, swapped = converter.convert_pairs(plans, held, signal, times, noisy, later_shifts[lane])
-        unary_normal[:, :, lane] = normal[:, :5]
-        unary_swapped[:, :, lane] = swapped[:, :5]
-        sixth_swapped[:, lane] = swapped[:, 5]
-        fixed_normal[:, lane] = normal[:, 5:] @ lower
-        fixed_swapped[:, lane] = swapped[:, 6:] @ lower[1:]
-
     wrap = (1 << controller.ACCUMULATOR_BITS) - 1
     reference = 8 * one
     low_margin = controller.SKIP_MARGIN - k.CODES // 2
     high_margin = k.CODES // 2 - controller.SKIP_MARGIN
     weights = np.full((k.UNARY_ELEMENTS, lanes), controller.NOMINAL, dtype=np.int64)
     sums = np.array([[2 * controller.NOMINAL * len(group)] * lanes for group in k.UNARY_GROUPS], dtype=np.int64)
+    phases = np.zeros(lanes, dtype=int)
     snapshots = [(0, weights.copy())]
 
-    for index, plan in enumerate(plans):
-        element = plan.element
-        group = controller.group_of(element)
-        n, s = unary_normal[index], unary_swapped[index]
-        own = weights[element]
+    for first in range(0, pairs, controller.PHASE_PAIRS):
+        last = min(first + controller.PHASE_PAIRS, pairs)
+        count = last - first
 
-        # both values, the swapped one with the reference for half the element
-        value_normal = (n * sums).sum(axis=0) + fixed_normal[index]
-        value_swapped = ((s * sums).sum(axis=0) + s[group] * (reference - own) + sixth_swapped[index] * own
-                         + fixed_swapped[index])
+        # the parts of both values that no weight bears on, for every pair of the block
+        unary_normal = np.empty((count, 5, lanes), dtype=np.int8)
+        unary_swapped = np.empty((count, 5, lanes), dtype=np.int8)
+        sixth_swapped = np.empty((count, lanes), dtype=np.int64)
+        fixed_normal = np.empty((count, lanes), dtype=np.int64)
+        fixed_swapped = np.empty((count, lanes), dtype=np.int64)
+        for lane, (converter, signal) in enumerate(zip(converters, signals)):
+            table = block_of(base, first, last)
+            if plans is None:
+                table = phase_table(table, bits[first:last], phases[lane])
+            later = later_shifts[lane][first:last] if np.ndim(later_shifts[lane]) else later_shifts[lane]
+            normal, swapped = converter.convert_pairs(table, held[lane][first:last], signal, times[first:last], noisy,
+                                                      later)
+            unary_normal[:, :, lane] = normal[:, :5]
+            unary_swapped[:, :, lane] = swapped[:, :5]
+            sixth_swapped[:, lane] = swapped[:, 5]
+            fixed_normal[:, lane] = normal[:, 5:] @ lower
+            fixed_swapped[:, lane] = swapped[:, 6:] @ lower[1:]
 
-        # update unless the normal code lies within the margin of either end
-        level = value_normal >> controller.VALUE_FRACTION
-        update = (level >= low_margin) & (level < high_margin)
-        difference = (value_normal - value_swapped) * n[group]
-        changed = np.where(update, (own - (difference >> controller.STEP_SHIFT)) & wrap, own)
-        sums[group] += 2 * (changed - own)
-        weights[element] = changed
-        if (index + 1) % snapshot_pairs == 0 or index + 1 == pairs:
-            snapshots.append((index + 1, weights.copy()))
+        for index in range(first, last):
+            element = index % k.UNARY_ELEMENTS
+            group = controller.group_of(element)
+            row = index - first
+            n, s = unary_normal[row], unary_swapped[row]
+            own = weights[element]
+
+            # both values, the swapped one with the reference for half the element
+            value_normal = (n * sums).sum(axis=0) + fixed_normal[row]
+            value_swapped = ((s * sums).sum(axis=0) + s[group] * (reference - own) + sixth_swapped[row] * own
+                             + fixed_swapped[row])
+
+            # update unless the normal code lies within the margin of either end
+            level = value_normal >> controller.VALUE_FRACTION
+            update = (level >= low_margin) & (level < high_margin)
+            difference = (value_normal - value_swapped) * n[group]
+            changed = np.where(update, (own - (difference >> controller.STEP_SHIFT)) & wrap, own)
+            sums[group] += 2 * (changed - own)
+            weights[element] = changed
+            if (index + 1) % snapshot_pairs == 0 or index + 1 == pairs:
+                snapshots.append((index + 1, weights.copy()))
+
+        # phase for the next block from the last normal code
+        if last % controller.PHASE_PAIRS == 0:
+            code = np.clip(level + k.CODES // 2, 0, k.CODES - 1)
+            phases = (phases + controller.phase_step(states[last - 1]) + code) & ((1 << controller.PHASE_BITS) - 1)
 
     results = []
     for lane in range(lanes):

@@ -20,7 +20,7 @@ Ports
      - 32 MHz clock. Every input is sampled and every decision is taken on its falling edge.
    * - rst_n
      - in
-     - Asynchronous reset, active low. It clears the weights to 16.0, the pair count to 0, the LFSR to its seed and the pair limit to 262144.
+     - Asynchronous reset, active low. It clears the weights to 16.0, the pair count to 0, the LFSR to its seed, the dither's phase to 0 and the pair limit to 262144.
    * - calibrate
      - in
      - Sampled at the end of each frame. High makes the next frame a calibration pair, unless the weights are frozen or the pair count has reached the limit.
@@ -85,6 +85,9 @@ Number formats
    * - Dither LFSR
      - 31 bits
      - 0x5A5A5A5A
+   * - Dither phase
+     - unsigned, 5 bits, in LSB
+     - 0
 
 D is the sum of each decision (+1 or -1) times the weight of its step. In the units of D, ``code_fine`` is (D >>> 21) + 2048 and ``code`` is (D >>> 23) + 512, each clipped, so the controller registers only the fine code and takes ``code`` from its upper ten bits. In a normal conversion the first five steps weigh the sums of the pair weights of the unary groups (16, 8, 4, 2 and 1 elements), and the next five weigh 8, 4, 2, 1 and 0.5 LSB. In the swapped conversion the group that holds element j weighs W_j/2 + 8 in place of W_j, the sixth step weighs W_j/2, and the next four weigh 4, 2, 1 and 0.5 LSB. Half weights are exact because D carries one more fraction bit than the weights.
 
@@ -171,7 +174,7 @@ The dither moves the sampled charge from pair to pair, so that the same input gi
 
 The levels come from a 31-bit LFSR ``s`` with the polynomial x^31 + x^28 + 1, which is maximal. At each step it shifts up by one place, and s[30] XOR s[27] enters at bit 0. It steps at every falling edge of a calibration frame, 32 times a pair, and never in normal frames or while the weights are rounded at the freeze. At the rising edge in cycle 0 of pair n after reset, it holds the seed 0x5A5A5A5A stepped 32n times.
 
-The dither uses 12 bits of the LFSR. Elements 16 to 22 move in binary-weighted sets of 1, 2 and 4 elements, complementary on the two sides, so that the unary shift takes eight equally likely values from -112 to +112 LSB in steps of 32 LSB. Element 23 stays at VCM. Side p's lower elements take the two's complement number v = 4 s[5] + 2 s[4] + s[3] - 8 s[6] as v = 4 (s[5] - s[6]) + 2 (s[4] - s[6]) + (s[3] - s[6]) - s[6], each term a level of its element, and side n's lower elements all go to VREF or all to ground. The lower shift is then uniform over the whole 32 LSB window of the lower array. Each fraction element takes one of three levels from two bits a and b: VREF when only a is set, ground when only b is set, and VCM when both or neither are set (hi = a AND NOT b, lo = b AND NOT a). Every other element stays at VCM.
+The dither uses 12 bits of the LFSR and a 5-bit phase register ``phase``. Elements 16 to 22 move in binary-weighted sets of 1, 2 and 4 elements, complementary on the two sides. The lower window w is s[7:3] plus the phase, mod 32, and its carry c moves element 23, so that the unary shift takes nine values from -128 to +128 LSB in steps of 32 LSB. Side p's lower elements take the two's complement number v = 4 w[2] + 2 w[1] + w[0] - 8 (1 - w[3]) as v = 4 (u[2] - u[3]) + 2 (u[1] - u[3]) + (u[0] - u[3]) - u[3], with u = (1 - w[3], w[2], w[1], w[0]) read from its top, each term a level of its element, and side n's lower elements all go to VREF or all to ground from w[4]. The lower shift is then w - 16 LSB, and the whole shift of a pair is 32 (s[0] + 2 s[1] + 4 s[2]) + s[7:3] + phase - 144 LSB, uniform over a window of 256 LSB. Each fraction element takes one of three levels from two bits a and b: VREF when only a is set, ground when only b is set, and VCM when both or neither are set (hi = a AND NOT b, lo = b AND NOT a). Every other element stays at VCM.
 
 .. list-table::
    :header-rows: 1
@@ -189,23 +192,34 @@ The dither uses 12 bits of the LFSR. Elements 16 to 22 move in binary-weighted s
    * - 19 to 22
      - VREF if s[2] is set, else ground
      - the opposite
+   * - 23
+     - VREF if c is set, else ground
+     - the opposite
    * - 31 (4C)
-     - s[5] - s[6]
-     - VREF if s[7] is set, else ground
+     - w[2] - u[3]
+     - ground if w[4] is set, else VREF
    * - 32 (2C)
-     - s[4] - s[6]
+     - w[1] - u[3]
      - as element 31
    * - 33 (C)
-     - s[3] - s[6]
+     - w[0] - u[3]
      - as element 31
    * - 34 (termination)
-     - ground if s[6] is set, else VCM
+     - ground if u[3] is set, else VCM
      - as element 31
    * - 35 (fraction)
      - a = s[8], b = s[9]
      - a = s[10], b = s[11]
 
-A level written s[x] - s[y] is VREF for +1, VCM for 0 and ground for -1. The dither was chosen in the model against two others (``doc/failures.rst``): with the lower window bunched near zero, or with the unary shift most often zero, a DC input left whole groups off. With the seed, the first pair after reset holds elements 31 to 35 of side p at ground, VCM, VCM, ground and ground, and those of side n all at ground, and elements 16 to 22 of side p at ground on 16, 19, 20, 21 and 22 and at VREF on 17 and 18. It moves the held input up by 45 LSB.
+A level written x - y is VREF for +1, VCM for 0 and ground for -1.
+
+The phase keeps both ends of the window on carries of the unary groups, which lie 32 LSB apart. A DC input whose window straddled those carries would bias the weights, as described below. At the falling edge in cycle 28 of every pair whose count is one less than a multiple of 4096, the phase takes
+
+phase <= phase + s[7:3] + 1 + r + code[4:0] (mod 32)
+
+with the pair's own s, the normal code of that pair, and r the whole LSB nearest to 0.5 + 0.613 a for a = (s[8] - s[9]) - (s[10] - s[11]), the fraction levels of side p less side n (r = -1, 0, 0, 1 and 2 for a = -2 to 2). code[4:0] is floor(D) mod 32, so the sum is the input's nearest whole LSB plus 17, mod 32, and the next window runs from a multiple of 32 LSB below the input to 256 LSB above it. The phase is 0 after reset. The module parameter ``PHASE_PAIRS_LOG2`` (12) sets the period of 4096 pairs, and the logic bench sets it to 5.
+
+The earlier dithers were chosen in the model against two others (``doc/failures.rst``): with the lower window bunched near zero, or with the unary shift most often zero, a DC input left whole groups off. With the seed and the phase at 0, the first pair after reset moves the held input up by 69 LSB.
 
 In ``dabsarcal/controller.py`` the dither of a pair is ``Pair.dither``, two tuples (sides p and n) of the 36 levels held while the pair tracks, each +1 (VREF), 0 (VCM) or -1 (ground). ``lfsr_advance`` takes the 32 steps of one pair in two blocks of 16, because after j steps the taps still hold bits of the old state as long as j is at most 27.
 
@@ -257,7 +271,7 @@ The logic bench compares the RTL with ``dabsarcal/controller.py`` bit for bit. R
 
    SIGNOFF_DIR=build/logic python3 -m dabsarcal.logic_bench
 
-Its files go to ``$SIGNOFF_DIR`` (``build/logic`` if unset). It draws both arrays with 3 % random mismatch on every unit capacitor and on the fraction element of 0.61 unit (seed 1021) and writes them, in thousandths of a unit, with the inputs, in thousandths of an LSB, for ``benches/logic_tb.sv``. The input is a sine of 505 LSB amplitude, one sample a frame. Six normal frames at the reset weights are followed by 124 pairs (four passes, so that both sides and both orders occur) with the pair limit loaded to 124 in the first frame, and then by 40 normal frames on frozen weights with ``calibrate`` still high. The later conversion of each pair sees the held input 0.25 LSB lower, so that a wrong order changes the codes. Eight pairs have their input placed so that the normal code is 15, 16, 1007 or 1008 while the two conversions differ, which tests both skip limits.
+Its files go to ``$SIGNOFF_DIR`` (``build/logic`` if unset). It draws both arrays with 3 % random mismatch on every unit capacitor and on the fraction element of 0.61 unit (seed 1021) and writes them, in thousandths of a unit, with the inputs, in thousandths of an LSB, for ``benches/logic_tb.sv``. The input is a sine of 505 LSB amplitude, one sample a frame. Six normal frames at the reset weights are followed by 124 pairs (four passes, so that both sides and both orders occur) with the pair limit loaded to 124 in the first frame, and then by 40 normal frames on frozen weights with ``calibrate`` still high. The testbench sets ``PHASE_PAIRS_LOG2`` to 5, so that the phase moves after pairs 31, 63 and 95 and the held levels check it. The later conversion of each pair sees the held input 0.25 LSB lower, so that a wrong order changes the codes. Eight pairs have their input placed so that the normal code is 15, 16, 1007 or 1008 while the two conversions differ, which tests both skip limits.
 
 The testbench's comparator decides from ``hi``, ``lo`` and the drawn capacitors, as the charge on the two arrays, with one unit of the nominal array (256.61 units a side) worth one LSB. The Python side converts each sample with the same integer charge model and the drive plan of ``dabsarcal/sar.py``, and computes the codes, fine codes and weights with ``dabsarcal/controller.py``. At the end of tracking in every frame the testbench records the level of each of the 72 elements, which must equal ``Pair.dither`` in a pair and VCM otherwise, and at the first comparison of every conversion it requires every element at VCM. The bench prints each mismatch and then ``failures``, the number of mismatching codes (a code and its fine code count once), of elements whose weight differs in any frame (the weights are compared at the start of every frame and at the end), one for held levels that differ in any frame, one for any conversion that starts with an element off VCM, one for a wrong freeze flag or pair count, and one more for a missing or unreadable result. A second testbench, ``benches/logic_reset_tb.sv``, drives every input during reset, releases it, resets again in the middle of a pair, and prints as ``unknown_outputs`` the number of output bits that were X or Z at any check, from 1 ns into each reset to 1 ns after the fourth clock edge after its release. The bench exits non-zero if Icarus or any other step fails to run.
 

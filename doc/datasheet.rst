@@ -102,7 +102,7 @@ Start-up
 
 Hold rst_n low until the supply, the references and the clock are steady. The first code after power-up is wrong, because sample is high through reset and the bootstrap capacitors charge only while it is low. Discard the first code after every reset. Then raise calibrate. The controller runs calibration pairs, visiting the elements 0 to 30 in turn, with the side changing every pass and the order of the two conversions every two passes, until the pair count reaches the pair limit. At the reset limit this takes 262144 pairs, or 0.26 s at 32 MHz. The weights are then rounded and frozen, frozen rises, and every later frame is a normal conversion. Pairs whose normal code lies within 16 codes of either end make no update. In the model the weights had settled, so that weights frozen at any later point convert the test sine within 0.5 dB of the final SNDR, after 167,936 pairs at the worst corner (0.17 s), inside the reset limit of 262,144 pairs.
 
-The input may hold any level within the range during calibration, DC included. The dither moves each sample uniformly over eight unary values from -112 to +112 LSB, over the lower array's whole 32 LSB window and over five places inside an LSB, and it is the same in both conversions of a pair, so it needs no weight (``doc/controller.rst``). The model bench calibrates eight mismatch draws on ten DC levels at every corner and converts the test sine with each set of weights (Performance below).
+The input may hold any level within the range during calibration, DC included. The dither moves each sample uniformly over a window of 256 LSB and over five places inside an LSB, and it is the same in both conversions of a pair, so it needs no weight. Every 4096 pairs the controller moves the window from the last normal code so that both its ends lie on carries of the unary groups, because a DC input whose window straddled them would leave groups 1 and 2 off in opposite directions (``doc/controller.rst``). The model bench calibrates nine mismatch draws on twelve DC levels at every corner, two of them half a carry spacing from mid-scale, and converts the test sine with each set of weights (Performance below).
 
 Performance
 -----------

@@ -117,3 +117,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - minor
      - The circuit is kept, and the datasheet and README say to discard the first code after reset.
      - Documents only.
+   * - M7
+     - At 16.9 LSB from mid-scale the dither's window straddled the 32 LSB carries, and draw 110 converted at 55.6 dB.
+     - serious
+     - A phase keeps both ends of the window on carries.
+     - Now: the dc_sndr row.

@@ -491,6 +491,13 @@ Three dithers were tried, each with a fraction capacitor of 0.613 unit on each s
 
 In the model bench the worst SNDR after calibration on any of ten DC levels and eight draws is now printed as ``dc_sndr_db`` and held to the specification's 56 dB by the dc_sndr row, and the dc_calibration row covers every draw and level. The earlier integration rule, which required the input to move by 4 LSB peak during calibration, is dropped.
 
+Calibration on a DC level half a carry spacing from mid-scale
+-------------------------------------------------------------
+
+The model with the ss_hot figures of ``signoff sim signoff/dabsarcal.toml model --corner ss_hot`` on commit 39ed698, calibrated on +16.9 LSB, left draw 110 with groups 1 and 2 off by -0.39 and +0.35 LSB, and the sine then converted at 55.6 dB. A sweep of that draw over DC levels from -40 to +40 LSB showed the error of group 1 repeating every 32 LSB, largest at levels 16 LSB from a multiple of 32 and near zero on them. With the pairs' weights held at their true values, the mean update of group 1 came from the one set of pairs whose held values straddled the group's carry at mid-scale. There the first decision is the opposite of the sign of the residue that the lower array converts, and the lower array's uncalibrated mismatch gives the two conversions of a pair different gains over that residue. The mean of d_j (D_normal - D_swapped) over a window of 256 LSB is then a running integral of that difference, which returns to zero only where both ends of the window lie on the 32 LSB carries. Without lower-array mismatch the same level calibrated to 59.9 dB, and without noise it left group 1 0.82 LSB off.
+
+The dither now keeps both ends of its window on carries. A 5-bit phase is added to the lower window, element 23 takes the carry, and every 4096 pairs the phase is taken again from the last normal code, the pair's lower window and its fraction levels (``doc/controller.rst``). In scratch runs of the model on the same parameters, draw 110 calibrated at 16.9 LSB to 59.40 dB, and the sweep from -40 to +40 LSB in 2 LSB steps gave 59.04 to 59.46 dB with group errors within 0.17 LSB. A first version took the input as floor(D) plus the shift, without the fraction elements' share, and gave 58.41 dB at +8 LSB in the same sweep. The sine calibrations of draws 1 to 8 gave 58.86 to 59.96 dB, against 58.88 dB or more before. The model bench's dc_sndr row now holds -17.1 and +16.9 LSB and draw 110, and on commit ba16cad, before the phase, it printed 54.99 dB at ss_hot.
+
 Calibration can lose SNDR on a well-matched draw
 ------------------------------------------------
 

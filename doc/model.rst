@@ -85,7 +85,7 @@ The model bench
 ``python3 -m dabsarcal.model_bench`` is the ``model`` bench of ``signoff/dabsarcal.toml``. At its corner it runs the block benches dac, driver, switch, comparator_offset, comparator_noise, comparator_delay and comparator_history through the corner's header and netlist, writes the parameters to ``parameters.json`` in its run folder, and then:
 
 * draws eight mismatch cases (seeds 1 to 8), calibrates each for 2^18 pairs on the test sine, and converts the sine with the reset weights, with the frozen weights and with the weights of every snapshot,
-* calibrates every draw on each of ten DC inputs (-440.95, -327.35, -205.75, -96.55, 0.3, 100.3, 163.85, 221.15, 345.55 and 452.75 LSB, spread over the range and over the place inside an LSB), and converts the sine with each set of weights.
+* calibrates every draw, and draw 110 as well, on each of twelve DC inputs (-440.95, -327.35, -205.75, -96.55, 0.3, 100.3, 163.85, 221.15, 345.55 and 452.75 LSB, spread over the range and over the place inside an LSB, and -17.1 and +16.9 LSB, half a carry spacing from mid-scale), and converts the sine with each set of weights.
 
 It writes each draw's and each level's figures to ``results.json`` in its run folder.
 
@@ -118,7 +118,7 @@ The test sine is -0.5 dBFS at bin 2007 of a 4,096-sample record at 2 MS/s (980.0
 Calibration on DC inputs
 ------------------------
 
-The model bench calibrates each of its eight draws on every DC level below, with the dither of the controller, and converts the test sine with the weights that each calibration leaves. The table gives the worst SNDR over the eight draws at each level, then the largest single weight error and group-sum error over every level and draw, from the model benches of the clean-clone CI run of commit 8d9d609.
+The model bench calibrates each of its eight draws and draw 110 on every DC level, with the dither of the controller, and converts the test sine with the weights that each calibration leaves. The pairs run in blocks of 4096, the controller's phase period, because each block's dither follows the phase that the block before left. The table below gives the worst SNDR over the eight draws at each of the first ten levels, then the largest single weight error and group-sum error over every level and draw, from the model benches of the clean-clone CI run of commit 8d9d609, before the phase and the last two levels were added. The figures of the present dither are in the README.
 
 .. list-table::
    :header-rows: 1

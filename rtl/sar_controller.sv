@@ -1,7 +1,10 @@
 // SAR controller
 `timescale 1ns/1ps
 
-module sar_controller (
+module sar_controller #(
+  // pairs between two updates of the dither's phase, as a power of two
+  parameter int PHASE_PAIRS_LOG2 = 12
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        calibrate,
@@ -24,7 +27,7 @@ module sar_controller (
   localparam int UNARY_ELEMENTS = 31;
   localparam logic [35:0] GROUP_1 = 36'h0_0000_FFFF;
   localparam logic [35:0] GROUP_2 = 36'h0_00FF_0000;
-  localparam logic [35:0] UNARY_DITHER = 36'h0_007F_0000;
+  localparam logic [35:0] UNARY_DITHER = 36'h0_00FF_0000;
   localparam logic [35:0] GROUP_3 = 36'h0_0F00_0000;
   localparam logic [35:0] GROUP_4 = 36'h0_3000_0000;
   localparam logic [35:0] GROUP_5 = 36'h0_4000_0000;
@@ -510,13 +513,45 @@ module sar_controller (
     for (int e = 0; e < UNARY_ELEMENTS; e++)
       weight[e] = ring[(e + UNARY_ELEMENTS - ring_start) % UNARY_ELEMENTS];
 
+  // The phase puts both ends of the dither's 256 LSB window on carries, 32 LSB apart.
+  // After the normal conversion of every 2^PHASE_PAIRS_LOG2-th pair it moves by that
+  // pair's code, lower window bits and fraction levels, rounded to a whole LSB, plus one.
+  logic [4:0] phase;
+  logic [4:0] phase_step;
+  logic [4:0] next_phase_step;
+  logic       phase_pair;
+
+  // The fraction levels of side p less side n, a = (lfsr[8] - lfsr[9]) - (lfsr[10] - lfsr[11]),
+  // add the whole LSB nearest to 0.5 + 0.613 a: -1, 0, 0, 1 and 2 for a = -2 to 2.
+  function automatic logic [4:0] fraction_rounding(input logic [3:0] bits);
+    case (bits)
+      4'b0110: return 5'd31;
+      4'b0001, 4'b1000, 4'b1011, 4'b1101: return 5'd1;
+      4'b1001: return 5'd2;
+      default: return 5'd0;
+    endcase
+  endfunction
+
+  assign next_phase_step = lfsr[7:3] + 5'd1 + fraction_rounding(lfsr[11:8]);
+  assign phase_pair = &pair_count[PHASE_PAIRS_LOG2-1:0];
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      phase <= '0;
+    else if (cal_frame && cycle == 5'd28 && phase_pair)
+      phase <= phase + phase_step + reported_fine[6:2];
+  end
+
   // Elements 16 to 22 move in binary-weighted sets of 1, 2 and 4 from lfsr[2:0],
-  // complementary on the two sides, so that the unary shift is uniform over eight values.
-  // Side p's lower array takes a two's complement number from lfsr[6:3] (4C, 2C and C
-  // from its upper bit against each other bit, the termination from its upper bit), and
-  // side n's lower array takes VREF or ground together from lfsr[7], so that the lower
-  // shift is uniform over the whole 32 LSB window. Each fraction element takes one of
-  // three levels from a pair of bits (a, b), VREF for 10 and ground for 01.
+  // complementary on the two sides, and element 23 takes the carry of the lower window,
+  // lfsr[7:3] plus the phase. Side p's lower array takes the window's low four bits as a
+  // two's complement number with the fourth bit inverted (4C, 2C and C from its upper bit
+  // against each other bit, the termination from its upper bit), and side n's lower array
+  // takes VREF or ground together from the window's fifth bit, so that the lower shift is
+  // the window less 16 LSB. Each fraction element takes one of three levels from a pair
+  // of bits (a, b), VREF for 10 and ground for 01.
+  logic [5:0]  lower_sum;
+  logic [4:0]  lower_window;
   logic [35:0] unary_bits;
   logic [3:0]  lower_number;
   logic [35:0] lower_hi_p;
@@ -527,8 +562,10 @@ module sar_controller (
   logic [71:0] next_dither_hi;
   logic [71:0] next_dither_lo;
 
-  assign unary_bits = {13'b0, {4{lfsr[2]}}, {2{lfsr[1]}}, lfsr[0], 16'b0};
-  assign lower_number = lfsr[6:3];
+  assign lower_sum = {1'b0, lfsr[7:3]} + {1'b0, phase};
+  assign lower_window = lower_sum[4:0];
+  assign unary_bits = {12'b0, lower_sum[5], {4{lfsr[2]}}, {2{lfsr[1]}}, lfsr[0], 16'b0};
+  assign lower_number = {~lower_window[3], lower_window[2:0]};
   assign lower_hi_p = {2'b0, lower_number[0] & ~lower_number[3], lower_number[1] & ~lower_number[3],
                        lower_number[2] & ~lower_number[3], 31'b0};
   assign lower_lo_p = {1'b0, lower_number[3], lower_number[3] & ~lower_number[0], lower_number[3] & ~lower_number[1],
@@ -543,9 +580,9 @@ module sar_controller (
       fraction_b[side][35] = lfsr[9 + 2 * side];
     end
 
-  assign next_dither_hi = {~unary_bits & UNARY_DITHER | {36{lfsr[7]}} & lower_n | fraction_a[1] & ~fraction_b[1],
+  assign next_dither_hi = {~unary_bits & UNARY_DITHER | {36{~lower_window[4]}} & lower_n | fraction_a[1] & ~fraction_b[1],
                            unary_bits | lower_hi_p | fraction_a[0] & ~fraction_b[0]};
-  assign next_dither_lo = {unary_bits | {36{~lfsr[7]}} & lower_n | fraction_b[1] & ~fraction_a[1],
+  assign next_dither_lo = {unary_bits | {36{lower_window[4]}} & lower_n | fraction_b[1] & ~fraction_a[1],
                            ~unary_bits & UNARY_DITHER | lower_lo_p | fraction_b[0] & ~fraction_a[0]};
 
   // Act at the rising edge where the frame asks for it. Each of these flops changes only
@@ -557,6 +594,7 @@ module sar_controller (
       park <= 1'b1;
       dither_hi <= '0;
       dither_lo <= '0;
+      phase_step <= '0;
     end else begin
       if (cycle == 5'd0)
         track_start <= 1'b1;
@@ -566,6 +604,7 @@ module sar_controller (
       if (cal_frame && cycle == 5'd0) begin
         dither_hi <= next_dither_hi;
         dither_lo <= next_dither_lo;
+        phase_step <= next_phase_step;
       end
       if (cycle == 5'd4) begin
         dither_hi <= '0;

@@ -48,29 +48,63 @@ def test_seed_dithers_the_lower_elements_of_both_sides_in_the_first_pair():
     assert levels_p[lower] != levels_n[lower]
 
 
-@pytest.mark.parametrize("index", [0, 1, 77])
-def test_dither_takes_the_lfsr_bits_of_each_element(index):
+@pytest.mark.parametrize("index, phase", [(0, 0), (1, 0), (77, 0), (1, 9), (77, 31)])
+def test_dither_takes_the_lfsr_bits_of_each_element(index, phase):
+    print(f"reading the levels of pair {index} at phase {phase}")
     state = controller.LFSR_SEED
     for _ in range(32 * index):
         state = ((state << 1) | ((state >> 30 ^ state >> 27) & 1)) & ((1 << 31) - 1)
     bit = lambda n: state >> n & 1
-    levels_p, levels_n = controller.pair_plans(index + 1)[index].dither
+    levels_p, levels_n = controller.pair_plan(index, state, phase).dither
     unary_bit = {16: 0, 17: 1, 18: 1, 19: 2, 20: 2, 21: 2, 22: 2}
-    lower_p = 4 * bit(5) + 2 * bit(4) + bit(3) - 8 * bit(6)
+    total = sum(bit(3 + place) << place for place in range(5)) + phase
+    window, carry = total % 32, total // 32
     for element in range(controller.ELEMENTS_PER_SIDE):
         if element in unary_bit:
             want_p = 1 if bit(unary_bit[element]) else -1
             want_n = -want_p
+        elif element == 23:
+            want_p = 1 if carry else -1
+            want_n = -want_p
         elif 31 <= element < 35:
             want_p = levels_p[element]
-            want_n = 1 if bit(7) else -1
+            want_n = -1 if window >= 16 else 1
         elif element == 35:
             want_p = bit(8) - bit(9)
             want_n = bit(10) - bit(11)
         else:
             want_p = want_n = 0
         assert (levels_p[element], levels_n[element]) == (want_p, want_n), element
-    assert sum(level * units for level, units in zip(levels_p[31:35], (4, 2, 1, 1))) == lower_p
+    assert sum(level * units for level, units in zip(levels_p[31:35], (4, 2, 1, 1))) == window % 16 - 8
+    lower = sum(units * (p - n) for p, n, units in zip(levels_p[31:35], levels_n[31:35], (4, 2, 1, 1)))
+    assert lower == window - 16
+
+
+def test_phase_moves_by_the_code_the_window_and_the_fraction():
+    print("stepping the phase from pairs with known bits")
+    # window 11, fraction levels p +1 and n -1 round 1.226 + 0.5 to 2
+    lfsr = 11 << 3 | 0b1001 << 8
+    assert controller.phase_step(lfsr) == 11 + 1 + 2
+    assert controller.next_phase(30, lfsr, 700) == (30 + 14 + 700) % 32
+    # fraction levels p -1 and n +1 round -1.226 + 0.5 to -1
+    assert controller.phase_step(0b0110 << 8) == 0
+    assert controller.phase_step(31 << 3) == 0
+
+
+def test_phase_puts_the_window_of_a_dc_input_on_carries():
+    print("converting a DC input on the nominal array through two phase updates")
+    caps = bench.nominal_caps()
+    for x in (16.9, -17.1, 0.3, 100.3, -205.75):
+        model = controller.Controller(phase_pairs=4)
+        for _ in range(12):
+            pair = model.next_pair()
+            normal, swapped = bench.convert_frame(milli(x), caps, pair, droop=0)
+            model.calibrate(pair, normal, swapped)
+        phase = model.phase
+        # One code places the input to within about an LSB, so the window of the next pair
+        # starts within 1.5 LSB of a multiple of 32 LSB.
+        lowest = x - (phase + 111)
+        assert abs((lowest + 16) % 32 - 16) < 1.5, (x, phase)
 
 
 def test_fine_code_holds_the_code_in_its_upper_bits():

@@ -117,9 +117,9 @@ def test_freeze_rounds_to_twelve_fraction_bits():
 
 
 def test_pairs_near_the_ends_make_no_update():
-    # The first pair's dither adds 45 LSB to the held value.
+    # The first pair's dither adds 69 LSB to the held value.
     print("calibrating element 0 on pairs that end near either end")
-    for level, moves in ((-550.0, False), (-530.0, True), (440.0, True), (460.0, False)):
+    for level, moves in ((-574.0, False), (-554.0, True), (416.0, True), (436.0, False)):
         units_p, units_n = model.nominal_units()
         units_p[0] += 2
         converter = model.Converter(model.Parameters(), units_p, units_n)
@@ -223,3 +223,23 @@ def test_trip_point_follows_the_state_and_the_last_decision():
     assert trip(128, 248, 1) == pytest.approx(0.250 + -0.020 - -0.034)
     with pytest.raises(ValueError, match="each axis"):
         model.Converter(model.Parameters(history=points[:4]), *model.nominal_units())
+
+
+def test_calibration_in_blocks_follows_the_controller_through_a_phase_update():
+    print("calibrating a DC input past the first phase update, together and pair by pair")
+    pairs = controller.PHASE_PAIRS + 2 * k.UNARY_ELEMENTS
+    parameters = model.Parameters(alpha=0.96)
+    converter = model.Converter(parameters, *model.draw_units(4))
+    signal = model.dc(16.9)
+    (state, _), = model.calibrate_many([converter], [signal], pairs, noisy=False)
+
+    reference = controller.Controller(pair_limit=pairs)
+    times = model.pair_times_ns(pairs)
+    phases = set()
+    while (plan := reference.next_pair()) is not None:
+        phases.add(reference.phase)
+        normal, swapped = converter.convert_pairs([plan], np.array([16.9]), signal, times[plan.index:plan.index + 1])
+        reference.calibrate(plan, normal[0].tolist(), swapped[0].tolist())
+    print("phases", sorted(phases))
+    assert len(phases) == 2
+    assert state.weights == reference.weights

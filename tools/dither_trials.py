@@ -79,11 +79,10 @@ def main():
     print("|---|---|---|---|---|")
     for name, (unary, lower) in TRIALS.items():
         plans = trial_plans(pairs, unary, lower)
-        model._plans = lambda count, plans=plans: plans[:count]
         lanes = [(level, seed, model_bench.draw_converter(parameters, capacitors, seed, lane))
                  for lane, level in enumerate(model.DC_LEVELS_LSB, 1) for seed in model.SEEDS]
         results = model.calibrate_many([converter for _, _, converter in lanes],
-                                       [model.dc(level) for level, _, _ in lanes], pairs)
+                                       [model.dc(level) for level, _, _ in lanes], pairs, plans=plans)
         rows = []
         for (level, seed, converter), (state, _) in zip(lanes, results):
             fine, _ = model.sine_figures(converter, state, noise_seed=(seed, model_bench.SETTLE_NOISE_STREAM))

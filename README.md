@@ -163,7 +163,7 @@ The code is floor(D) + 512, clipped to 0 and 1023, where D is the sum of each de
 
 ### Start-up
 
-Hold rst_n low until the supply, references and clock are steady, then raise calibrate and keep it high until frozen rises. The first code after power-up is wrong, because sample is high through reset and the bootstrap capacitors charge only while it is low. Discard the first code after every reset. At the reset pair limit of 2^18 the calibration takes 0.26 s. The input may be anything within the range during calibration, a DC level included, because the dither moves each sample over 256 LSB in steps that cover the lower array's window and five places inside an LSB (`doc/controller.rst`). The first frame after the freeze holds in tracking for 31 cycles while the weights are rounded (`doc/controller.rst`).
+Hold rst_n low until the supply, references and clock are steady, then raise calibrate and keep it high until frozen rises. The first code after power-up is wrong, because sample is high through reset and the bootstrap capacitors charge only while it is low. Discard the first code after every reset. At the reset pair limit of 2^18 the calibration takes 0.26 s. The input may be anything within the range during calibration, a DC level included, because the dither moves each sample over a window of 256 LSB and five places inside an LSB, and the controller keeps both ends of that window on the 32 LSB carries of the unary groups (`doc/controller.rst`). The first frame after the freeze holds in tracking for 31 cycles while the weights are rounded (`doc/controller.rst`).
 
 ### Source and references
 
