@@ -107,7 +107,7 @@ The input may hold any level within the range during calibration, DC included. T
 Performance
 -----------
 
-All figures in this section come from ``.ci/run`` on a clean clone of commit 8d9d609 with an empty HOME, whose ``signoff run`` ended ``SIGNOFF PASS`` on both ``signoff/dabsarcal.toml`` and ``signoff/comparator.toml``, unless a line names another run. "Schematic" means that the blocks are schematics with estimated wire loads and the comparator is its extracted layout, "extracted" that the row's bench holds the extracted comparator alone, and "model" that the figure comes from ``dabsarcal/model.py`` with the block figures of that corner from the same run. The model's SNDR and SFDR are those of ``code_fine``.
+All figures in this section come from ``.ci/run`` on a clean clone of commit 9bbf568 with an empty HOME, whose ``signoff run`` ended ``SIGNOFF PASS`` on both ``signoff/dabsarcal.toml`` and ``signoff/comparator.toml``, unless a line names another run. "Schematic" means that the blocks are schematics with estimated wire loads and the comparator is its extracted layout, "extracted" that the row's bench holds the extracted comparator alone, and "model" that the figure comes from ``dabsarcal/model.py`` with the block figures of that corner from the same run. The model's SNDR and SFDR are those of ``code_fine``.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,8 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 8d9
      - extracted
    * - SNDR after calibration, -0.5 dBFS at 980 kHz, 3 % unit mismatch, worst of eight draws
      - 56 dB
-     - 58.88 dB
-     - ss_hot (58.50 to 59.24 dB over the corners)
+     - 58.93 dB
+     - ss_hot (58.53 to 59.48 dB over the corners)
      - model
    * - Model against transistors, any ramp code
      - 1 LSB
@@ -165,13 +165,13 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 8d9
      - model and schematic
    * - SFDR after calibration (stretch)
      - 70 dB
-     - 71.88 dB
-     - ff_hot (71.88 to 75.34 dB)
+     - 72.35 dB
+     - ss_cold (72.35 to 76.39 dB)
      - model
    * - Calibration settled within 2^18 pairs (stretch)
      - 262144
-     - 167936
-     - ff_hot
+     - 196608
+     - tt
      - model
    * - Controller bench failures, and outputs unknown after reset
      - 0
@@ -180,7 +180,7 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 8d9
      - RTL
    * - Route violations, and worst setup and hold slack at the slow and fast corners with a 5 % derate
      - 0, and at least 0 ns
-     - 0, setup 0.078 and 0.963 ns, hold 0.224 and 0.092 ns
+     - 0, setup 0.070 and 0.963 ns, hold 0.231 and 0.095 ns
      - slow and fast
      - routed block
 
@@ -194,22 +194,22 @@ The project's own rows and figures:
      - Limit
      - Worst
      - Where
-   * - Largest weight error after calibration on ten DC inputs from -441 to +453 LSB, eight draws
+   * - Largest weight error after calibration on twelve DC inputs from -441 to +453 LSB, nine draws
      - 0.25 LSB
-     - 0.067 LSB
+     - 0.078 LSB
      - tt (model)
-   * - SNDR of the test sine after calibration on any of those DC inputs, eight draws
+   * - SNDR of the test sine after calibration on any of those DC inputs, nine draws
      - 56 dB
-     - 57.83 dB
+     - 57.19 dB
      - ff_hot (model)
    * - Largest group-sum error after calibration on those DC inputs
      - none
-     - 0.38 LSB
+     - 0.58 LSB
      - tt (model)
    * - SNDR of the 10-bit code after calibration, worst of eight draws
      - none
-     - 56.70 dB
-     - ff_hot (56.70 to 57.46 dB, model)
+     - 56.69 dB
+     - ff_hot (56.69 to 57.53 dB, model)
    * - SNDR with the reset weights, worst of eight draws
      - none
      - 49.37 dB

@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circu
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit 8d9d609 on 2026-12-21, with an empty HOME. Both `signoff run signoff/dabsarcal.toml` and `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`, with all four planted faults caught (the comparator's tail width on decision_time, the cap_array lower-array order on the model's SNDR, the controller's order bit on the logic bench, and the comparator layout's dummy on a drain on LVS), and `.ci/run` exited 0. The project's own open items (rows without a colon in `signoff/pending`) are printed by CI and listed under open items below. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration. Every other block is its schematic with estimated wire loads. Rows whose figures start with "Model" come from the Python model (`doc/model.rst`), run at each corner with that corner's block figures from the same run, and judge the fine code. The tables are signoff's own `spec/table.md` from that run. A second clean-clone run, of commit 2950023 with the documents of this page, ended the same way, printed the same table to the last digit and caught the same faults with the same figures. Both stretch rows are met.
+All figures below come from `.ci/run` on a clean clone of commit 9bbf568 on 2026-12-22, with an empty HOME. Both `signoff run signoff/dabsarcal.toml` and `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`, with all four planted faults caught (the comparator's tail width on decision_time, the cap_array lower-array order on the model's SNDR, the controller's order bit on the logic bench, and the comparator layout's dummy on a drain on LVS), and `.ci/run` exited 0. The project's own open items (rows without a colon in `signoff/pending`) are printed by CI and listed under open items below. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration. Every other block is its schematic with estimated wire loads. Rows whose figures start with "Model" come from the Python model (`doc/model.rst`), run at each corner with that corner's block figures from the same run, and judge the fine code. The tables are signoff's own `spec/table.md` from that run. Both stretch rows are met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -26,20 +26,20 @@ All figures below come from `.ci/run` on a clean clone of commit 8d9d609 on 2026
 | Extracted comparator, 1.05 V, slow, -40 C: decision time for a 1 mV input, slowest of 40 mismatch samples | at most 3 | 2.4024 | ns | ss_cold sample 21 | 2.2781 | 2.4024 | met on the schematic |
 | Extracted comparator: input offset, sigma of 40 mismatch samples, reported as the converter's offset | at most 5 | 4.1781 | mV | ff_hot, sigma of 40 samples | 2.6591 | 4.1781 | met on the schematic |
 | Comparator input-referred noise, an estimate from .noise | at most 0.6 | 0.33218 | mV rms | ff_hot | 0.20806 | 0.33218 | met on the schematic |
-| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 | 58.877 | dB | ss_hot | 58.877 | 58.877 | met on the schematic |
+| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 | 58.926 | dB | ss_hot | 58.926 | 58.926 | met on the schematic |
 | Model against transistors: largest difference on any ramp code | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
 | Model against transistors: difference in the swapped-pair code difference | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Model, 3% random unit mismatch: SFDR after calibration | at least 70 | 71.882 | dB | ff_hot | 71.882 | 75.336 | met on the schematic (stretch) |
-| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 | 1.6794e+05 |  | ff_hot | 1.3517e+05 | 1.6794e+05 | met on the schematic (stretch) |
+| Model, 3% random unit mismatch: SFDR after calibration | at least 70 | 72.346 | dB | ss_cold | 72.346 | 76.391 | met on the schematic (stretch) |
+| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 | 1.9661e+05 |  | tt | 1.5565e+05 | 1.9661e+05 | met on the schematic (stretch) |
 | Controller: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller: worst setup slack, slow corner, 5% derate | at least 0 | 0.0778 | ns | tt | 0.0778 | 0.0778 | met |
-| Controller: worst hold slack, slow corner, 5% derate | at least 0 | 0.2238 | ns | tt | 0.2238 | 0.2238 | met |
-| Controller: worst setup slack, fast corner, 5% derate | at least 0 | 0.9626 | ns | tt | 0.9626 | 0.9626 | met |
-| Controller: worst hold slack, fast corner, 5% derate | at least 0 | 0.0922 | ns | tt | 0.0922 | 0.0922 | met |
-| Model, 3% random unit mismatch, eight draws: largest weight error after calibration on ten DC inputs from -441 to +453 LSB | at most 0.25 | 0.0667 | LSB | tt | 0.0545 | 0.0667 | met on the schematic |
-| Model, 3% random unit mismatch, eight draws: worst SNDR of the test sine after calibration on any of ten DC inputs | at least 56 | 57.833 | dB | ff_hot | 57.833 | 58.482 | met on the schematic |
+| Controller: worst setup slack, slow corner, 5% derate | at least 0 | 0.0702 | ns | tt | 0.0702 | 0.0702 | met |
+| Controller: worst hold slack, slow corner, 5% derate | at least 0 | 0.231 | ns | tt | 0.231 | 0.231 | met |
+| Controller: worst setup slack, fast corner, 5% derate | at least 0 | 0.9629 | ns | tt | 0.9629 | 0.9629 | met |
+| Controller: worst hold slack, fast corner, 5% derate | at least 0 | 0.0948 | ns | tt | 0.0948 | 0.0948 | met |
+| Model, 3% random unit mismatch, nine draws: largest weight error after calibration on twelve DC inputs from -441 to +453 LSB | at most 0.25 | 0.0784 | LSB | tt | 0.0645 | 0.0784 | met on the schematic |
+| Model, 3% random unit mismatch, nine draws: worst SNDR of the test sine after calibration on any of twelve DC inputs, two of them half a carry spacing from mid-scale | at least 56 | 57.191 | dB | ff_hot | 57.191 | 57.783 | met on the schematic |
 
 The drawn comparator's own configuration (kind analog: DRC, LVS, the noise row and the planted layout fault) gave:
 
@@ -66,18 +66,18 @@ One conversion at tt (code 765) from the transient of the same run (schematic, d
 
 ### Model, controller and flow
 
-The model bench calibrated eight mismatch draws (3 % sigma on every unit) for 2^18 pairs on the test sine at each corner, and converted a -0.5 dBFS sine at 980 kHz with the frozen weights. The figures below are the worst of the eight draws at each corner. The fine code gains 1.7 to 1.8 dB over the 10-bit code, and calibration gained at least 0.86 dB over the reset weights on every draw. The SNDR at ss_hot misses the 59 dB aimed at by 0.12 dB. Switching causes off in the model (`doc/model.rst`) shows that comparator and kT/C noise cost 0.75 dB there and the uncalibrated lower array 0.86 dB.
+The model bench calibrated eight mismatch draws (3 % sigma on every unit) for 2^18 pairs on the test sine at each corner, and converted a -0.5 dBFS sine at 980 kHz with the frozen weights. The figures below are the worst of the eight draws at each corner. The fine code gains 1.8 to 1.9 dB over the 10-bit code. The SNDR at ss_hot misses the 59 dB aimed at by 0.07 dB. Switching causes off in the model (`doc/model.rst`, on the run of commit 8d9d609) showed that comparator and kT/C noise cost 0.75 dB there and the uncalibrated lower array 0.86 dB.
 
 | Corner | SNDR, fine code (dB) | SNDR, 10-bit code (dB) | SNDR, reset weights (dB) | SFDR (dB) | settled after (pairs) |
 |---|---|---|---|---|---|
-| tt | 58.82 | 57.00 | 49.53 | 72.46 | 159,744 |
-| ss_cold | 59.24 | 57.46 | 49.59 | 75.34 | 163,840 |
-| ss_hot | 58.88 | 57.18 | 49.47 | 75.29 | 135,168 |
-| ff_hot | 58.50 | 56.70 | 49.37 | 71.88 | 167,936 |
+| tt | 58.85 | 57.01 | 49.53 | 75.46 | 196,608 |
+| ss_cold | 59.48 | 57.53 | 49.59 | 72.35 | 172,032 |
+| ss_hot | 58.93 | 57.18 | 49.47 | 76.39 | 155,648 |
+| ff_hot | 58.53 | 56.69 | 49.37 | 72.54 | 167,936 |
 
-The same eight draws were calibrated on each of ten DC levels from -440.95 to +452.75 LSB at every corner. Every weight ended within 0.067 LSB of its true value and every group sum within 0.38 LSB, and the sine then converted at 57.83 dB or more (`doc/model.rst` gives each level). The calibration therefore needs no movement of the input. The curves are in `doc/datasheet.rst`.
+The same eight draws and draw 110 were calibrated on each of twelve DC levels at every corner, ten from -440.95 to +452.75 LSB and -17.1 and +16.9 LSB, where a window of the dither that straddled the 32 LSB carries had left groups 1 and 2 off (`doc/failures.rst`). Every weight ended within 0.078 LSB of its true value and every group sum within 0.58 LSB, and the sine then converted at 57.19 dB or more. The calibration therefore needs no movement of the input. The curves are in `doc/datasheet.rst`.
 
-The logic bench ran the controller in Icarus around the model's arithmetic over 124 pairs (four passes, with the freeze) and 170 frames, and every code and weight agreed bit for bit. The reset test left no output unknown, and the planted order fault gave 69 failures in the same CI run. The controller went through the kit's OpenROAD flow with no route violation and positive slack at both corners (`doc/flow.rst`).
+The logic bench ran the controller in Icarus around the model's arithmetic over 124 pairs (four passes, with the freeze) and 170 frames, and every code and weight agreed bit for bit. The reset test left no output unknown, and the planted order fault gave 177 failures in the same CI run (the bench now also checks the phase of the dither, which moves every 32 pairs there). The controller went through the kit's OpenROAD flow with no route violation and positive slack at both corners (`doc/flow.rst`).
 
 ### Comparator, schematic and extracted layout
 
@@ -206,7 +206,7 @@ The last clean-clone run, of commit 8164edb (cloned beside the project, with an 
 | converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 665 to 705 (601 to 641 in the run of 8d9d609, 589 to 655 in that of 2950023) |
 | dac, driver, switch, comparator_offset (in the converter bench) | every corner | 1 each | 51 to 60, 13 to 19, 7 to 10, 8 to 12 |
 | dac, driver, switch, comparator_offset, comparator_noise, comparator_delay, comparator_history (in the model bench) | every corner | 1 each | 43 to 53, 13 to 18, 6 to 8, 7 to 11, 4 to 5, 13 to 18, 74 to 127 |
-| model, Python (88 calibrations of 2^18 pairs, the sines and 65 snapshots of each draw) | every corner | 1 each | 128 to 136 |
+| model, Python (116 calibrations of 2^18 pairs in blocks of 4,096, the sines and 65 snapshots of each draw) | every corner | 1 each | 255 to 272 (run of 9bbf568) |
 | comparator_offset | every corner | 40 each | 16 |
 | comparator_delay | ss_cold | 40, and 40 more for the planted tail fault | 25 |
 | comparator_noise | every corner, and tt, ss_cold, ff_hot in `signoff/comparator.toml` | 1 each | 13 |
