@@ -442,13 +442,13 @@ SETTLE_DB = 0.5
 
 
 @functools.lru_cache(maxsize=2)
-def _plans(count):
-    return tuple(controller.pair_plans(count))
+def _lfsr_states(count):
+    return tuple(controller.lfsr_states(count))
 
 
 @functools.lru_cache(maxsize=2)
-def _lfsr_states(count):
-    return tuple(controller.lfsr_states(count))
+def _plans(count):
+    return tuple(controller.pair_plan(index, lfsr) for index, lfsr in enumerate(_lfsr_states(count)))
 
 
 # the elements that the controller's dither moves, and their levels for every 12 LFSR bits at one phase
@@ -572,7 +572,7 @@ def calibrate_many(converters, signals, pairs=controller.RESET_PAIR_LIMIT, noisy
         # phase for the next block from the last normal code
         if last % controller.PHASE_PAIRS == 0:
             code = np.clip(level + k.CODES // 2, 0, k.CODES - 1)
-            phases = (phases + controller.phase_step(states[last - 1]) + code) & ((1 << controller.PHASE_BITS) - 1)
+            phases = controller.next_phase(phases, states[last - 1], code)
 
     results = []
     for lane in range(lanes):
