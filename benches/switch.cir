@@ -237,7 +237,9 @@ let vox = max(vox, vecmax(abs(vdd - xdut.guard)))
 let vox = max(vox, vecmax(abs(vdd - vss)))
 let vox = max(vox, vecmax(abs(sample_b - xdut.guard)))
 let vox = max(vox, vecmax(abs(sample_b - vss)))
+let vox = max(vox, vecmax(abs(vdd - xdut.gate)))
 let vox = max(vox, vecmax(abs(vdd - xdut.sense)))
+let vox = max(vox, vecmax(abs(xdut.sense - vdd)))
 let vox = max(vox, vecmax(abs(xdut.sense - xdut.release)))
 let vox = max(vox, vecmax(abs(xdut.sense - vss)))
 * xdut100
@@ -258,7 +260,9 @@ let vox = max(vox, vecmax(abs(vdd - xdut100.guard)))
 let vox = max(vox, vecmax(abs(vdd - vss)))
 let vox = max(vox, vecmax(abs(sample_b100 - xdut100.guard)))
 let vox = max(vox, vecmax(abs(sample_b100 - vss)))
+let vox = max(vox, vecmax(abs(vdd - xdut100.gate)))
 let vox = max(vox, vecmax(abs(vdd - xdut100.sense)))
+let vox = max(vox, vecmax(abs(xdut100.sense - vdd)))
 let vox = max(vox, vecmax(abs(xdut100.sense - xdut100.release)))
 let vox = max(vox, vecmax(abs(xdut100.sense - vss)))
 * xdut1k
@@ -279,7 +283,9 @@ let vox = max(vox, vecmax(abs(vdd - xdut1k.guard)))
 let vox = max(vox, vecmax(abs(vdd - vss)))
 let vox = max(vox, vecmax(abs(sample_b100 - xdut1k.guard)))
 let vox = max(vox, vecmax(abs(sample_b100 - vss)))
+let vox = max(vox, vecmax(abs(vdd - xdut1k.gate)))
 let vox = max(vox, vecmax(abs(vdd - xdut1k.sense)))
+let vox = max(vox, vecmax(abs(xdut1k.sense - vdd)))
 let vox = max(vox, vecmax(abs(xdut1k.sense - xdut1k.release)))
 let vox = max(vox, vecmax(abs(xdut1k.sense - vss)))
 echo vox_max_v = $&vox
@@ -290,4 +296,55 @@ let voxexcess = vox - vdd[0]
 echo vox_over_vdd_v = $&voxexcess
 let voxmainexcess = voxmain - vdd[0]
 echo vox_main_over_vdd_v = $&voxmainexcess
+
+* Find the largest drain-to-source voltage
+* Each pair is the drain and source of one device, in every copy of the
+* switch: xmain, xinput, xcharge, xbottom, xboost, xcontrolon and
+* xcontrolstart, xcontroloff, xdischarge, xguard, xsense, xreleaseup and
+* xreleasedown. Every turn-off of the bench counts, the last five with the
+* input at 0 V and at 1 V.
+let vds = 0
+* xdut
+let vds = max(vds, vecmax(abs(out - in)))
+let vds = max(vds, vecmax(abs(xdut.bottom - in)))
+let vds = max(vds, vecmax(abs(xdut.top - vdd)))
+let vds = max(vds, vecmax(abs(xdut.bottom - vss)))
+let vds = max(vds, vecmax(abs(xdut.gate - xdut.top)))
+let vds = max(vds, vecmax(abs(xdut.control - xdut.bottom)))
+let vds = max(vds, vecmax(abs(xdut.control - vdd)))
+let vds = max(vds, vecmax(abs(xdut.gate - xdut.guard)))
+let vds = max(vds, vecmax(abs(xdut.guard - vss)))
+let vds = max(vds, vecmax(abs(xdut.gate - xdut.sense)))
+let vds = max(vds, vecmax(abs(xdut.release - vdd)))
+let vds = max(vds, vecmax(abs(xdut.release - vss)))
+* xdut100
+let vds = max(vds, vecmax(abs(out100 - in100)))
+let vds = max(vds, vecmax(abs(xdut100.bottom - in100)))
+let vds = max(vds, vecmax(abs(xdut100.top - vdd)))
+let vds = max(vds, vecmax(abs(xdut100.bottom - vss)))
+let vds = max(vds, vecmax(abs(xdut100.gate - xdut100.top)))
+let vds = max(vds, vecmax(abs(xdut100.control - xdut100.bottom)))
+let vds = max(vds, vecmax(abs(xdut100.control - vdd)))
+let vds = max(vds, vecmax(abs(xdut100.gate - xdut100.guard)))
+let vds = max(vds, vecmax(abs(xdut100.guard - vss)))
+let vds = max(vds, vecmax(abs(xdut100.gate - xdut100.sense)))
+let vds = max(vds, vecmax(abs(xdut100.release - vdd)))
+let vds = max(vds, vecmax(abs(xdut100.release - vss)))
+* xdut1k
+let vds = max(vds, vecmax(abs(out1k - in1k)))
+let vds = max(vds, vecmax(abs(xdut1k.bottom - in1k)))
+let vds = max(vds, vecmax(abs(xdut1k.top - vdd)))
+let vds = max(vds, vecmax(abs(xdut1k.bottom - vss)))
+let vds = max(vds, vecmax(abs(xdut1k.gate - xdut1k.top)))
+let vds = max(vds, vecmax(abs(xdut1k.control - xdut1k.bottom)))
+let vds = max(vds, vecmax(abs(xdut1k.control - vdd)))
+let vds = max(vds, vecmax(abs(xdut1k.gate - xdut1k.guard)))
+let vds = max(vds, vecmax(abs(xdut1k.guard - vss)))
+let vds = max(vds, vecmax(abs(xdut1k.gate - xdut1k.sense)))
+let vds = max(vds, vecmax(abs(xdut1k.release - vdd)))
+let vds = max(vds, vecmax(abs(xdut1k.release - vss)))
+echo vds_max_v = $&vds
+let vdsdischarge = max(vecmax(abs(xdut.gate - xdut.guard)), vecmax(abs(xdut100.gate - xdut100.guard)))
+let vdsdischarge = max(vdsdischarge, vecmax(abs(xdut1k.gate - xdut1k.guard)))
+echo vds_discharge_v = $&vdsdischarge
 .endc
