@@ -4,7 +4,7 @@
 
 * Main switch
 * The drain is the inner finger, so the top plate sees the smaller junction.
-* 3 um gives 383 ohm at ss_cold and 419 ohm at ss_hot (switch bench)
+* 3 um gives 415 ohm at ss_cold and 446 ohm at ss_hot (switch bench)
 xmain out gate in bottom sg13_lv_nmos w=3u l=0.13u ng=2
 
 * Isolated body
@@ -16,7 +16,7 @@ xmain out gate in bottom sg13_lv_nmos w=3u l=0.13u ng=2
 xiso bottom vdd vss isolbox w=4u l=4u
 
 * Bootstrap capacitor
-* 150 fF against about 15 fF on the boosted node keeps 90% of VDD as drive
+* 150 fF against about 21 fF on the boosted node keeps 88% of VDD as drive
 xboot top bottom cap_cmim w=10u l=10u
 
 * Recharge during hold
@@ -45,10 +45,16 @@ xcontroloff control sample vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xcontrolhold control vss cap_cmim w=2u l=2u
 
 * Gate discharge
-* The upper device, gated by vdd, keeps the boosted gate voltage off the lower one.
-* 0.5 um each lets the top plate keep pace with the falling gate
-xdischarge gate vdd guard vss sg13_lv_nmos w=0.5u l=0.13u
-xguard guard sample_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+* The cascode, gated by vdd, keeps the boosted gate off xguard. xguard limits
+* the discharge current, so guard stays near vdd less the cascode's gate-source
+* voltage while the gate falls, and the cascode holds at most 1.47 V from drain
+* to source.
+* 3.5 um in its own well, with the body on guard to take out the body effect
+xdischarge gate vdd guard guard sg13_lv_nmos w=3.5u l=0.13u ng=2
+xisodischarge guard vdd vss isolbox w=3u l=3u
+* 0.3/0.25 um sets the discharge current. At tt the gate comes within 0.5 V of
+* the input about 0.3 ns after sample falls, at either end of the input range.
+xguard guard sample_b vss vss sg13_lv_nmos w=0.3u l=0.25u
 
 * Release of the bottom plate
 * The bottom plate is pulled down only once the boosted gate has fallen to

@@ -527,3 +527,18 @@ Pair level at the edge of its window
 ------------------------------------
 
 The converter bench's pair adds four units to element 0 on side p and needs an input whose 8 LSB decision opposes element 0, so that the swap shows as -8 LSB. The dither of the first pair moves the held input, and each new dither moved it by another amount, so the level of code 604 that served before gave normal minus swapped of 0 in the model with the first new dither. The level is now placed in the middle of the codes that give -8 LSB for the dither of the seed, code 568 (codes 563 to 574 serve), and ``tests/test_converter_post.py`` checks the window's middle and both sides of it.
+
+Input switch discharge cascode above its drain-source rating
+------------------------------------------------------------
+
+The kit rates every sg13_lv device at 1.6 V between drain and source, and the switch bench printed only the voltages across each gate. At every turn-off sample_b pulled guard to about 0.3 V within one edge, while the boosted gate still stood at the input plus VDD, and the cascode xdischarge, gated by vdd, held almost all of it. Its drain-to-source voltage reached 1.62 to 1.88 V over both ends of supply and temperature at every corner, worst at ss, 1.32 V and -40 C, and stayed above 1.6 V for about 50 ps at each turn-off. The bench now prints the largest drain-to-source voltage of any device, and the rows switch_drain_source and switch_gate_voltage hold it and every gate voltage to 1.6 V at both ends of supply and temperature at every corner.
+
+A cascode whose gate sits at vdd can only keep guard near vdd less its own gate-source voltage, so the current through it must stay small while the gate is high. Each trial below ran the switch bench at the four corners with both ends of supply and temperature, and at the two passive crossings.
+
+- A 1 um cascode over a 0.3/1 um xguard gave 1.67 V, and the slow gate raised the line error through 1 kohm to 0.51 LSB.
+- A 4 um cascode over the 0.5 um xguard gave 1.51 V, but its drain on the boosted node lowered the boost and raised the on-resistance to 512 ohm at ss, 1.05 V, 85 C with fast passives.
+- A 3.5 um cascode in its own isolated well, with its body on guard to remove the body effect, over a 0.3/0.25 um xguard is kept. The largest drain-to-source voltage is 1.465 V (ss, 1.32 V, -40 C) and the largest gate voltage 1.40 V. The on-resistance is at most 475 ohm, the line error at most 0.044 LSB and the turn-off current lower than before at every point.
+
+The kept switch opens about 55 ps later at tt, and the gate now comes within 0.5 V of the input at the same time for 0 V and 1 V inputs. The boosted node carries about 21 fF instead of 17 fF, so the boost fell from 90 % to 88 % of VDD. After a 1 V step from 5 kohm the held value is 0.086 LSB from its settled value at ff, 1.32 V, 85 C, against 0.078 LSB before (reltol=1e-5). Runs at sf and fs with both ends of supply and temperature, outside the project's benches, gave at most 1.43 V.
+
+The line error and the peak turn-off current depend on the simulator's tolerance. At reltol=1e-5 the line error through 1 kohm moves by up to 0.02 LSB from the bench's reltol=1e-4, and at 1.32 V the peak turn-off current through 1 kohm reads 71 to 88 uA where the bench prints 39 to 48 uA.
