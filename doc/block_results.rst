@@ -58,9 +58,11 @@ The full scale moves by 0.21 % over the corners, which is 0.95 LSB at the outer 
 Input switch
 ------------
 
-The bootstrap capacitor's bottom plate and the isolated p-well of the main switch are one node. During hold it sits at vss and the capacitor charges to VDD. When sample rises, the boosted gate first rises to VDD, and a weak input device then lifts the bottom plate to the input over about 1 ns, so the gate reaches the input plus VDD only after the top plate has followed. At turn-off the gate is discharged first, and the bottom plate is pulled to vss only once the gate has fallen to about 0.2 V, when the main switch and the input device are off. The input therefore sees no path to vss or VDD through the switch at either edge.
+The bootstrap capacitor's bottom plate and the isolated p-well of the main switch are one node. During hold it sits at vss and the capacitor charges to VDD. When sample rises, the boosted gate first rises to VDD, and a weak input device then lifts the bottom plate to the input over about 1 ns, so the gate reaches the input plus VDD only after the top plate has followed. At turn-off the gate is discharged first, and the bottom plate is pulled to vss only once the gate has fallen to about 0.2 V, when the main switch and the input device are off. The input therefore sees no path to vss or VDD through the switch at either edge. The gate discharges through a cascode gated by vdd and a small xguard that limits the current, so that the cascode's source stays near vdd less its gate-source voltage while the gate falls and no device holds more than 1.6 V.
 
-The switch bench steps the input from 0 to 1 V in 0.1 V steps for the on-resistance, with a 10 uA probe on the top plate late in each track. Two more copies of the switch, driven from 100 ohm (rsil) and 1 kohm (rppd) by the same steps and clocked by a buf_4 and inv_4 pair with 20 fF of wire as in the analog top, give the held value 6 ns after each turn-off. A least-squares line is fitted to those 11 held values, and the line error is the largest deviation from it. The turn-off current is the largest input current from 1 ns before to 16 ns after each turn-off. Five held cases then run for 400 ns: input 1 V with the top plate at -0.12 V, input 0 V with the top plate at 1.1 V, input 1 V with it at 1.1 V, input 0 V with it at -0.12 V, and input 1 V with it at 0 V. The in-range droop is the larger of the two cases with 1 V across the off switch. Top plates below ground occur only for inputs beyond full scale, whose calibration pairs are skipped, so the -0.12 V case is printed but the switch is not designed for it. The gate-oxide figure is the largest voltage between the gate and the drain, source or body of any device in any of the three copies.
+The switch bench steps the input from 0 to 1 V in 0.1 V steps for the on-resistance, with a 10 uA probe on the top plate late in each track. Two more copies of the switch, driven from 100 ohm (rsil) and 1 kohm (rppd) by the same steps and clocked by a buf_4 and inv_4 pair with 20 fF of wire as in the analog top, give the held value 6 ns after each turn-off. A least-squares line is fitted to those 11 held values, and the line error is the largest deviation from it. The turn-off current is the largest input current from 1 ns before to 16 ns after each turn-off. Five held cases then run for 400 ns: input 1 V with the top plate at -0.12 V, input 0 V with the top plate at 1.1 V, input 1 V with it at 1.1 V, input 0 V with it at -0.12 V, and input 1 V with it at 0 V. The in-range droop is the larger of the two cases with 1 V across the off switch. Top plates below ground occur only for inputs beyond full scale, whose calibration pairs are skipped, so the -0.12 V case is printed but the switch is not designed for it. The gate-oxide figure is the largest voltage between the gate and the drain, source or body of any device in any of the three copies, and the drain-to-source figure the largest between drain and source of any device, over the whole run.
+
+The rows switch_drain_source and switch_gate_voltage hold both figures to the kit's 1.6 V rating at every corner, each at 1.05 and 1.32 V and at -40 and 85 C. The figures below are from ``signoff sim signoff/dabsarcal.toml switch --corner CORNER`` on commit 508e7b7, whose points at the corner's own supply and temperature are taken, and for tt from that run's deck at 1.2 V and 27 C (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -76,63 +78,69 @@ The switch bench steps the input from 0 to 1 V in 0.1 V steps for the on-resista
      - turn-off current, 1 kohm (uA)
      - largest gate voltage (V)
      - excess over VDD (V)
+     - largest drain-to-source voltage (V)
    * - tt, 1.2 V, 27 C
-     - 271
-     - 1.07
-     - 0.014
+     - 286
+     - 1.04
+     - 0.015
      - 0.65
-     - 0.010
-     - 0.019
-     - 38
-     - 36
-     - 1.26
-     - 0.06
+     - 0.008
+     - 0.033
+     - 29
+     - 28
+     - 1.25
+     - 0.05
+     - 1.35
    * - ss_cold, 1.05 V, -40 C
-     - 383
-     - 0.95
+     - 414
+     - 0.92
      - 0.000
      - 0.0007
-     - 0.008
-     - 0.029
-     - 20
+     - 0.007
+     - 0.042
      - 18
+     - 17
      - 1.10
      - 0.05
+     - 1.43
    * - ss_hot, 1.05 V, 85 C
-     - 419
-     - 0.94
-     - 0.016
+     - 446
+     - 0.92
+     - 0.017
      - 0.57
-     - 0.008
-     - 0.016
-     - 19
-     - 18
+     - 0.005
+     - 0.031
+     - 14
+     - 14
      - 1.10
      - 0.05
+     - 1.34
    * - ff_hot, 1.32 V, 85 C
-     - 259
-     - 1.15
+     - 270
+     - 1.12
      - 1.06
      - 16.9
      - 0.013
-     - 0.009
-     - 57
-     - 55
-     - 1.38
-     - 0.06
+     - 0.038
+     - 43
+     - 40
+     - 1.40
+     - 0.08
+     - 1.40
    * - ff, 1.05 V, 85 C
-     - 362
-     - 0.91
+     - 385
+     - 0.88
      - 1.06
-     - 16.6
-     - 0.009
-     - 0.016
-     - 29
-     - 29
+     - 16.7
+     - 0.010
+     - 0.035
+     - 23
+     - 23
      - 1.10
      - 0.05
+     - 1.23
 
-The on-resistance stays under 500 ohm at the slow corners and every gate voltage stays within VDD plus 0.1 V, including the crossing at ff, 85 C and 1.05 V (``signoff sim signoff/dabsarcal.toml switch --corner ff_hot --at vdd=1.05``). The held value is straight within 0.03 LSB through either source. The in-range droop still misses its 0.25 LSB target at ff_hot and stands in ``signoff/pending``.
+Over all 16 points of the four corners and the 8 points of the two passive crossings the largest drain-to-source voltage is 1.465 V (xdischarge, ss, 1.32 V, -40 C) and the largest gate voltage 1.40 V. The on-resistance stays under 500 ohm everywhere (475 ohm at ss, 1.05 V, 85 C with fast passives), and every gate voltage stays within VDD plus 0.1 V. The held value is straight within 0.045 LSB through either source. These line errors are close to what the bench's reltol of 1e-4 resolves, and a run at reltol=1e-5 moves them by up to 0.02 LSB. The in-range droop still misses its 0.25 LSB target at ff_hot and stands in ``signoff/pending``.
 
 Source impedance
 ~~~~~~~~~~~~~~~~
@@ -164,6 +172,8 @@ Extra runs outside the bench drove copies of the switch through rppd resistors w
      - 0.094
 
 The next resistor (8.0 kohm at tt, 7.3 kohm at ff_hot) left 0.11 LSB of settling error at ff_hot. On settling alone the source impedance at each input, any filter resistor included, could reach 6 kohm. The datasheet's limit is 5 kohm, because the held value's memory of the previous sample grows with the source impedance (``doc/failures.rst``, "Input switch memory of the previous sample"). About 0.02 to 0.04 LSB of the settling error is present even at 1 kohm, where the time constant is only 1.5 ns, and its cause has not been found.
+
+The table and the paragraph above were taken with the switch before its gate discharge was current-limited. On commit 508e7b7 a copy of the switch bench's deck with a 5 kohm rppd source (reltol=1e-5, seven points of the corners) held a 1 V input after a 0 V sample within 0.086 LSB of the value held after a 1 V sample, at ff, 1.32 V and 85 C, against 0.078 LSB for the earlier switch at the same point. The other six points gave at most 0.070 LSB.
 
 DAC driver
 ----------

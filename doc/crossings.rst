@@ -32,7 +32,7 @@ Every figure below comes from the schematic, except that the comparator is its e
 Input switch
 ------------
 
-Switch bench, commit 0b77cc0.
+Switch bench, commit 508e7b7. Because the switch's stress rows run every corner at both ends of supply and temperature, the bench runs at those four points of each crossing, and the table gives the crossing's own point. The two passive crossings were run with ``signoff sim benches/crossings.toml switch --corner CROSSING``. ff_low_supply is the same point as the ff_hot corner at 1.05 V and 85 C, taken from ``signoff sim signoff/dabsarcal.toml switch --corner ff_hot``.
 
 .. list-table::
    :header-rows: 1
@@ -43,26 +43,30 @@ Switch bench, commit 0b77cc0.
      - line error, 100 ohm / 1 kohm (LSB)
      - turn-off current, 100 ohm / 1 kohm (uA)
      - largest gate voltage over VDD (V)
+     - largest drain-to-source voltage (V)
    * - ff_low_supply
-     - 362
+     - 385
      - 1.06
-     - 0.009 / 0.016
-     - 29 / 29
-     - 0.047
+     - 0.010 / 0.035
+     - 23 / 23
+     - 0.049
+     - 1.23
    * - ss_cold_fast_passives
-     - 407
+     - 449
      - 0.000
-     - 0.011 / 0.024
-     - 20 / 19
+     - 0.011 / 0.030
+     - 18 / 17
      - 0.060
+     - 1.41
    * - ff_hot_slow_passives
-     - 254
+     - 262
      - 0.87
-     - 0.006 / 0.018
-     - 57 / 53
-     - 0.060
+     - 0.006 / 0.039
+     - 42 / 39
+     - 0.078
+     - 1.40
 
-Every figure is within its target except the in-range droop at fast and hot silicon, which misses 0.25 LSB as it does at ff_hot and stands in ``signoff/pending`` (switch_droop).
+Over the four points of the two passive crossings the largest drain-to-source voltage is 1.44 V (ss, fast passives, 1.32 V, -40 C). Every figure is within its target except the in-range droop at fast and hot silicon, which misses 0.25 LSB as it does at ff_hot and stands in ``signoff/pending`` (switch_droop).
 
 DAC driver and full scale
 -------------------------

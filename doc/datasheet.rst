@@ -218,6 +218,14 @@ The project's own rows and figures:
      - none
      - 0.86 dB
      - ss_hot (model)
+   * - Largest drain-to-source voltage of any input-switch device, at 1.05 and 1.32 V and at -40 and 85 C
+     - 1.6 V
+     - 1.465 V
+     - ss, 1.32 V, -40 C (schematic, signoff sim on commit 508e7b7)
+   * - Largest voltage from the gate of any input-switch device to its drain, source or body, same points
+     - 1.6 V
+     - 1.40 V
+     - ff, 1.32 V, 85 C (schematic, signoff sim on commit 508e7b7)
 
 The transistors converted the eight ramp levels and the swapped pair as below. The pair has four units added to element 0 on side p and the first pair's dither, so a working swap gives a code difference of -8 LSB.
 
@@ -278,7 +286,7 @@ The drawn comparator (``doc/comparator_layout.rst``):
 Integration notes
 -----------------
 
-* Drive each input from at most 5 kohm, any filter resistor included. The input switch draws up to 57 uA of charge from the source at each turn-off.
+* Drive each input from at most 5 kohm, any filter resistor included. At each turn-off the input switch draws a current peak from the source of up to 52 uA in the switch bench (schematic, commit 508e7b7), and up to 88 uA through 1 kohm in runs at reltol=1e-5.
 * Decouple VREF and VCM with 2 nF each outside the IP, from sources of at most 50 ohm.
 * Route hi and lo so that they reach the drivers within 1.6 ns of the falling clock edge.
 * Keep the input busy during calibration, as described under start-up.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. The first cut on transistors was reviewed again, and that reading gave the cases S1 to S3. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI. The model, once built, gave the case M1. A reading of the model, the calibration, the RTL and the plan's next steps gave M2 to M6 and P1.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. The first cut on transistors was reviewed again, and that reading gave the cases S1 to S3. A reading of every device's terminal voltages in the switch bench gave S4. Each row below is a fault that was shown with a failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan and the specification gave the cases C1 to C4. C1 to C3 were taken into the design as read and were not simulated here. C4 was shown with the controller testbench: a controller that converts both halves of a pair normally fails its mismatch-pair check (that mutant was run outside the project's tests). "Now" means that the covering test exists in this repository and runs in CI. The model, once built, gave the case M1. A reading of the model, the calibration, the RTL and the plan's next steps gave M2 to M6 and P1.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,11 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - serious
      - Three causes. Steps longer than 0.3 ns moved the comparator's trip point by over 1 mV on floating top plates, so the converter runs with a largest step of 0.3 ns (``doc/simulator_options.rst``). The drawn comparator's unbalanced wiring gave 0.8 mV of systematic offset on floating plates, and the balanced layout leaves 0.04 mV. The comparator's common-mode kickback becomes differential through the unequal impedance of the bottom plates, so the trip point follows the decided state; matched reference and ground switches halved that. A history bench with element drivers in place of summed ones (commit 09116c0) gives 0.05 to 0.09 mV at tt, ss_cold and ss_hot and 0.37 mV at ff_hot, where most of it is the output latch's memory of the last decision, and the model carries the measured trip points at every corner.
      - Now: the comparator offset, delay and history benches load the comparator with floating top plates behind real drivers, and the model bench takes the history bench's sweep of the array's state at every corner. ``make edges`` converts the ramp levels 0.1 LSB inside their code edges at tt and ss_cold, outside CI. On commit 8765bdb every code agreed with the model's, and the 6 codes one off at ss_cold follow the full scale's drift (README).
+   * - S4
+     - The gate-discharge cascode held up to 1.88 V from drain to source at each turn-off, over the kit's 1.6 V.
+     - serious
+     - xguard now limits the discharge current, which keeps the cascode at most 1.47 V.
+     - Now: the switch_drain_source row.
    * - M1
      - Calibration on a DC input of 100.3 LSB leaves each weight within 0.11 LSB, but the 16 weights of the first group all move the same way and their sum is 1.3 LSB off, so the sine then converts at 50 dB (model, ss_hot). The dither moves the sample by whole LSB, so the residue's fraction of an LSB is the same in every pair.
      - serious
