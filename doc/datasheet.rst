@@ -107,7 +107,7 @@ The input may hold any level within the range during calibration, DC included. T
 Performance
 -----------
 
-All figures in this section come from ``.ci/run`` on a clean clone of commit 9bbf568 with an empty HOME, whose ``signoff run`` ended ``SIGNOFF PASS`` on both ``signoff/dabsarcal.toml`` and ``signoff/comparator.toml``, unless a line names another run. "Schematic" means that the blocks are schematics with estimated wire loads and the comparator is its extracted layout, "extracted" that the row's bench holds the extracted comparator alone, and "model" that the figure comes from ``dabsarcal/model.py`` with the block figures of that corner from the same run. The model's SNDR and SFDR are those of ``code_fine``.
+All figures in this section come from ``.ci/run`` on a clean clone of commit 38487ae with an empty HOME, whose ``signoff run`` ended ``SIGNOFF PASS`` on both ``signoff/dabsarcal.toml`` and ``signoff/comparator.toml``, unless a line names another run. "Schematic" means that the blocks are schematics with estimated wire loads and the comparator is its extracted layout, "extracted" that the row's bench holds the extracted comparator alone, and "model" that the figure comes from ``dabsarcal/model.py`` with the block figures of that corner from the same run. The model's SNDR and SFDR are those of ``code_fine``.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 9bb
      - extracted
    * - Offset sigma, 40 samples
      - 5 mV
-     - 4.18 mV
-     - ff_hot (2.66 to 4.18 mV over the corners)
+     - 4.20 mV
+     - ff_hot (2.68 to 4.20 mV over the corners)
      - extracted
    * - Input-referred noise, estimate from .noise
      - 0.6 mV rms
@@ -150,8 +150,8 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 9bb
      - extracted
    * - SNDR after calibration, -0.5 dBFS at 980 kHz, 3 % unit mismatch, worst of eight draws
      - 56 dB
-     - 58.93 dB
-     - ss_hot (58.53 to 59.48 dB over the corners)
+     - 58.95 dB
+     - ss_hot (58.44 to 59.39 dB over the corners)
      - model
    * - Model against transistors, any ramp code
      - 1 LSB
@@ -165,12 +165,12 @@ All figures in this section come from ``.ci/run`` on a clean clone of commit 9bb
      - model and schematic
    * - SFDR after calibration (stretch)
      - 70 dB
-     - 72.35 dB
-     - ss_cold (72.35 to 76.39 dB)
+     - 72.70 dB
+     - ff_hot (72.70 to 75.95 dB)
      - model
    * - Calibration settled within 2^18 pairs (stretch)
      - 262144
-     - 196608
+     - 192512
      - tt
      - model
    * - Controller bench failures, and outputs unknown after reset
@@ -196,36 +196,36 @@ The project's own rows and figures:
      - Where
    * - Largest weight error after calibration on twelve DC inputs from -441 to +453 LSB, nine draws
      - 0.25 LSB
-     - 0.078 LSB
+     - 0.090 LSB
      - tt (model)
    * - SNDR of the test sine after calibration on any of those DC inputs, nine draws
      - 56 dB
-     - 57.19 dB
+     - 57.35 dB
      - ff_hot (model)
    * - Largest group-sum error after calibration on those DC inputs
      - none
-     - 0.58 LSB
+     - 0.62 LSB
      - tt (model)
    * - SNDR of the 10-bit code after calibration, worst of eight draws
      - none
-     - 56.69 dB
-     - ff_hot (56.69 to 57.53 dB, model)
+     - 56.67 dB
+     - ff_hot (56.67 to 57.45 dB, model)
    * - SNDR with the reset weights, worst of eight draws
      - none
-     - 49.37 dB
+     - 49.38 dB
      - ff_hot (model)
    * - Smallest gain of calibration over the reset weights on any draw
      - none
-     - 0.86 dB
-     - ss_hot (model)
+     - 0.90 dB
+     - ff_hot (model)
    * - Largest drain-to-source voltage of any input-switch device, at 1.05 and 1.32 V and at -40 and 85 C
      - 1.6 V
      - 1.465 V
-     - ss, 1.32 V, -40 C (schematic, signoff sim on commit 508e7b7)
+     - ss_cold at 1.32 V and -40 C (schematic)
    * - Largest voltage from the gate of any input-switch device to its drain, source or body, same points
      - 1.6 V
      - 1.40 V
-     - ff, 1.32 V, 85 C (schematic, signoff sim on commit 508e7b7)
+     - ff_hot at 1.32 V and 85 C (schematic)
 
 The transistors converted the eight ramp levels and the swapped pair as below. The pair has four units added to element 0 on side p and the first pair's dither, so a working swap gives a code difference of -8 LSB.
 
@@ -239,37 +239,37 @@ The transistors converted the eight ramp levels and the swapped pair as below. T
      - Analog current (uA)
    * - tt
      - 64 192 258 509 514 765 832 960
-     - 609 / 617
+     - 610 / 618
      - 64 192 258 509 514 765 832 960
-     - 14.00
+     - 14.02
    * - ss_cold
      - 64 192 258 509 514 765 832 960
-     - 609 / 617
+     - 610 / 618
      - 64 192 258 509 514 765 832 960
-     - 13.77
+     - 13.79
    * - ss_hot
      - 65 192 258 509 514 765 832 960
-     - 609 / 617
+     - 610 / 618
      - 65 192 258 509 514 765 832 960
-     - 12.90
+     - 12.92
    * - ff_hot
      - 63 191 258 509 514 765 832 961
-     - 609 / 617
+     - 610 / 618
      - 64 192 258 509 514 765 832 961
-     - 16.06
+     - 16.11
 
 The model's full scale at each corner comes from the dac bench, which puts it within 0.13 % of FS. The transistors at ff_hot convert with about 0.2 % more gain than that, which the model does not capture and which gives its 1 LSB difference there.
 
 Curves
 ------
 
-The curves were drawn by ``make plots`` (``tools/plot_datasheet.py``) from the ``parameters.json`` that the model benches wrote at ss_hot and tt in the run above. The plot script calibrates the eight draws again with the bench's noise streams but converts the sine with other noise, so its worst SNDR (59.05 dB at ss_hot, 58.92 dB at tt, fine code) differs from the bench's by up to 0.2 dB.
+The curves were drawn by ``make plots`` (``tools/plot_datasheet.py``) from the ``parameters.json`` that the model benches wrote at ss_hot and tt in the run above. The plot script calibrates the eight draws again with the bench's noise streams but converts the sine with other noise, so its worst SNDR (59.09 dB at ss_hot, 59.07 dB at tt, fine code) differs from the bench's by up to 0.2 dB.
 
 SNDR and SFDR of the worst draw's fine code against input frequency, at -0.5 dBFS:
 
 .. image:: datasheet_dynamic.png
 
-DNL and INL of the 10-bit code of the worst draw at ss_hot, with the reset weights and after calibration, and below them the error of the value D from its best straight line, averaged over each LSB of input, without noise. The single missing codes of the 10-bit code after calibration come from rounding a value with fractional weights to a 10-bit code (``doc/failures.rst``), which ``code_fine`` avoids. D takes 1024 values, one for each set of decisions, so a code histogram of ``code_fine`` has no meaning, and the lowest panel is its linearity. Calibration brought the largest error of D from 1.03 to 0.59 LSB at ss_hot and from 1.01 to 0.65 LSB at tt. What remains repeats every 16 codes and comes from the lower array, whose capacitors are not calibrated:
+DNL and INL of the 10-bit code of the worst draw at ss_hot, with the reset weights and after calibration, and below them the error of the value D from its best straight line, averaged over each LSB of input, without noise. The single missing codes of the 10-bit code after calibration come from rounding a value with fractional weights to a 10-bit code (``doc/failures.rst``), which ``code_fine`` avoids. D takes 1024 values, one for each set of decisions, so a code histogram of ``code_fine`` has no meaning, and the lowest panel is its linearity. Calibration brought the largest error of D from 1.03 to 0.53 LSB at ss_hot and from 1.00 to 0.66 LSB at tt. What remains repeats every 16 codes and comes from the lower array, whose capacitors are not calibrated:
 
 .. image:: datasheet_linearity_ss_hot.png
 

@@ -16,21 +16,21 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`circu
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit 9bbf568 on 2026-12-22, with an empty HOME. Both `signoff run signoff/dabsarcal.toml` and `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`, with all four planted faults caught (the comparator's tail width on decision_time, the cap_array lower-array order on the model's SNDR, the controller's order bit on the logic bench, and the comparator layout's dummy on a drain on LVS), and `.ci/run` exited 0. The project's own open items (rows without a colon in `signoff/pending`) are printed by CI and listed under open items below. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration. Every other block is its schematic with estimated wire loads. Rows whose figures start with "Model" come from the Python model (`doc/model.rst`), run at each corner with that corner's block figures from the same run, and judge the fine code. The tables are signoff's own `spec/table.md` from that run. Both stretch rows are met.
+All figures below come from `.ci/run` on a clean clone of commit 38487ae on 2026-12-22, with an empty HOME. Both `signoff run signoff/dabsarcal.toml` and `signoff run signoff/comparator.toml` ended `SIGNOFF PASS`, with all four planted faults caught (the comparator's tail width on decision_time, the cap_array lower-array order on the model's SNDR, the controller's order bit on the logic bench, and the comparator layout's dummy on a drain on LVS), and `.ci/run` exited 0. The project's own open items (rows without a colon in `signoff/pending`) are printed by CI and listed under open items below. The comparator is its extracted layout in every bench, although signoff's table says "on the schematic" for the whole configuration. Every other block is its schematic with estimated wire loads. Rows whose figures start with "Model" come from the Python model (`doc/model.rst`), run at each corner with that corner's block figures from the same run, and judge the fine code. The tables are signoff's own `spec/table.md` from that run. Both stretch rows are met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, typical: largest ramp code error against the ideal code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Transistors, every corner: largest ramp code error against the ideal code | at most 2 | 1 | LSB | ss_hot | 0 | 1 | met on the schematic |
-| Transistors, typical, 1.2 V, 2 MS/s: analog supply current, logic excluded | at most 25 | 13.999 | uA | tt | 13.999 | 13.999 | met on the schematic |
-| Extracted comparator, 1.05 V, slow, -40 C: decision time for a 1 mV input, slowest of 40 mismatch samples | at most 3 | 2.4024 | ns | ss_cold sample 21 | 2.2781 | 2.4024 | met on the schematic |
-| Extracted comparator: input offset, sigma of 40 mismatch samples, reported as the converter's offset | at most 5 | 4.1781 | mV | ff_hot, sigma of 40 samples | 2.6591 | 4.1781 | met on the schematic |
+| Transistors, typical, 1.2 V, 2 MS/s: analog supply current, logic excluded | at most 25 | 14.021 | uA | tt | 14.021 | 14.021 | met on the schematic |
+| Extracted comparator, 1.05 V, slow, -40 C: decision time for a 1 mV input, slowest of 40 mismatch samples | at most 3 | 2.4035 | ns | ss_cold sample 32 | 2.285 | 2.4035 | met on the schematic |
+| Extracted comparator: input offset, sigma of 40 mismatch samples, reported as the converter's offset | at most 5 | 4.1959 | mV | ff_hot, sigma of 40 samples | 2.6765 | 4.1959 | met on the schematic |
 | Comparator input-referred noise, an estimate from .noise | at most 0.6 | 0.33218 | mV rms | ff_hot | 0.20806 | 0.33218 | met on the schematic |
-| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 | 58.926 | dB | ss_hot | 58.926 | 58.926 | met on the schematic |
+| Model, 1.05 V, slow, 85 C, 3% random unit mismatch: SNDR after calibration, -0.5 dBFS sine near Nyquist | at least 56 | 58.949 | dB | ss_hot | 58.949 | 58.949 | met on the schematic |
 | Model against transistors: largest difference on any ramp code | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
 | Model against transistors: difference in the swapped-pair code difference | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Model, 3% random unit mismatch: SFDR after calibration | at least 70 | 72.346 | dB | ss_cold | 72.346 | 76.391 | met on the schematic (stretch) |
-| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 | 1.9661e+05 |  | tt | 1.5565e+05 | 1.9661e+05 | met on the schematic (stretch) |
+| Model, 3% random unit mismatch: SFDR after calibration | at least 70 | 72.7 | dB | ff_hot | 72.7 | 75.946 | met on the schematic (stretch) |
+| Model, 3% random unit mismatch: conversion pairs until the calibration has settled | at most 262144 | 1.9251e+05 |  | tt | 1.5565e+05 | 1.9251e+05 | met on the schematic (stretch) |
 | Controller: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -38,8 +38,10 @@ All figures below come from `.ci/run` on a clean clone of commit 9bbf568 on 2026
 | Controller: worst hold slack, slow corner, 5% derate | at least 0 | 0.231 | ns | tt | 0.231 | 0.231 | met |
 | Controller: worst setup slack, fast corner, 5% derate | at least 0 | 0.9629 | ns | tt | 0.9629 | 0.9629 | met |
 | Controller: worst hold slack, fast corner, 5% derate | at least 0 | 0.0948 | ns | tt | 0.0948 | 0.0948 | met |
-| Model, 3% random unit mismatch, nine draws: largest weight error after calibration on twelve DC inputs from -441 to +453 LSB | at most 0.25 | 0.0784 | LSB | tt | 0.0645 | 0.0784 | met on the schematic |
-| Model, 3% random unit mismatch, nine draws: worst SNDR of the test sine after calibration on any of twelve DC inputs, two of them half a carry spacing from mid-scale | at least 56 | 57.191 | dB | ff_hot | 57.191 | 57.783 | met on the schematic |
+| Input switch, schematic: largest drain-to-source voltage of any of its devices over the switch bench's turn-offs and holds, inputs from 0 to 1 V | at most 1.6 | 1.4652 | V | ss_cold temp=-40 vdd=1.32 | 1.2259 | 1.4652 | met on the schematic |
+| Input switch, schematic: largest voltage from the gate of any of its devices to that device's drain, source or body, over the same run | at most 1.6 | 1.3973 | V | ff_hot temp=85 vdd=1.32 | 1.0962 | 1.3973 | met on the schematic |
+| Model, 3% random unit mismatch, nine draws: largest weight error after calibration on twelve DC inputs from -441 to +453 LSB | at most 0.25 | 0.0902 | LSB | tt | 0.0599 | 0.0902 | met on the schematic |
+| Model, 3% random unit mismatch, nine draws: worst SNDR of the test sine after calibration on any of twelve DC inputs, two of them half a carry spacing from mid-scale | at least 56 | 57.352 | dB | ff_hot | 57.352 | 57.916 | met on the schematic |
 
 The drawn comparator's own configuration (kind analog: DRC, LVS, the noise row and the planted layout fault) gave:
 
@@ -53,10 +55,10 @@ The eight ramp levels sit at the centres of codes 64, 192, 258, 509, 514, 765, 8
 
 | Corner | Ramp codes | Model's ramp codes | Pair, normal / swapped (fine codes) | Analog current (uA) |
 |---|---|---|---|---|
-| tt | 64 192 258 509 514 765 832 960 | 64 192 258 509 514 765 832 960 | 609 / 617 (2438 / 2470) | 14.00 |
-| ss_cold | 64 192 258 509 514 765 832 960 | 64 192 258 509 514 765 832 960 | 609 / 617 (2438 / 2470) | 13.77 |
-| ss_hot | 65 192 258 509 514 765 832 960 | 65 192 258 509 514 765 832 960 | 609 / 617 (2438 / 2470) | 12.90 |
-| ff_hot | 63 191 258 509 514 765 832 961 | 64 192 258 509 514 765 832 961 | 609 / 617 (2438 / 2470) | 16.06 |
+| tt | 64 192 258 509 514 765 832 960 | 64 192 258 509 514 765 832 960 | 610 / 618 (2442 / 2474) | 14.02 |
+| ss_cold | 64 192 258 509 514 765 832 960 | 64 192 258 509 514 765 832 960 | 610 / 618 (2442 / 2474) | 13.79 |
+| ss_hot | 65 192 258 509 514 765 832 960 | 65 192 258 509 514 765 832 960 | 610 / 618 (2442 / 2474) | 12.92 |
+| ff_hot | 63 191 258 509 514 765 832 961 | 64 192 258 509 514 765 832 961 | 610 / 618 (2442 / 2474) | 16.11 |
 
 The ss_cold codes are exact since the converter deck's step pacer holds the time step near 90 ps while the comparator's latch regenerates (`doc/simulator_options.rst`). `make edges` on commit 8765bdb moved every level 0.4 LSB up and down, to 0.1 LSB inside a code edge. At tt all 16 codes were right. At ss_cold 6 of 16 were one code off, the three outer levels on each side of mid-scale and each in the direction of ss_cold's full scale, 0.09 % above FS (0.4 LSB at code 960), and the model with ss_cold's block figures gave the same 16 codes. So no decision went against its residue, and what remains is the gain's drift over the corners, which the ramp rows hold to 2 LSB.
 
@@ -66,16 +68,16 @@ One conversion at tt (code 765) from the transient of the same run (schematic, d
 
 ### Model, controller and flow
 
-The model bench calibrated eight mismatch draws (3 % sigma on every unit) for 2^18 pairs on the test sine at each corner, and converted a -0.5 dBFS sine at 980 kHz with the frozen weights. The figures below are the worst of the eight draws at each corner. The fine code gains 1.8 to 1.9 dB over the 10-bit code. The SNDR at ss_hot misses the 59 dB aimed at by 0.07 dB. Switching causes off in the model (`doc/model.rst`, on the run of commit 8d9d609) showed that comparator and kT/C noise cost 0.75 dB there and the uncalibrated lower array 0.86 dB.
+The model bench calibrated eight mismatch draws (3 % sigma on every unit) for 2^18 pairs on the test sine at each corner, and converted a -0.5 dBFS sine at 980 kHz with the frozen weights. The figures below are the worst of the eight draws at each corner. The fine code gains 1.8 to 1.9 dB over the 10-bit code. The SNDR at ss_hot misses the 59 dB aimed at by 0.05 dB. Switching causes off in the model (`doc/model.rst`, on the run of commit 8d9d609) showed that comparator and kT/C noise cost 0.75 dB there and the uncalibrated lower array 0.86 dB.
 
 | Corner | SNDR, fine code (dB) | SNDR, 10-bit code (dB) | SNDR, reset weights (dB) | SFDR (dB) | settled after (pairs) |
 |---|---|---|---|---|---|
-| tt | 58.85 | 57.01 | 49.53 | 75.46 | 196,608 |
-| ss_cold | 59.48 | 57.53 | 49.59 | 72.35 | 172,032 |
-| ss_hot | 58.93 | 57.18 | 49.47 | 76.39 | 155,648 |
-| ff_hot | 58.53 | 56.69 | 49.37 | 72.54 | 167,936 |
+| tt | 59.02 | 57.20 | 49.49 | 73.71 | 192,512 |
+| ss_cold | 59.39 | 57.45 | 49.54 | 75.95 | 155,648 |
+| ss_hot | 58.95 | 57.16 | 49.46 | 75.71 | 176,128 |
+| ff_hot | 58.44 | 56.67 | 49.38 | 72.70 | 163,840 |
 
-The same eight draws and draw 110 were calibrated on each of twelve DC levels at every corner, ten from -440.95 to +452.75 LSB and -17.1 and +16.9 LSB, where a window of the dither that straddled the 32 LSB carries had left groups 1 and 2 off (`doc/failures.rst`). Every weight ended within 0.078 LSB of its true value and every group sum within 0.58 LSB, and the sine then converted at 57.19 dB or more. The calibration therefore needs no movement of the input. The curves are in `doc/datasheet.rst`.
+The same eight draws and draw 110 were calibrated on each of twelve DC levels at every corner, ten from -440.95 to +452.75 LSB and -17.1 and +16.9 LSB, where a window of the dither that straddled the 32 LSB carries had left groups 1 and 2 off (`doc/failures.rst`). Every weight ended within 0.090 LSB of its true value and every group sum within 0.62 LSB, and the sine then converted at 57.35 dB or more. The calibration therefore needs no movement of the input. The curves are in `doc/datasheet.rst`.
 
 The logic bench ran the controller in Icarus around the model's arithmetic over 124 pairs (four passes, with the freeze) and 170 frames, and every code and weight agreed bit for bit. The reset test left no output unknown, and the planted order fault gave 177 failures in the same CI run (the bench now also checks the phase of the dither, which moves every 32 pairs there). The controller went through the kit's OpenROAD flow with no route violation and positive slack at both corners (`doc/flow.rst`).
 
@@ -120,7 +122,7 @@ These are the project's own items in `signoff/pending`, each with its reason and
 | driver_return_residue | 2.0e-5 to 2.4e-5 of the step | 1e-5 |
 | comparator_offset_target | sigma 4.18 mV at ff_hot | 3 mV (the specification's limit of 5 mV is met) |
 | comparator_energy | 441 fJ a decision at tt, extracted (349 fJ on the schematic) | 150 fJ |
-| converter_cpu | 589 to 705 CPU-seconds a corner over three runs | 600 |
+| converter_cpu | 387 to 424 CPU-seconds a corner in the run of 38487ae, up to 705 in earlier runs | 600 |
 | history_spread | 0.365 mV over seven states of the array at ff_hot (0.092 mV at tt) | 0.1 mV |
 
 ## Using the IP
@@ -167,7 +169,7 @@ Hold rst_n low until the supply, references and clock are steady, then raise cal
 
 ### Source and references
 
-Drive each input from at most 5 kohm, any filter resistor included. On the switch bench the held value then stays within 0.06 LSB of a straight line and settles within 0.1 LSB after a full-scale step at every corner, and at ff_hot it depends on the previous sample by 0.083 LSB at about 5 kohm against 0.022 LSB at 100 ohm (doc/block_results.rst and doc/failures.rst, schematic). VREF and VCM must each come from 50 ohm or less with 2 nF of decoupling, as in every bench. The input switch draws up to 57 uA of channel charge from the source at each turn-off.
+Drive each input from at most 5 kohm, any filter resistor included. On the switch bench the held value stays within 0.045 LSB of a straight line from 100 ohm and from 1 kohm at every corner, and a 1 V input from 5 kohm after a 0 V sample is held within 0.086 LSB of its value after a 1 V sample at ff, 1.32 V and 85 C (reltol=1e-5, doc/block_results.rst, schematic). VREF and VCM must each come from 50 ohm or less with 2 nF of decoupling, as in every bench. At each turn-off the input switch draws a current peak of up to 52 uA from the source in the switch bench, and up to 88 uA through 1 kohm at reltol=1e-5.
 
 ## Building and checking
 
@@ -195,18 +197,19 @@ Each block bench is two files: `benches/NAME.cir` holds the bench itself, and `b
 
 ### Model, logic and flow benches
 
-The model bench (`python3 -m dabsarcal.model_bench`, `doc/model.rst`) runs at every corner: the block decks that the model needs, then the calibration of eight mismatch draws on the test sine and of every draw on ten DC levels, all 88 together. The logic bench (`python3 -m dabsarcal.logic_bench`, `doc/controller.rst`) runs the controller in Icarus around the model's arithmetic and the reset test, once. The flow bench runs `flow/run.sh`, which takes the controller through the kit's OpenROAD flow and prints its routing and timing figures (`doc/flow.rst`), once.
+The model bench (`python3 -m dabsarcal.model_bench`, `doc/model.rst`) runs at every corner: the block decks that the model needs, then the calibration of eight mismatch draws on the test sine and of those draws and draw 110 on twelve DC levels, all 116 together. The logic bench (`python3 -m dabsarcal.logic_bench`, `doc/controller.rst`) runs the controller in Icarus around the model's arithmetic and the reset test, once. The flow bench runs `flow/run.sh`, which takes the controller through the kit's OpenROAD flow and prints its routing and timing figures (`doc/flow.rst`), once.
 
 ### Run times
 
-The last clean-clone run, of commit 8164edb (cloned beside the project, with an empty HOME), took 23 min 22 s of wall time on 8 cores and 8,274 s of CPU (user plus system of the whole `.ci/run`, 138 CPU-minutes), and ended as the runs of 8d9d609 (136 CPU-minutes) and 2950023 (130 CPU-minutes) did, with the same table. On a machine of 2 cores the same work needs about 70 minutes, inside CI's 120. Each ngspice run is one thread, and signoff runs them in parallel. The figures below are the CPU seconds that each command bench printed in the run of 8164edb. The comparator rows' decks print no CPU time, so their figures are those of one run of commit b1b4c9a, whose comparator benches are unchanged.
+The last clean-clone run, of commit 38487ae (cloned beside the project, with an empty HOME), took 16 min 45 s of wall time on 8 cores and 5,832 s of CPU (user plus system of the whole `.ci/run`, 97 CPU-minutes). The same decks took 1.4 to 2.1 times as much CPU in earlier runs (the model's Python 255 to 272 s a corner in the run of 9bbf568 against 123 to 128 s here, the converter transient 589 to 705 s in three runs against 387 to 424 s here), so the machine under a run sets its figures as much as the decks do. With the slower figures the work needs about 70 minutes on a machine of 2 cores, inside CI's 120. Each ngspice run is one thread, and signoff runs them in parallel. The figures below are the CPU seconds that each command bench printed in the run of 38487ae. The comparator rows' decks print no CPU time, so their figures are those of one run of commit b1b4c9a, whose comparator benches are unchanged, and the switch deck's figure is the `time` of one run at tt on commit 42bc588.
 
 | Bench | Corners in CI | Runs in CI | CPU seconds a run |
 |---|---|---|---|
-| converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 665 to 705 (601 to 641 in the run of 8d9d609, 589 to 655 in that of 2950023) |
-| dac, driver, switch, comparator_offset (in the converter bench) | every corner | 1 each | 51 to 60, 13 to 19, 7 to 10, 8 to 12 |
-| dac, driver, switch, comparator_offset, comparator_noise, comparator_delay, comparator_history (in the model bench) | every corner | 1 each | 43 to 53, 13 to 18, 6 to 8, 7 to 11, 4 to 5, 13 to 18, 74 to 127 |
-| model, Python (116 calibrations of 2^18 pairs in blocks of 4,096, the sines and 65 snapshots of each draw) | every corner | 1 each | 255 to 272 (run of 9bbf568) |
+| converter transient | tt, ss_cold, ss_hot, ff_hot | 1 each | 387 to 424 (665 to 705 in the run of 8164edb, 601 to 641 in that of 8d9d609, 589 to 655 in that of 2950023) |
+| dac, driver, switch, comparator_offset (in the converter bench) | every corner | 1 each | 35 to 42, 10 to 13, 6 to 7, 7 to 8 |
+| dac, driver, switch, comparator_offset, comparator_noise, comparator_delay, comparator_history (in the model bench) | every corner | 1 each | 30 to 32, 10 to 11, 5 to 6, 6 to 7, 3 to 4, 10 to 12, 50 to 71 |
+| model, Python (116 calibrations of 2^18 pairs in blocks of 4,096, the sines and 65 snapshots of each draw) | every corner | 1 each | 123 to 128 |
+| switch (rows switch_drain_source and switch_gate_voltage) | every corner, at 1.05 and 1.32 V and -40 and 85 C | 4 each | 6 |
 | comparator_offset | every corner | 40 each | 16 |
 | comparator_delay | ss_cold | 40, and 40 more for the planted tail fault | 25 |
 | comparator_noise | every corner, and tt, ss_cold, ff_hot in `signoff/comparator.toml` | 1 each | 13 |
@@ -214,7 +217,7 @@ The last clean-clone run, of commit 8164edb (cloned beside the project, with an 
 | flow (2 threads) | none | 1 | 431 (`make flow` on commit ae87a65) |
 | logic | none | 1, and 1 for the planted order fault | 2 |
 
-The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target is missed by up to 105 s, and the same deck's CPU time moved by up to 104 s between three runs of the same options (ff_hot). It stands in `signoff/pending`.
+The converter and the model bench each simulate their own blocks at their corner, and nothing is kept between runs. The converter bench runs with trapezoidal integration, reltol=1e-4, xtrtol=30 and a largest step of 5 ns, with a step pacer that holds the step near 90 ps while the comparator decides. The set was chosen by the top plates, the decisions and the comparator's trip point against a reltol=1e-5 run (`doc/simulator_options.rst`). It saves only the plotted nodes. KLU took more CPU on it, and merged capacitor units and device bypass gave no gain. Its 600 s target was missed by up to 105 s in earlier runs and met in the run of 38487ae, and the same deck's CPU time moved by up to 104 s between three runs of the same options (ff_hot). It stands in `signoff/pending` on the worst of those runs.
 
 ## Repository
 
