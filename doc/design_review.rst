@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - S1
      - At turn-off the pull-downs of the bootstrap capacitor's bottom plate and of the switch's well turned on about 50 ps before the boosted gate had fallen, so the input source drove 0.38 mA into ground through the still-closed switch. The held value bent with the input (fitted HD3 of -68 dBc from 1 kohm).
      - serious
-     - The bottom-plate pull-down waits for a copy of the boosted gate to fall, and the well is the bootstrap capacitor's bottom plate. The peak input current at turn-off fell to 20 to 57 uA, and the held value is straight within 0.03 LSB from 100 ohm and from 1 kohm at every corner.
+     - The bottom-plate pull-down waits for a copy of the boosted gate to fall, and the well is the bootstrap capacitor's bottom plate. The peak input current at turn-off is 14 to 52 uA in the switch bench, and the held value is straight within 0.045 LSB from 100 ohm and from 1 kohm at every corner.
      - Now: the switch bench prints the line error from 100 ohm and from 1 kohm and the turn-off current at every corner (block bench, not a row), and ``make crossings`` runs it at the crossings.
    * - S2
      - The converter transient took 2,400 to 2,500 s of CPU a corner, so a clean CI run took 257 CPU-minutes, and a model bench that ran the same transient again would have doubled it.
