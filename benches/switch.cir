@@ -239,7 +239,6 @@ let vox = max(vox, vecmax(abs(sample_b - xdut.guard)))
 let vox = max(vox, vecmax(abs(sample_b - vss)))
 let vox = max(vox, vecmax(abs(vdd - xdut.gate)))
 let vox = max(vox, vecmax(abs(vdd - xdut.sense)))
-let vox = max(vox, vecmax(abs(xdut.sense - vdd)))
 let vox = max(vox, vecmax(abs(xdut.sense - xdut.release)))
 let vox = max(vox, vecmax(abs(xdut.sense - vss)))
 * xdut100
@@ -262,7 +261,6 @@ let vox = max(vox, vecmax(abs(sample_b100 - xdut100.guard)))
 let vox = max(vox, vecmax(abs(sample_b100 - vss)))
 let vox = max(vox, vecmax(abs(vdd - xdut100.gate)))
 let vox = max(vox, vecmax(abs(vdd - xdut100.sense)))
-let vox = max(vox, vecmax(abs(xdut100.sense - vdd)))
 let vox = max(vox, vecmax(abs(xdut100.sense - xdut100.release)))
 let vox = max(vox, vecmax(abs(xdut100.sense - vss)))
 * xdut1k
@@ -285,7 +283,6 @@ let vox = max(vox, vecmax(abs(sample_b100 - xdut1k.guard)))
 let vox = max(vox, vecmax(abs(sample_b100 - vss)))
 let vox = max(vox, vecmax(abs(vdd - xdut1k.gate)))
 let vox = max(vox, vecmax(abs(vdd - xdut1k.sense)))
-let vox = max(vox, vecmax(abs(xdut1k.sense - vdd)))
 let vox = max(vox, vecmax(abs(xdut1k.sense - xdut1k.release)))
 let vox = max(vox, vecmax(abs(xdut1k.sense - vss)))
 echo vox_max_v = $&vox
