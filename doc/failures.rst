@@ -539,6 +539,6 @@ A cascode whose gate sits at vdd can only keep guard near vdd less its own gate-
 - A 4 um cascode over the 0.5 um xguard gave 1.51 V, but its drain on the boosted node lowered the boost and raised the on-resistance to 512 ohm at ss, 1.05 V, 85 C with fast passives.
 - A 3.5 um cascode in its own isolated well, with its body on guard to remove the body effect, over a 0.3/0.25 um xguard is kept. The largest drain-to-source voltage is 1.465 V (ss, 1.32 V, -40 C) and the largest gate voltage 1.40 V. The on-resistance is at most 475 ohm, the line error at most 0.044 LSB and the turn-off current lower than before at every point.
 
-The kept switch opens about 55 ps later at tt, and the gate now comes within 0.5 V of the input at the same time for 0 V and 1 V inputs. The boosted node carries about 21 fF instead of 17 fF, so the boost fell from 90 % to 88 % of VDD. After a 1 V step from 5 kohm the held value is 0.086 LSB from its settled value at ff, 1.32 V, 85 C, against 0.078 LSB before (reltol=1e-5). Runs at sf and fs with both ends of supply and temperature, outside the project's benches, gave at most 1.43 V.
+At tt the gate of the kept switch comes within 0.5 V of the input 37 ps later than before with a 0 V input and 55 ps later with a 1 V input, and the two instants now lie 7 ps apart instead of 25 ps. The boosted node carries about 21 fF instead of 17 fF, so the boost fell from 90 % to 88 % of VDD. After a 1 V step from 5 kohm the held value is 0.086 LSB from its settled value at ff, 1.32 V, 85 C, against 0.078 LSB before (reltol=1e-5). Runs at sf and fs with both ends of supply and temperature, outside the project's benches, gave at most 1.43 V.
 
 The line error and the peak turn-off current depend on the simulator's tolerance. At reltol=1e-5 the line error through 1 kohm moves by up to 0.02 LSB from the bench's reltol=1e-4, and at 1.32 V the peak turn-off current through 1 kohm reads 71 to 88 uA where the bench prints 39 to 48 uA.
